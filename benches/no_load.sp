@@ -1,0 +1,40 @@
+no_load: pump with no load, then power down
+.include $ROOT/cells/raise_top.sp
+
+.param t_en=0.1u t_meas=4.5u t_off=5u t_stop=7.5u
+.csparam vdd_p={vdd}
+.csparam t_meas={t_meas}
+.csparam t_off={t_off}
+.csparam t_stop={t_stop}
+
+vsup vdd 0 pwl(0 0 {t_en} {vdd})
+
+* clocks and controls through 50 ohm, 200 ps edges
+vcf cf 0 pulse(0 {vdd} 10n 0.2n 0.2n 24.8n 50n)
+rcf cf clk_fast 50
+vch ch 0 pulse(0 {vdd} 10n 0.2n 0.2n 249.8n 500n)
+rch ch clk_hold 50
+ven en0 0 pwl(0 0 {t_en} 0 {t_en+0.2n} {vdd} {t_off} {vdd} {t_off+0.2n} 0)
+ren en0 en 50
+vmo mo 0 {vdd}
+rmo mo mode 50
+
+xdut vdd 0 en mode clk_fast clk_hold vout raise
+cload vout 0 20p
+
+.tran 1n 7.5u
+
+.control
+save all @n.xdut.xdis.xn1.nsg13_hv_nmos[ids]
+run
+rusage time
+let idd = -i(vsup)
+let idis = @n.xdut.xdis.xn1.nsg13_hv_nmos[ids]
+set filetype=binary
+write no_load.raw
+echo "vdd $&vdd_p" > no_load.par
+echo "t_meas $&t_meas" >> no_load.par
+echo "t_off $&t_off" >> no_load.par
+echo "t_stop $&t_stop" >> no_load.par
+.endc
+.end

@@ -1,0 +1,91 @@
+* raise_core: two-branch four-stage pump, hv pmos switches with kicked gates
+.subckt raise_core d1 d2 k1 k2 off_a1 off_b1 vg2 vout a2 a4 vdd vss
+
+* pumping capacitors, top plate on the node
+* 57.7u square: 5.0 pF at cap_typ, 4.5 pF at bcs (output resistance 4/(2 f C))
+xca1 a1 d1 cap_cmim w=57.7u l=57.7u
+xca2 a2 d2 cap_cmim w=57.7u l=57.7u
+xca3 a3 d1 cap_cmim w=57.7u l=57.7u
+xca4 a4 d2 cap_cmim w=57.7u l=57.7u
+xcb1 b1 d2 cap_cmim w=57.7u l=57.7u
+xcb2 b2 d1 cap_cmim w=57.7u l=57.7u
+xcb3 b3 d2 cap_cmim w=57.7u l=57.7u
+xcb4 b4 d1 cap_cmim w=57.7u l=57.7u
+
+* branch a, main switches: source on the input node, n-well on the output node
+* 10u/0.45u ng=2: about 1.5 kohm at |vgs| 1.7 V, so rc well under the 19 ns transfer
+xsa1 a1 g_sa1 vdd a1 sg13_hv_pmos w=10u l=0.45u ng=2 ad=1.9p as=3.4p pd=10.8u ps=21.4u
+xsa2 a2 g_sa2 a1 a2 sg13_hv_pmos w=10u l=0.45u ng=2 ad=1.9p as=3.4p pd=10.8u ps=21.4u
+xsa3 a3 g_sa3 a2 a3 sg13_hv_pmos w=10u l=0.45u ng=2 ad=1.9p as=3.4p pd=10.8u ps=21.4u
+xsa4 a4 g_sa4 a3 a4 sg13_hv_pmos w=10u l=0.45u ng=2 ad=1.9p as=3.4p pd=10.8u ps=21.4u
+xsao vout g_sao a4 vout sg13_hv_pmos w=10u l=0.45u ng=2 ad=1.9p as=3.4p pd=10.8u ps=21.4u
+
+* branch b
+xsb1 b1 g_sb1 vdd b1 sg13_hv_pmos w=10u l=0.45u ng=2 ad=1.9p as=3.4p pd=10.8u ps=21.4u
+xsb2 b2 g_sb2 b1 b2 sg13_hv_pmos w=10u l=0.45u ng=2 ad=1.9p as=3.4p pd=10.8u ps=21.4u
+xsb3 b3 g_sb3 b2 b3 sg13_hv_pmos w=10u l=0.45u ng=2 ad=1.9p as=3.4p pd=10.8u ps=21.4u
+xsb4 b4 g_sb4 b3 b4 sg13_hv_pmos w=10u l=0.45u ng=2 ad=1.9p as=3.4p pd=10.8u ps=21.4u
+xsbo vout g_sbo b4 vout sg13_hv_pmos w=10u l=0.45u ng=2 ad=1.9p as=3.4p pd=10.8u ps=21.4u
+
+* off auxiliaries: tie the gate to the next node whenever it is the higher one
+* 6u/0.45u: the gate node must follow its output node down in the dead time,
+* where the drive is only one stage step minus the load drop
+xfa1 g_sa1 off_a1 a1 a1 sg13_hv_pmos w=6u l=0.45u ng=2 ad=1.1p as=2.0p pd=6.8u ps=13.4u
+xfa2 g_sa2 a1 a2 a2 sg13_hv_pmos w=6u l=0.45u ng=2 ad=1.1p as=2.0p pd=6.8u ps=13.4u
+xfa3 g_sa3 a2 a3 a3 sg13_hv_pmos w=6u l=0.45u ng=2 ad=1.1p as=2.0p pd=6.8u ps=13.4u
+xfa4 g_sa4 a3 a4 a4 sg13_hv_pmos w=6u l=0.45u ng=2 ad=1.1p as=2.0p pd=6.8u ps=13.4u
+xfao g_sao a4 vout vout sg13_hv_pmos w=6u l=0.45u ng=2 ad=1.1p as=2.0p pd=6.8u ps=13.4u
+xfb1 g_sb1 off_b1 b1 b1 sg13_hv_pmos w=6u l=0.45u ng=2 ad=1.1p as=2.0p pd=6.8u ps=13.4u
+xfb2 g_sb2 b1 b2 b2 sg13_hv_pmos w=6u l=0.45u ng=2 ad=1.1p as=2.0p pd=6.8u ps=13.4u
+xfb3 g_sb3 b2 b3 b3 sg13_hv_pmos w=6u l=0.45u ng=2 ad=1.1p as=2.0p pd=6.8u ps=13.4u
+xfb4 g_sb4 b3 b4 b4 sg13_hv_pmos w=6u l=0.45u ng=2 ad=1.1p as=2.0p pd=6.8u ps=13.4u
+xfbo g_sbo b4 vout vout sg13_hv_pmos w=6u l=0.45u ng=2 ad=1.1p as=2.0p pd=6.8u ps=13.4u
+
+* kick capacitors: 4x the gate node (26 fF gate, 12 fF junction and wire)
+* switches that conduct while d2 is high sit on k2
+xka1 g_sa1 k2 cap_cmim w=10u l=10u
+xka2 g_sa2 k1 cap_cmim w=10u l=10u
+xka3 g_sa3 k2 cap_cmim w=10u l=10u
+xka4 g_sa4 k1 cap_cmim w=10u l=10u
+xkao g_sao k2 cap_cmim w=10u l=10u
+xkb1 g_sb1 k1 cap_cmim w=10u l=10u
+xkb2 g_sb2 k2 cap_cmim w=10u l=10u
+xkb3 g_sb3 k1 cap_cmim w=10u l=10u
+xkb4 g_sb4 k2 cap_cmim w=10u l=10u
+xkbo g_sbo k1 cap_cmim w=10u l=10u
+
+* vg2 rectifier, each side on only inside its own kick window
+xra vg2 k1 a1 vg2 sg13_hv_pmos w=4u l=0.45u ad=1.36p as=1.36p pd=8.68u ps=8.68u
+xrb vg2 k2 b1 vg2 sg13_hv_pmos w=4u l=0.45u ad=1.36p as=1.36p pd=8.68u ps=8.68u
+xcr vg2 vss cap_cmim w=57.7u l=57.7u
+
+* start-up: holds vg2 at vdd until a2 has risen, so the kick buffers run
+* before the pump does
+xpre vg2 a2 vdd vg2 sg13_hv_pmos w=1u l=1u ad=0.34p as=0.34p pd=2.68u ps=2.68u
+
+* estimated wire loads
+xwa1 a1 vss cparasitic c=40f
+xwa2 a2 vss cparasitic c=40f
+xwa3 a3 vss cparasitic c=40f
+xwa4 a4 vss cparasitic c=40f
+xwb1 b1 vss cparasitic c=40f
+xwb2 b2 vss cparasitic c=40f
+xwb3 b3 vss cparasitic c=40f
+xwb4 b4 vss cparasitic c=40f
+xwo vout vss cparasitic c=60f
+xwg2 vg2 vss cparasitic c=30f
+xwga1 g_sa1 vss cparasitic c=5f
+xwga2 g_sa2 vss cparasitic c=5f
+xwga3 g_sa3 vss cparasitic c=5f
+xwga4 g_sa4 vss cparasitic c=5f
+xwgao g_sao vss cparasitic c=5f
+xwgb1 g_sb1 vss cparasitic c=5f
+xwgb2 g_sb2 vss cparasitic c=5f
+xwgb3 g_sb3 vss cparasitic c=5f
+xwgb4 g_sb4 vss cparasitic c=5f
+xwgbo g_sbo vss cparasitic c=5f
+
+* bottom plates to substrate, 1.5% of the mim plus the plate bus
+xwd1 d1 vss cparasitic c=350f
+xwd2 d2 vss cparasitic c=350f
+.ends raise_core

@@ -1,0 +1,34 @@
+* raise_kick: windows to kick lines on vg2, and the line states sensed back
+.subckt kick_line w k kh vg2 vdd vss
+* lv complement for the shifter
+xpi wb w vdd vdd sg13_lv_pmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u
+xni wb w vss vss sg13_lv_nmos w=0.5u l=0.13u ad=0.17p as=0.17p pd=1.68u ps=1.68u
+
+* cross-coupled shifter, x = not w on vg2
+* pull-downs 4x the loads so they win at 1.08 V gate drive, slow and cold
+xn1 x w vss vss sg13_hv_nmos w=2u l=0.45u ad=0.68p as=0.68p pd=4.68u ps=4.68u
+xn2 y wb vss vss sg13_hv_nmos w=2u l=0.45u ad=0.68p as=0.68p pd=4.68u ps=4.68u
+xp1 x y vg2 vg2 sg13_hv_pmos w=0.5u l=0.45u ad=0.17p as=0.17p pd=1.68u ps=1.68u
+xp2 y x vg2 vg2 sg13_hv_pmos w=0.5u l=0.45u ad=0.17p as=0.17p pd=1.68u ps=1.68u
+
+* line buffer, 0.8 pF of kick capacitors and wire in about 1 ns
+xpb1 u x vg2 vg2 sg13_hv_pmos w=2u l=0.45u ad=0.68p as=0.68p pd=4.68u ps=4.68u
+xnb1 u x vss vss sg13_hv_nmos w=1u l=0.45u ad=0.34p as=0.34p pd=2.68u ps=2.68u
+xpb2 k u vg2 vg2 sg13_hv_pmos w=12u l=0.45u ng=4 ad=2.3p as=3.4p pd=15u ps=22u
+xnb2 k u vss vss sg13_hv_nmos w=5u l=0.45u ng=2 ad=0.95p as=1.7p pd=6u ps=11u
+
+* line sense: hv inverter on vdd, weak pull-down so the line is well up
+* before it reads high
+xps ks k vdd vdd sg13_hv_pmos w=1u l=0.45u ad=0.34p as=0.34p pd=2.68u ps=2.68u
+xns ks k vss vss sg13_hv_nmos w=0.3u l=1u ad=0.1p as=0.1p pd=1.28u ps=1.28u
+xph kh ks vdd vdd sg13_lv_pmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u
+xnh kh ks vss vss sg13_lv_nmos w=0.5u l=0.13u ad=0.17p as=0.17p pd=1.68u ps=1.68u
+
+* estimated line wire, routed past five kick capacitors
+xwk k vss cparasitic c=50f
+.ends kick_line
+
+.subckt raise_kick w1 w2 vg2 k1 k2 k1h k2h vdd vss
+x1 w1 k1 k1h vg2 vdd vss kick_line
+x2 w2 k2 k2h vg2 vdd vss kick_line
+.ends raise_kick

@@ -1,0 +1,162 @@
+import re
+from dataclasses import dataclass
+from pathlib import Path
+
+from . import MeasureError
+
+DEVICE_MODELS = ("sg13_hv_pmos", "sg13_hv_nmos")
+TERMINALS = ("d", "g", "s", "b")
+GROUND_NAMES = ("0", "gnd")
+GROUND = "0"
+MAX_DEPTH = 32
+
+TOKEN = re.compile(r"""(?:\{[^}]*\}|'[^']*'|"[^"]*"|[^\s{'"])+""")
+TAIL_COMMENT = re.compile(r";|(?:^|\s)\$(?:\s|$)")
+
+
+@dataclass(frozen=True)
+class Device:
+    name: str
+    model: str
+    nodes: dict
+
+
+def _logical_lines(path, top):
+    try:
+        text = Path(path).read_text(encoding="latin-1")
+    except OSError as error:
+        raise MeasureError(f"cannot read netlist {path}: {error.strerror}") from None
+    lines = []
+    for number, raw in enumerate(text.splitlines(), 1):
+        if top and number == 1:
+            continue
+        line = raw.strip()
+        if not line or line.startswith("*"):
+            continue
+        match = TAIL_COMMENT.search(line)
+        if match:
+            line = line[: match.start()].strip()
+            if not line:
+                continue
+        if line.startswith("+"):
+            if not lines:
+                raise MeasureError(f"{path}:{number}: continuation without a line to continue")
+            lines[-1] = (lines[-1][0] + " " + line[1:], lines[-1][1])
+        else:
+            lines.append((line, number))
+    return [(line.lower(), f"{path}:{number}") for line, number in lines]
+
+
+def _tokens(line):
+    return TOKEN.findall(re.sub(r"\s*=\s*", "=", line))
+
+
+def _positional(tokens):
+    words = []
+    for token in tokens:
+        if "=" in token or token == "params:":
+            break
+        words.append(token)
+    return words
+
+
+def _include_path(word, including, folder, where):
+    name = word.strip("'\"")
+    for base in (Path(including).parent, folder):
+        candidate = base / name
+        if candidate.is_file():
+            return candidate
+    raise MeasureError(f"{where}: included file {name} not found")
+
+
+def _statements(path, folder, top=False, depth=0):
+    if depth > MAX_DEPTH:
+        raise MeasureError(f"{path}: includes nested too deep")
+    skip_until = None
+    for line, where in _logical_lines(path, top):
+        tokens = _tokens(line)
+        keyword = tokens[0]
+        if skip_until:
+            if keyword == skip_until:
+                skip_until = None
+            continue
+        if keyword == ".control":
+            skip_until = ".endc"
+        elif keyword == ".lib" and len(tokens) == 2:
+            skip_until = ".endl"
+        elif keyword in (".include", ".inc"):
+            if len(tokens) < 2:
+                raise MeasureError(f"{where}: include without a file")
+            included = _include_path(tokens[1], path, folder, where)
+            yield from _statements(included, folder, depth=depth + 1)
+        elif keyword == ".end":
+            return
+        else:
+            yield tokens, where
+
+
+def _instance(tokens, where):
+    words = _positional(tokens)
+    if len(words) < 2:
+        raise MeasureError(f"{where}: instance {tokens[0]} has no subcircuit name")
+    return words[0], words[1:-1], words[-1]
+
+
+def read_devices(deck):
+    deck = Path(deck)
+    subcircuits = {}
+    global_nets = set()
+    top = []
+    open_definitions = []
+
+    for tokens, where in _statements(deck, deck.parent, top=True):
+        keyword = tokens[0]
+        if keyword == ".subckt":
+            words = _positional(tokens)
+            if len(words) < 2:
+                raise MeasureError(f"{where}: .subckt without a name")
+            open_definitions.append((words[1], words[2:], []))
+        elif keyword == ".ends":
+            if not open_definitions:
+                raise MeasureError(f"{where}: .ends without .subckt")
+            name, ports, body = open_definitions.pop()
+            subcircuits[name] = (ports, body)
+        elif keyword == ".global":
+            global_nets.update(tokens[1:])
+        elif keyword.startswith("x"):
+            instance = _instance(tokens, where) + (where,)
+            (open_definitions[-1][2] if open_definitions else top).append(instance)
+    if open_definitions:
+        raise MeasureError(f"{deck}: .subckt {open_definitions[-1][0]} has no .ends")
+
+    devices = []
+
+    def net(node, prefix, ports):
+        if node in GROUND_NAMES:
+            return GROUND
+        if node in global_nets:
+            return node
+        if node in ports:
+            return ports[node]
+        return prefix + node
+
+    def expand(instances, prefix, ports, depth):
+        if depth > MAX_DEPTH:
+            raise MeasureError(f"subcircuits nested too deep under {prefix.rstrip('.')}")
+        for name, nodes, model, where in instances:
+            path = prefix + name
+            nets = [net(node, prefix, ports) for node in nodes]
+            if model in DEVICE_MODELS:
+                if len(nets) != len(TERMINALS):
+                    raise MeasureError(f"{where}: {model} {path} needs 4 nodes, has {len(nets)}")
+                devices.append(Device(path, model, dict(zip(TERMINALS, nets))))
+            elif model in subcircuits:
+                inner_ports, body = subcircuits[model]
+                if len(inner_ports) != len(nets):
+                    raise MeasureError(
+                        f"{where}: {path} connects {len(nets)} nodes to {model}, which has {len(inner_ports)}"
+                    )
+                expand(body, path + ".", dict(zip(inner_ports, nets)), depth + 1)
+
+    expand(top, "", {}, 0)
+    return devices

@@ -1,0 +1,7 @@
+* pump cells
+.include stages/stage.spice
+
+.subckt pump vdd en out
+xs1 vdd mid en stage
+xs2 mid out en stage ; second stage
+.ends pump

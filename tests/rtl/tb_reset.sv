@@ -1,0 +1,107 @@
+`timescale 1ns / 1ps
+
+module tb_reset;
+
+  logic en = 1'bx, mode = 1'bx, clk_fast = 1'bx, clk_hold = 1'bx;
+  wire  clk, run, full, dis;
+
+  raise_ctrl dut (.*);
+
+  int passed = 0, failed = 0;
+  integer seed = 11;
+
+  task automatic check(input bit ok, input string what);
+    if (ok) begin
+      passed++;
+    end else begin
+      failed++;
+      if (failed <= 50) $display("FAIL %0.3f ns: %s", $realtime, what);
+    end
+  endtask
+
+  // clocks and mode, each may be stopped at x
+  bit fast_running = 0, hold_running = 0, mode_random = 0;
+
+  always #25 clk_fast = fast_running ? (clk_fast === 1'b1 ? 1'b0 : 1'b1) : 1'bx;
+  initial begin
+    #13.3;
+    forever #250 clk_hold = hold_running ? (clk_hold === 1'b1 ? 1'b0 : 1'b1) : 1'bx;
+  end
+
+  always #37.1 if (mode_random) begin
+    case ($unsigned($random(seed)) % 3)
+      0: mode = 1'b0;
+      1: mode = 1'b1;
+      default: mode = 1'bx;
+    endcase
+  end
+
+  // sampling
+  bit watching = 0, disabled = 0;
+
+  initial begin
+    #0.5;
+    forever begin
+      #1;
+      if (watching) begin
+        // reduction xor, because $isunknown of a wire concatenation is wrong in this simulator
+        check(^{clk, run, full, dis} !== 1'bx,
+              $sformatf("unknown output clk=%b run=%b full=%b dis=%b", clk, run, full, dis));
+        if (disabled)
+          check({clk, run, full, dis} === 4'b0011,
+                $sformatf("disabled outputs clk=%b run=%b full=%b dis=%b", clk, run, full, dis));
+      end
+    end
+  end
+
+  initial begin
+    // unknown start, then toggling inputs
+    // en is never low here, so every flop is still unknown when reset comes
+    #100;
+    fast_running = 1;
+    hold_running = 1;
+    mode_random = 1;
+    repeat (6) #(37 + $unsigned($random(seed)) % 50) en = $random(seed) ? 1'b1 : 1'bx;
+    #200;
+
+    // reset with the clocks running
+    en = 0;
+    #0.001;
+    watching = 1;
+    disabled = 1;
+    #3000;
+
+    // reset with the clocks stopped at x
+    fast_running = 0;
+    hold_running = 0;
+    #1000;
+    fast_running = 1;
+    hold_running = 1;
+    #1000;
+
+    // release, start-up, hold, fast
+    mode_random = 0;
+    mode = 1;
+    #113.7;
+    disabled = 0;
+    en = 1;
+    #8000;
+    mode = 0;
+    #3000;
+    mode = 1;
+    #3000;
+
+    // reset again with x on mode
+    en = 0;
+    mode = 1'bx;
+    #0.001;
+    disabled = 1;
+    #3000;
+
+    watching = 0;
+    $display("tb_reset: %0d passed, %0d failed", passed, failed);
+    if (failed != 0) $fatal(1, "tb_reset failed");
+    $finish;
+  end
+
+endmodule
