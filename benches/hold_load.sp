@@ -3,7 +3,7 @@ hold_load: fast at 50 uA, hold at 5 uA, then back to fast and 50 uA
 
 * mode is low from the start: the controller holds fast mode for its 128
 * start-up cycles, then hands over to the hold clock
-.param t_en=0.1u t_hold=6.6u t_meas=17u t_stop_hold=19u t_mode=19u t_return=20.5u t_stop=22u
+.param t_en=0.1u t_hold=6.6u t_meas=11u t_stop_hold=13u t_mode=13u t_return=14.5u t_stop=15.5u
 .csparam vdd_p={vdd}
 .csparam t_meas={t_meas}
 .csparam t_stop_hold={t_stop_hold}
@@ -30,7 +30,7 @@ xdut vdd 0 en mode clk_fast clk_hold vout raise
 cload vout 0 20p
 iload vout 0 pwl(0 0 {t_en} 0 {t_en+10n} 50u {t_hold} 50u {t_hold+10n} 5u {t_return} 5u {t_return+10n} 50u)
 
-.tran 1n 22u
+.tran 1n 15.5u
 
 .control
 save v(vdd) i(vsup) v(vout) v(en) v(mode) v(xdut.d1) v(xdut.d2)

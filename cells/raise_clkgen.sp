@@ -1,4 +1,3 @@
-* raise_clkgen: plate phases and kick windows, stepped by sensing the plate drives and kick lines
 .subckt clkgen_inv a y vdd vss
 xp y a vdd vdd sg13_lv_pmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u
 xn y a vss vss sg13_lv_nmos w=0.5u l=0.13u ad=0.17p as=0.17p pd=1.68u ps=1.68u

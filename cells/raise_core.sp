@@ -1,4 +1,3 @@
-* raise_core: two-branch four-stage pump, hv pmos switches with kicked gates
 .subckt raise_core d1 d2 k1 k2 off_a1 off_b1 vg2 vout a2 a4 vdd vss
 
 * pumping capacitors, top plate on the node
@@ -13,7 +12,8 @@ xcb3 b3 d2 cap_cmim w=57.7u l=57.7u
 xcb4 b4 d1 cap_cmim w=57.7u l=57.7u
 
 * branch a, main switches: source on the input node, n-well on the output node
-* 10u/0.45u ng=2: about 1.5 kohm at |vgs| 1.7 V, so rc well under the 19 ns transfer
+* 10u/0.45u ng=2: 1.1 kohm at |vgs| 1.6 V (ron_hv_pmos_tt, 11.3 kohm um; slow 11.7),
+* so the transfer rc of 2.8 ns fits the 19 ns window several times
 xsa1 a1 g_sa1 vdd a1 sg13_hv_pmos w=10u l=0.45u ng=2 ad=1.9p as=3.4p pd=10.8u ps=21.4u
 xsa2 a2 g_sa2 a1 a2 sg13_hv_pmos w=10u l=0.45u ng=2 ad=1.9p as=3.4p pd=10.8u ps=21.4u
 xsa3 a3 g_sa3 a2 a3 sg13_hv_pmos w=10u l=0.45u ng=2 ad=1.9p as=3.4p pd=10.8u ps=21.4u

@@ -1,5 +1,6 @@
-* output pair: about 600 ohm a segment, 150 ohm a phase with all four on,
-* both well below the transfer switch in series
+* output pair: 283 ohm pull-up, 198 ohm pull-down a segment at slow
+* (ron_drivers: lv pmos 2830, lv nmos 793 ohm um), well below the
+* 1.1 kohm transfer switch in series even with one segment
 .subckt drv_segment pg ng out vdd vss
 xp out pg vdd vdd sg13_lv_pmos w=10u l=0.13u ng=4 ad=1.7p as=2.5p pd=11u ps=16u
 xn out ng vss vss sg13_lv_nmos w=4u l=0.13u ng=2 ad=0.76p as=1.36p pd=4.8u ps=9.4u

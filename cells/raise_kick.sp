@@ -1,11 +1,11 @@
-* raise_kick: windows to kick lines on vg2, and the line states sensed back
 .subckt kick_line w k kh vg2 vdd vss
 * lv complement for the shifter
 xpi wb w vdd vdd sg13_lv_pmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u
 xni wb w vss vss sg13_lv_nmos w=0.5u l=0.13u ad=0.17p as=0.17p pd=1.68u ps=1.68u
 
 * cross-coupled shifter, x = not w on vg2
-* pull-downs 4x the loads so they win at 1.08 V gate drive, slow and cold
+* pull-downs 4x the loads so they win at 1.08 V gate drive; switches down to
+* vg2 = 1.01 V at slow (level_shifter_vmin), 2.4 ns at 2.64 V (level_shifter)
 xn1 x w vss vss sg13_hv_nmos w=2u l=0.45u ad=0.68p as=0.68p pd=4.68u ps=4.68u
 xn2 y wb vss vss sg13_hv_nmos w=2u l=0.45u ad=0.68p as=0.68p pd=4.68u ps=4.68u
 xp1 x y vg2 vg2 sg13_hv_pmos w=0.5u l=0.45u ad=0.17p as=0.17p pd=1.68u ps=1.68u
