@@ -59,9 +59,6 @@ xra vg2 k1 a1 vg2 sg13_hv_pmos w=4u l=0.45u ad=1.36p as=1.36p pd=8.68u ps=8.68u
 xrb vg2 k2 b1 vg2 sg13_hv_pmos w=4u l=0.45u ad=1.36p as=1.36p pd=8.68u ps=8.68u
 xcr vg2 vss cap_cmim w=57.7u l=57.7u
 
-* start-up: holds vg2 at vdd until a2 has risen, so the kick buffers run
-* before the pump does
-xpre vg2 a2 vdd vg2 sg13_hv_pmos w=1u l=1u ad=0.34p as=0.34p pd=2.68u ps=2.68u
 
 * estimated wire loads
 xwa1 a1 vss cparasitic c=40f

@@ -28,7 +28,15 @@ xnh kh ks vss vss sg13_lv_nmos w=0.5u l=0.13u ad=0.17p as=0.17p pd=1.68u ps=1.68
 xwk k vss cparasitic c=50f
 .ends kick_line
 
-.subckt raise_kick w1 w2 vg2 k1 k2 k1h k2h vdd vss
+.subckt raise_kick w1 w2 boot vg2 k1 k2 k1h k2h vdd vss
 x1 w1 k1 k1h vg2 vdd vss kick_line
 x2 w2 k2 k2h vg2 vdd vss kick_line
+
+* start-up: while boot is high vg2 is held at vdd, so the shifters switch
+* before the pump can lift vg2. afterwards the gate sits on vg2 and the
+* switch is off both ways. 10 um, because until the shifters run both
+* rectifiers are on and tie vg2 to a1 and b1.
+xpre vg2 pre vdd vg2 sg13_hv_pmos w=10u l=0.45u ng=2 ad=1.9p as=3.4p pd=10.8u ps=21.4u
+xpd pre boot vss vss sg13_hv_nmos w=1u l=0.45u ad=0.34p as=0.34p pd=2.68u ps=2.68u
+xpu pre boot vg2 vg2 sg13_hv_pmos w=0.5u l=0.45u ad=0.17p as=0.17p pd=1.68u ps=1.68u
 .ends raise_kick

@@ -1,17 +1,16 @@
 .subckt raise vdd vss en mode clk_fast clk_hold vout
-xctrl en mode clk_fast clk_hold clk run full dis vdd vss raise_ctrl
+xctrl en mode clk_fast clk_hold clk run full dis boot vdd vss raise_ctrl
 xclkgen clk run d1 d2 k1h k2h p1 p2 w1 w2 off_a1 off_b1 vdd vss raise_clkgen
 xdrv p1 p2 full d1 d2 vdd vss raise_drv
-xkick w1 w2 vg2 k1 k2 k1h k2h vdd vss raise_kick
+xkick w1 w2 boot vg2 k1 k2 k1h k2h vdd vss raise_kick
 xcore d1 d2 k1 k2 off_a1 off_b1 vg2 vout a2 a4 vdd vss raise_core
 xdis vout dis a2 a4 vss raise_dis
 
-* estimated wire loads: pin routes of about 0.5 mm from the digital part,
-* and nets between blocks
-xwen en vss cparasitic c=100f
-xwmode mode vss cparasitic c=100f
-xwcf clk_fast vss cparasitic c=100f
-xwch clk_hold vss cparasitic c=100f
+* estimated wire loads: pin routes and nets between blocks
+xwen en vss cparasitic c=20f
+xwmode mode vss cparasitic c=20f
+xwcf clk_fast vss cparasitic c=20f
+xwch clk_hold vss cparasitic c=20f
 xwclk clk vss cparasitic c=10f
 xwp1 p1 vss cparasitic c=20f
 xwp2 p2 vss cparasitic c=20f

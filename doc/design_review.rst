@@ -131,8 +131,9 @@ Second review
        en low hides this.
      - A timeout (four long-channel inverters after the window closes) stands
        in for the kick-line sense in each step and in the stage-1
-       auxiliaries, and a small PMOS from vdd holds vg2 near vdd until a2 has
-       risen, so the level shifters run before the pump does.
+       auxiliaries. A small PMOS from vdd holds vg2 at vdd for the first 16
+       counted clk_fast cycles (the controller's boot output), so the level
+       shifters switch before the pump can lift vg2.
      - Every bench ramps the supply from 0 V with vg2 and the kick lines at
        0 V; ``fast_load`` at every corner gives ``startup_us``.
    * - S2

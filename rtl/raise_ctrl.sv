@@ -6,7 +6,8 @@ module raise_ctrl (
   output logic clk,
   output logic run,
   output logic full,
-  output logic dis
+  output logic dis,
+  output logic boot
 );
 
   logic       run_meta;
@@ -43,5 +44,9 @@ module raise_ctrl (
   assign clk  = (clk_fast && fast_on) || (clk_hold && hold_on);
   assign full = !hold_on;
   assign dis  = !en;
+
+  // vg2 is held at vdd for the first 32 counted cycles, so the kick level
+  // shifters run before the pump can lift vg2
+  assign boot = run && (count < 8'd32);
 
 endmodule

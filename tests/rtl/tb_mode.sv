@@ -9,7 +9,7 @@ module tb_mode;
   localparam int START_EDGES = 130;
 
   logic en = 0, mode = 0, clk_fast = 0, clk_hold = 0;
-  wire  clk, run, full, dis;
+  wire  clk, run, full, dis, boot;
 
   raise_ctrl dut (.*);
 

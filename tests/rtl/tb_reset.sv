@@ -3,7 +3,7 @@
 module tb_reset;
 
   logic en = 1'bx, mode = 1'bx, clk_fast = 1'bx, clk_hold = 1'bx;
-  wire  clk, run, full, dis;
+  wire  clk, run, full, dis, boot;
 
   raise_ctrl dut (.*);
 
@@ -45,11 +45,11 @@ module tb_reset;
       #1;
       if (watching) begin
         // reduction xor, because $isunknown of a wire concatenation is wrong in this simulator
-        check(^{clk, run, full, dis} !== 1'bx,
-              $sformatf("unknown output clk=%b run=%b full=%b dis=%b", clk, run, full, dis));
+        check(^{clk, run, full, dis, boot} !== 1'bx,
+              $sformatf("unknown output clk=%b run=%b full=%b dis=%b boot=%b", clk, run, full, dis, boot));
         if (disabled)
-          check({clk, run, full, dis} === 4'b0011,
-                $sformatf("disabled outputs clk=%b run=%b full=%b dis=%b", clk, run, full, dis));
+          check({clk, run, full, dis, boot} === 5'b00110,
+                $sformatf("disabled outputs clk=%b run=%b full=%b dis=%b boot=%b", clk, run, full, dis, boot));
       end
     end
   end

@@ -28,7 +28,7 @@ discharges the rail through a stack of three sg13_hv NMOS.
 
 | block | file | content |
 |---|---|---|
-| ctrl | `rtl/raise_ctrl.sv` | start-up synchronizer and counter, glitch-free clock switch; synthesised to kit cells |
+| ctrl | `rtl/raise_ctrl.sv` | start-up synchronizer and counter, boot window for vg2, glitch-free clock switch; synthesised to kit cells |
 | clkgen | `cells/raise_clkgen.sp` | non-overlapping plate phases and nested kick windows, each step gated by a sensed level |
 | drv | `cells/raise_drv.sp` | four lv segments a phase, three parked in high impedance in hold mode |
 | kick | `cells/raise_kick.sp` | hv level shifters and line buffers on vg2, line sense back to vdd |

@@ -9,7 +9,13 @@ only through its source-to-well diode. With a diode drop near 0.8 V when
 cold, each stage gains about 0.3 V, which the load takes. The clock
 generator's timeout kept the phases running, but nothing lifted vg2.
 
-Fix: a 1/1 um hv PMOS from vdd to vg2 with its gate on a2 holds vg2 near
-vdd until a2 has risen, so the shifters switch from the first cycles and the
-kicks lift vg2 further. Once a2 rests near 2 vdd the device is off in both
-directions.
+First fix: a 1/1 um hv PMOS from vdd to vg2 with its gate on a2, meant to
+hold vg2 near vdd until a2 had risen. It passed a dev run that started from
+an operating point, but failed the sign-off bench at slow (vout 0.46 V after
+5 us): with the supply ramped from 0 V, a2 sat near 0.5 V, which left the
+PMOS below its 0.77 V threshold.
+
+Fix: the controller has a boot output, high for the first 16 counted
+clk_fast cycles (0.8 us). While it is high an hv NMOS pulls the gate of the
+1/1 um PMOS to ground and vg2 is held at vdd; afterwards an hv PMOS ties that
+gate to vg2 and the device is off both ways, with no static current.

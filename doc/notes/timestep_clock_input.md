@@ -1,17 +1,15 @@
-# Timestep too small on clk_fast
+# Timestep too small after clock edges
 
-Seen three times in whole-circuit runs: no_load at tt with loose tolerances
-(reltol 2e-3, abstol 1e-9, vntol 1e-5) at 2.84 us, hold_load at tt at
-2.49 us, and fast_load at the fast corner at 0.71 us. Each time ngspice
-stopped with "timestep too small" on node clk_fast, a few nanoseconds after
-a clock edge.
+Seen in five whole-circuit runs with reltol relaxed to 2e-3: no_load and
+hold_load at tt, fast_load at tt and at the fast corner, and the planted
+fault at tt. Each time ngspice stopped with "timestep too small", a few
+nanoseconds after a clk_fast edge, naming node clk_fast. The fast-corner
+and tt cases repeated exactly from their decks.
 
-Cause: the clock pins had only the gate capacitance of the first cells, about
-20 fF, behind the 50 Ohm source, a time constant near 1 ps. The fast-corner
-case repeated exactly from its deck.
+Tried without effect: a 100 fF load on each input pin (the tt deck then
+failed at 1.06 us), a 1 GOhm shunt on every node, maxord=2, itl4=40, and
+plain capacitors in place of the kick MIMs.
 
-Fix: each input pin carries the estimated load of its route from the
-transceiver's digital part (100 fF, about 0.5 mm), and every node has a
-1 GOhm shunt (rshunt), which loads the rail by a few nanoamperes. With these
-the fast-corner deck runs past the failing point at reltol 2e-3. Tightening
-reltol to 1e-3 alone also cleared it, at 40% more CPU time.
+Fix: the kit's default reltol of 1e-3 with gear integration. Both repeating
+decks then ran past their failing points, at about 30% more CPU time. The
+1 GOhm shunt (rshunt) is kept; it loads the rail by a few nanoamperes.
