@@ -22,6 +22,7 @@ sizing:
 	python3 sizing/make_tables.py
 
 test: build
+	python3 -m pytest --version >/dev/null 2>&1 || python3 -m pip install --quiet pytest
 	python3 -m pytest -q tests
 
 # one bench at one corner, no mismatch samples: make fast_load CORNER=slow

@@ -27,7 +27,9 @@ xdut vdd 0 en mode clk_fast clk_hold vout raise
 cload vout 0 20p
 iload vout 0 pwl(0 0 {t_en} 0 {t_en+10n} {i_load})
 
-.tran 1n 5u
+* 0.25 ns maximum step: a longer step into the gate-to-well diode turn-on
+* after a plate edge leaves ngspice stuck (timestep too small)
+.tran 1n 5u 0 0.25n
 
 .control
 save v(vdd) i(vsup) v(vout) v(en) v(xdut.vg2) v(xdut.k1) v(xdut.k2)

@@ -22,7 +22,9 @@ rmo mo mode 50
 xdut vdd 0 en mode clk_fast clk_hold vout raise
 cload vout 0 20p
 
-.tran 1n 7.5u
+* 0.25 ns maximum step: a longer step into the gate-to-well diode turn-on
+* after a plate edge leaves ngspice stuck (timestep too small)
+.tran 1n 7.5u 0 0.25n
 
 .control
 save all @n.xdut.xdis.xn1.nsg13_hv_nmos[ids]

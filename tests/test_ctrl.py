@@ -69,7 +69,7 @@ def icarus_cells():
 
 def simulate(bench, sources, name):
     image = BUILD / f"{name}.vvp"
-    compiled = run([tool("iverilog"), "-g2012", "-o", str(image), str(BENCHES / f"{bench}.sv")]
+    compiled = run([tool("iverilog"), "-g2012", "-I", str(BENCHES), "-o", str(image), str(BENCHES / f"{bench}.sv")]
                    + [str(source) for source in sources])
     assert compiled.returncode == 0, f"{bench} does not compile"
     result = run([tool("vvp"), "-n", str(image)])

@@ -13,17 +13,9 @@ module tb_mode;
 
   raise_ctrl dut (.*);
 
-  int passed = 0, failed = 0;
   integer seed = 7;
 
-  task automatic check(input bit ok, input string what);
-    if (ok) begin
-      passed++;
-    end else begin
-      failed++;
-      if (failed <= 50) $display("FAIL %0.3f ns: %s", $realtime, what);
-    end
-  endtask
+`include "tally.svh"
 
   function automatic real random_delay(input int tenths);
     return ($unsigned($random(seed)) % tenths) / 10.0 + 0.07;

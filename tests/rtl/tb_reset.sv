@@ -7,17 +7,9 @@ module tb_reset;
 
   raise_ctrl dut (.*);
 
-  int passed = 0, failed = 0;
   integer seed = 11;
 
-  task automatic check(input bit ok, input string what);
-    if (ok) begin
-      passed++;
-    end else begin
-      failed++;
-      if (failed <= 50) $display("FAIL %0.3f ns: %s", $realtime, what);
-    end
-  endtask
+`include "tally.svh"
 
   // clocks and mode, each may be stopped at x
   bit fast_running = 0, hold_running = 0, mode_random = 0;

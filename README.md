@@ -73,5 +73,5 @@ From a fresh clone, with the kit in `$PDK_ROOT`:
 | `make signoff` | the whole sign-off run |
 | `make sizing` | rebuilds the sizing tables in `sizing/tables` from the decks in `sizing/` |
 
-The tests need pytest (`python3 -m pip install pytest`); `.ci/run` installs
-everything it uses.
+`make test` installs pytest if it is missing; `.ci/run` installs everything
+it uses.

@@ -1,19 +1,22 @@
 # Timestep too small after clock edges
 
-Seen in five whole-circuit runs with reltol relaxed to 2e-3: no_load and
-hold_load at tt, fast_load at tt and at the fast corner, and the planted
-fault at tt. Each time ngspice stopped with "timestep too small", a few
-nanoseconds after a clk_fast edge, naming node clk_fast. The fast-corner
-and tt cases repeated exactly from their decks.
+Seen in most whole-circuit runs at one corner or another: ngspice stopped
+with "timestep too small" 2 to 3 ns after a clk_fast edge, naming node
+clk_fast. The failing points repeated exactly from their decks.
 
-Tried on the repeating tt deck, without effect: a 100 fF load on each
-input pin, a 1 GOhm shunt on every node (also without it), maxord=2,
-itl4=40, gmin=1e-11, and plain capacitors in place of the kick MIMs. The
-kit's default reltol of 1e-3 cleared the tt and fast-corner fast_load decks,
-but no_load at the fast corner then stopped the same way at 3.21 us.
+Cause: about 2 ns after a clock edge a plate falls in a fraction of a
+nanosecond, and the switch gates on that node lag behind their off
+auxiliaries. Each gate then rises up to 0.47 V above its n-well (the
+g1_overshoot figures of fast_load), so the gate-to-well junction turns on
+every cycle at ten switches. Large steps into that exponential turn-on do
+not converge.
 
-Cleared the tt deck: a 0.25 ns maximum step, and abstol tightened from
-1e-12 to 1e-13 A. The latter costs no CPU time there.
+Tried without effect: a 100 fF load on each input pin, a 1 GOhm shunt on
+every node, maxord=2, itl4=40, gmin=1e-11, plain capacitors in place of the
+kick MIMs, an ideal clock source, and abstol 1e-13 (worse: four of nine runs
+stopped). reltol 2e-3 made it more frequent.
 
-Fix: gear integration with reltol 1e-3 and abstol 1e-13, and a 1 GOhm shunt
-on every node (rshunt, a few nanoamperes of load on the rail).
+Fix: gear integration at the kit's default tolerances, a 1 GOhm shunt on
+every node (a few nanoamperes on the rail), and a 0.25 ns maximum step in
+every bench. The overshoot itself misses the 0.3 V that the design review
+set for the stage-1 gates (R10) and stays open there.
