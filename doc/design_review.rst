@@ -103,6 +103,10 @@ First review
      - A stage-1 off auxiliary gated from the lv window alone turns on before
        the kick line has risen and lifts g1 above a1.
      - Its gate is the OR of the window and the not-yet-ready kick line.
+       Open: the sign-off benches still show 0.45 to 0.47 V of overshoot at
+       the slow and fast corners. It comes from the plate's fast falling
+       edge, which no auxiliary of this size can follow, and the same
+       junction turns on at every switch.
      - ``fast_load`` (unjudged ``g1_overshoot_v_a``, ``g1_overshoot_v_b``).
    * - R11
      - minor

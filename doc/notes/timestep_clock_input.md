@@ -13,10 +13,13 @@ not converge.
 
 Tried without effect: a 100 fF load on each input pin, a 1 GOhm shunt on
 every node, maxord=2, itl4=40, gmin=1e-11, plain capacitors in place of the
-kick MIMs, an ideal clock source, and abstol 1e-13 (worse: four of nine runs
-stopped). reltol 2e-3 made it more frequent.
+kick MIMs, an ideal clock source, abstol 1e-13 (four of nine runs stopped),
+and a 0.25 ns maximum step with gear (two of nine runs stopped). reltol 2e-3
+made it more frequent.
 
-Fix: gear integration at the kit's default tolerances, a 1 GOhm shunt on
-every node (a few nanoamperes on the rail), and a 0.25 ns maximum step in
-every bench. The overshoot itself misses the 0.3 V that the design review
-set for the stage-1 gates (R10) and stays open there.
+Fix: trapezoidal integration with a 0.25 ns maximum step and a 1 GOhm shunt
+on every node (a few nanoamperes on the rail). Four decks that had stopped
+under gear (fast_load at tt, at the fast corner and in one mismatch sample,
+hold_load at the fast corner) ran past their failing points with it. The
+overshoot itself misses the 0.3 V that the design review set for the
+stage-1 gates (R10) and stays open there.
