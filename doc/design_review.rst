@@ -89,7 +89,11 @@ First review
      - major
      - The whole-circuit transients are long enough to push the sign-off run
        past its time budget.
-     - Runs are timed and windows kept short, never the design.
+     - Runs are timed and windows kept short, never the design. Open: the
+       controller's 45 cells (about 650 transistors) triple the cost of every
+       Newton iteration, and fast_load at tt takes about 820 s on one thread
+       against the 300 s aim; the whole sign-off run takes about an hour on
+       eight cores.
      - CI prints the CPU time of every ngspice run and the wall time of the
        whole sign-off run.
    * - R9
