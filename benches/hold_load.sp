@@ -30,9 +30,9 @@ xdut vdd 0 en mode clk_fast clk_hold vout raise
 cload vout 0 20p
 iload vout 0 pwl(0 0 {t_en} 0 {t_en+10n} 50u {t_hold} 50u {t_hold+10n} 5u {t_return} 5u {t_return+10n} 50u)
 
-* 0.25 ns maximum step: a longer step into the gate-to-well diode turn-on
+* 0.2 ns maximum step: a longer step into the gate-to-well diode turn-on
 * after a plate edge leaves ngspice stuck (timestep too small)
-.tran 1n 15.5u 0 0.25n
+.tran 1n 15.5u 0 0.2n
 
 .control
 save v(vdd) i(vsup) v(vout) v(en) v(mode) v(xdut.d1) v(xdut.d2)

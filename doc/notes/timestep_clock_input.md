@@ -20,6 +20,8 @@ made it more frequent.
 Fix: trapezoidal integration with a 0.25 ns maximum step and a 1 GOhm shunt
 on every node (a few nanoamperes on the rail). Four decks that had stopped
 under gear (fast_load at tt, at the fast corner and in one mismatch sample,
-hold_load at the fast corner) ran past their failing points with it. The
+hold_load at the fast corner) ran past their failing points with it. In the
+next full sign-off run hold_load still stopped at the fast corner (4.91 us),
+so that bench has a 0.2 ns limit; it then ran through at all three corners. The
 overshoot itself misses the 0.3 V that the design review set for the
 stage-1 gates (R10) and stays open there.
