@@ -36,23 +36,6 @@ discharges the rail through a stack of three sg13_hv NMOS.
 | dis | `cells/raise_dis.sp` | three stacked hv NMOS, cascode gates on a2 and a4 |
 | raise | `cells/raise_top.sp` | the top level that benches include |
 
-## Ports
-
-| port | direction | level | function |
-|---|---|---|---|
-| vdd | supply | 1.08 to 1.32 V | all blocks |
-| vss | ground | 0 V | substrate and returns |
-| en | input | vdd logic | 1 runs the pump; 0 stops it and discharges vout (asynchronous) |
-| mode | input | vdd logic | 1 fast, 0 hold; fast is forced for the first 128 clk_fast cycles after enable |
-| clk_fast | input | vdd logic | 20 MHz |
-| clk_hold | input | vdd logic | 2 MHz |
-| vout | output | up to 5 vdd | the rail, 20 pF external load |
-
-Mode must be high for at least 1.5 us before the load rises above the
-hold-mode 5 uA. The clock switch needs up to two clk_hold periods and three
-clk_fast periods to hand over, and hold mode supplies only the hold load
-until then.
-
 ## Results
 
 Figures from the whole-circuit benches on the schematic (estimated wire
@@ -81,10 +64,27 @@ In that run the hold-mode bench stopped at the fast corner (ngspice:
 "timestep too small" 4.9 us into the run). Its step limit was then cut from
 0.25 ns to 0.2 ns, and the hold-mode figures in the table come from that deck
 at all three corners, run by ngspice from the decks that signoff writes and
-measured by `python3 -m raise_meas.hold_load`. The hold-mode ripple is taken while Vout is still
-settling toward its hold level, so it includes that drift. The model, the
+measured by `python3 -m raise_meas.hold_load`. The hold-mode ripple is
+taken while Vout is still settling toward its hold level, so it includes that drift. The model, the
 logic bench and the controller's flow are not built yet; their rows stand in
 `signoff/pending`.
+
+## Ports
+
+| port | direction | level | function |
+|---|---|---|---|
+| vdd | supply | 1.08 to 1.32 V | all blocks |
+| vss | ground | 0 V | substrate and returns |
+| en | input | vdd logic | 1 runs the pump; 0 stops it and discharges vout (asynchronous) |
+| mode | input | vdd logic | 1 fast, 0 hold; fast is forced for the first 128 clk_fast cycles after enable |
+| clk_fast | input | vdd logic | 20 MHz |
+| clk_hold | input | vdd logic | 2 MHz |
+| vout | output | up to 5 vdd | the rail, 20 pF external load |
+
+Mode must be high for at least 1.5 us before the load rises above the
+hold-mode 5 uA. The clock switch needs up to two clk_hold periods and three
+clk_fast periods to hand over, and hold mode supplies only the hold load
+until then.
 
 ## Use
 
