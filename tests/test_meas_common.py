@@ -18,8 +18,18 @@ CASES = Path(__file__).resolve().parent / "cases"
 
 # ngspice output
 
-def test_real_ngspice_binary_raw():
-    waves = read_raw(CASES / "ngspice" / "pulse.raw")
+@pytest.fixture(scope="module")
+def pulse_run(tmp_path_factory):
+    # the deck runs in a scratch folder, so no waveform file is kept in the tree
+    folder = tmp_path_factory.mktemp("pulse")
+    deck = CASES / "ngspice" / "pulse.sp"
+    result = subprocess.run(["ngspice", "-b", str(deck)], cwd=folder, capture_output=True, text=True)
+    assert result.returncode == 0, result.stdout[-2000:] + result.stderr[-2000:]
+    return folder
+
+
+def test_real_ngspice_binary_raw(pulse_run):
+    waves = read_raw(pulse_run / "pulse.raw")
     assert waves.names() == ["idd", "vdd", "xdut.xcore.n"]
     assert np.ptp(np.diff(waves.time)) > 0
     window = Window(waves.time, 0, 20e-9)
@@ -31,8 +41,8 @@ def test_real_ngspice_binary_raw():
     assert list(rising) == [True, False, True, False]
 
 
-def test_real_ngspice_par():
-    params = read_par(CASES / "ngspice" / "pulse.par")
+def test_real_ngspice_par(pulse_run):
+    params = read_par(pulse_run / "pulse.par")
     assert params["t_meas"] == 0
     assert params["t_stop"] == 20e-9
 
