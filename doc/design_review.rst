@@ -1,12 +1,12 @@
 RAISE design review
 ===================
 
-The plan was reviewed before design work by reviewers who had only the
-specification and the plan, and again after a second reading of the plan.
-Each row gives the failing case, its severity, the fix that the circuit
-carries (or the reason for none) and the run that covers it. Runs are named
-as ``bench`` at a corner of ``signoff/raise.toml``; figures that a bench prints
-but no row judges are marked unjudged.
+The plan went through a design review before design work, against the
+specification and the locked rows, and a second reading of the plan later
+added three cases. Each row gives the failing case, its severity, the fix
+that the circuit carries (or the reason for none) and the run that covers
+it. Runs are named as ``bench`` at a corner of ``signoff/raise.toml``;
+figures that a bench prints but no row judges are marked unjudged.
 
 First review
 ------------
