@@ -59,7 +59,6 @@ xra vg2 k1 a1 vg2 sg13_hv_pmos w=4u l=0.45u ad=1.36p as=1.36p pd=8.68u ps=8.68u
 xrb vg2 k2 b1 vg2 sg13_hv_pmos w=4u l=0.45u ad=1.36p as=1.36p pd=8.68u ps=8.68u
 xcr vg2 vss cap_cmim w=57.7u l=57.7u
 
-
 * estimated wire loads
 xwa1 a1 vss cparasitic c=40f
 xwa2 a2 vss cparasitic c=40f

@@ -39,10 +39,11 @@ discharges the rail through a stack of three sg13_hv NMOS.
 ## Results
 
 Figures from the whole-circuit benches on the schematic (estimated wire
-loads, no extraction yet), from one `signoff run signoff/raise.toml` of this
-revision's circuit through `.ci/run`; `build/signoff/raise/spec/table.md` holds
-the full table. The slow corner is ss, 1.08 V, -40 C with cap bcs; the fast
-corner is ff, 1.32 V, 85 C with cap wcs.
+loads, no extraction yet), from `signoff run signoff/raise.toml` through
+`.ci/run` in a clean clone of commit 6fc04fe, whose verdict was SIGNOFF OPEN;
+`build/signoff/raise/spec/table.md` holds the full table. The slow corner is
+ss, 1.08 V, -40 C with cap bcs; the fast corner is ff, 1.32 V, 85 C with cap
+wcs.
 
 | row | limit | tt | slow | fast |
 |---|---|---|---|---|
@@ -54,20 +55,15 @@ corner is ff, 1.32 V, 85 C with cap wcs.
 | supply power, fast mode, 50 uA | at most 900 uW (tt) | 450 uW | 380 uW | 540 uW |
 | Vout, hold mode, 5 uA | at least 3.2 V | 4.68 V | 3.98 V | 5.34 V |
 | ripple, hold mode, 5 uA | at most 120 mV | 47 mV | 52 mV | 46 mV |
-| supply power, hold mode, 5 uA | at most 100 uW, stretch 60 uW (tt) | 50.7 uW | 42.8 uW | 62.2 uW |
+| supply power, hold mode, 5 uA | at most 100 uW, stretch 60 uW (tt) | 50.6 uW | 42.7 uW | 62.2 uW |
 | Vout, 50 uA 1.5 us after mode rises | at least 3.2 V | 4.84 V | 4.16 V | 5.49 V |
 | no-load Vout over vdd | at least 4.5 | 4.74 | 4.72 | 4.75 |
 | discharge to 0.2 V | at most 2 us | 0.19 us | 0.29 us | 0.17 us |
 | largest device voltage | at most 3.3 V | 2.85 V | 2.46 V | 3.15 V |
 
-In that run the hold-mode bench stopped at the fast corner (ngspice:
-"timestep too small" 4.9 us into the run). Its step limit was then cut from
-0.25 ns to 0.2 ns, and the hold-mode figures in the table come from that deck
-at all three corners, run by ngspice from the decks that signoff writes and
-measured by `python3 -m raise_meas.hold_load`. The hold-mode ripple is
-taken while Vout is still settling toward its hold level, so it includes that drift. The model, the
-logic bench and the controller's flow are not built yet; their rows stand in
-`signoff/pending`.
+The hold-mode ripple is taken while Vout is still settling toward its hold
+level, so it includes that drift. The model, the logic bench and the
+controller's flow are not built yet; their rows stand in `signoff/pending`.
 
 ## Ports
 
