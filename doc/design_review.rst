@@ -91,7 +91,7 @@ First review
        past its time budget.
      - Runs are timed and windows kept short, never the design. Open: the
        controller's 45 cells (about 650 transistors) triple the cost of every
-       Newton iteration, and fast_load at tt takes about 820 s on one thread
+       Newton iteration, and fast_load at tt takes 820 to 1060 s on one thread
        against the 300 s aim; the whole sign-off run takes about an hour on
        eight cores.
      - CI prints the CPU time of every ngspice run and the wall time of the
