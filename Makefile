@@ -1,22 +1,44 @@
 CONFIG := signoff/raise.toml
 CORNER ?= tt
-STDCELL_LIB := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_typ_1p20V_25C.lib
+STDCELL := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell
+STDCELL_LIB := $(STDCELL)/lib/sg13g2_stdcell_typ_1p20V_25C.lib
 
-.PHONY: all build ctrl sizing test fast_load hold_load no_load signoff pending clean
+.PHONY: all build ctrl ctrl_power layout sizing test fast_load hold_load no_load core_load signoff pending clean
 
 all: build
 
-build: ctrl
+build: ctrl layout
 
-ctrl: build/ctrl/raise_ctrl.sp
+ctrl: build/ctrl/raise_ctrl.sp build/ctrl/raise_ctrl.vvp build/ctrl/raise_ctrl_cells.sp
 
 build/ctrl/raise_ctrl.v: rtl/raise_ctrl.sv rtl/raise_ctrl.ys
 	mkdir -p build/ctrl
 	ln -sfn $(STDCELL_LIB) build/ctrl/stdcell.lib
 	TMPDIR=/tmp yosys -q -l build/ctrl/yosys.log -s rtl/raise_ctrl.ys
 
-build/ctrl/raise_ctrl.sp: build/ctrl/raise_ctrl.v scripts/cells_to_spice.py
-	python3 scripts/cells_to_spice.py build/ctrl/raise_ctrl.v $@
+# transistor level, for ctrl_power
+build/ctrl/raise_ctrl_cells.sp: build/ctrl/raise_ctrl.v scripts/cells_to_spice.py
+	python3 scripts/cells_to_spice.py --name raise_ctrl_cells build/ctrl/raise_ctrl.v $@
+
+# event-driven, for the whole-circuit benches
+build/ctrl/raise_ctrl.sp: build/ctrl/raise_ctrl.v build/ctrl/raise_ctrl.vvp scripts/cosim_to_spice.py
+	python3 scripts/cosim_to_spice.py build/ctrl/raise_ctrl.v $(CURDIR)/build/ctrl/raise_ctrl.vvp $@
+
+# icarus rejects ifnone on edge-sensitive paths; every path delay in the
+# models is zero, so the keyword is dropped in a build copy
+build/ctrl/sg13g2_stdcell_icarus.v: $(STDCELL)/verilog/sg13g2_stdcell.v
+	mkdir -p build/ctrl
+	sed -E 's/^\s*ifnone\s*$$//' $< > $@
+
+# the kit's timescale comes first so that the netlist inherits it
+build/ctrl/raise_ctrl.vvp: build/ctrl/raise_ctrl.v build/ctrl/sg13g2_stdcell_icarus.v
+	iverilog -g2012 -s raise_ctrl -o $@ build/ctrl/sg13g2_stdcell_icarus.v $(STDCELL)/verilog/sg13g2_udp.v build/ctrl/raise_ctrl.v
+
+# the core's layout, and its well junctions in cells/raise_core_wells.sp
+layout: build/layout/raise_core.gds
+
+build/layout/raise_core.gds: layout/raise_core.py
+	python3 layout/raise_core.py
 
 sizing:
 	python3 sizing/make_tables.py
@@ -26,8 +48,12 @@ test: build
 	python3 -m pytest -q tests
 
 # one bench at one corner, no mismatch samples: make fast_load CORNER=slow
-fast_load hold_load no_load: build
+fast_load hold_load no_load ctrl_power: build
 	signoff sim $(CONFIG) $@ --corner $(CORNER) --samples 0
+
+# the drawn core with the schematic blocks around it: make core_load CORNER=slow
+core_load: build
+	signoff sim signoff/raise_core.toml $@ --corner $(CORNER) --samples 0
 
 signoff: build
 	signoff run $(CONFIG)

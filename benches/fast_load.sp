@@ -1,24 +1,24 @@
 fast_load: enable in fast mode at 50 uA
 .include $ROOT/cells/raise_top.sp
 
-.param t_en=0.1u t_meas=4.5u t_stop=5u i_load=50u
+.param t_en=0.1u t_meas=5u t_stop=6u i_load=50u
 .csparam vdd_p={vdd}
 .csparam t_en={t_en}
 .csparam t_meas={t_meas}
 .csparam t_stop={t_stop}
 .csparam i_load={i_load}
 
-* supply ramps up with en, so vg2 and the kick lines start from 0 V
+* supply ramps up first, so vg2 and the kick lines start from 0 V
 vsup vdd 0 pwl(0 0 {t_en} {vdd})
 
-* clocks and controls through 50 ohm, 200 ps edges
-vcf cf 0 pulse(0 {vdd} 10n 0.2n 0.2n 24.8n 50n)
+* clocks and controls through 50 ohm, 200 ps edges, from the settled supply
+vcf cf 0 pulse(0 {vdd} {t_en+10n} 0.2n 0.2n 24.8n 50n)
 rcf cf clk_fast 50
-vch ch 0 pulse(0 {vdd} 10n 0.2n 0.2n 249.8n 500n)
+vch ch 0 pulse(0 {vdd} {t_en+10n} 0.2n 0.2n 249.8n 500n)
 rch ch clk_hold 50
 ven en0 0 pwl(0 0 {t_en} 0 {t_en+0.2n} {vdd})
 ren en0 en 50
-vmo mo 0 {vdd}
+vmo mo 0 pwl(0 0 {t_en} 0 {t_en+0.2n} {vdd})
 rmo mo mode 50
 
 xdut vdd 0 en mode clk_fast clk_hold vout raise
@@ -27,38 +27,33 @@ xdut vdd 0 en mode clk_fast clk_hold vout raise
 cload vout 0 20p
 iload vout 0 pwl(0 0 {t_en} 0 {t_en+10n} {i_load})
 
-* 0.25 ns maximum step: a longer step into the gate-to-well diode turn-on
-* after a plate edge leaves ngspice stuck (timestep too small)
-.tran 1n 5u 0 0.25n
+* 0.25 ns maximum step: a longer step into a junction turn-on after a plate
+* edge can leave ngspice stuck (timestep too small)
+.tran 1n {t_stop} 0 0.25n
 
 .control
 save v(vdd) i(vsup) v(vout) v(en) v(xdut.vg2) v(xdut.k1) v(xdut.k2)
-save v(xdut.xcore.a1) v(xdut.a2) v(xdut.xcore.a3) v(xdut.a4)
-save v(xdut.xcore.b1) v(xdut.xcore.b2) v(xdut.xcore.b3) v(xdut.xcore.b4)
+save v(xdut.a1) v(xdut.a2) v(xdut.a3) v(xdut.a4) v(xdut.b1) v(xdut.b2) v(xdut.b3) v(xdut.b4)
 save v(xdut.xcore.g_sa1) v(xdut.xcore.g_sa2) v(xdut.xcore.g_sa3) v(xdut.xcore.g_sa4) v(xdut.xcore.g_sao)
 save v(xdut.xcore.g_sb1) v(xdut.xcore.g_sb2) v(xdut.xcore.g_sb3) v(xdut.xcore.g_sb4) v(xdut.xcore.g_sbo)
-save @n.xdut.xcore.xsa1.nsg13_hv_pmos[ise] @n.xdut.xcore.xsa2.nsg13_hv_pmos[ise]
-save @n.xdut.xcore.xsa3.nsg13_hv_pmos[ise] @n.xdut.xcore.xsa4.nsg13_hv_pmos[ise]
-save @n.xdut.xcore.xsao.nsg13_hv_pmos[ise] @n.xdut.xcore.xsb1.nsg13_hv_pmos[ise]
-save @n.xdut.xcore.xsb2.nsg13_hv_pmos[ise] @n.xdut.xcore.xsb3.nsg13_hv_pmos[ise]
-save @n.xdut.xcore.xsb4.nsg13_hv_pmos[ise] @n.xdut.xcore.xsbo.nsg13_hv_pmos[ise]
-save @n.xdut.xcore.xra.nsg13_hv_pmos[ise] @n.xdut.xcore.xrb.nsg13_hv_pmos[ise]
+save v(xdut.d1) v(xdut.d2) v(xdut.w1) v(xdut.w2) v(xdut.k1h) v(xdut.k2h)
+save v(xdut.xclkgen.to1) v(xdut.xclkgen.to2)
 run
 rusage time
 
-* named vectors for the post script, forward currents positive
+* named vectors for the post script
 let idd = -i(vsup)
 let vg2 = v(xdut.vg2)
 let k1 = v(xdut.k1)
 let k2 = v(xdut.k2)
-let a1 = v(xdut.xcore.a1)
+let a1 = v(xdut.a1)
 let a2 = v(xdut.a2)
-let a3 = v(xdut.xcore.a3)
+let a3 = v(xdut.a3)
 let a4 = v(xdut.a4)
-let b1 = v(xdut.xcore.b1)
-let b2 = v(xdut.xcore.b2)
-let b3 = v(xdut.xcore.b3)
-let b4 = v(xdut.xcore.b4)
+let b1 = v(xdut.b1)
+let b2 = v(xdut.b2)
+let b3 = v(xdut.b3)
+let b4 = v(xdut.b4)
 let g_sa1 = v(xdut.xcore.g_sa1)
 let g_sa2 = v(xdut.xcore.g_sa2)
 let g_sa3 = v(xdut.xcore.g_sa3)
@@ -69,21 +64,17 @@ let g_sb2 = v(xdut.xcore.g_sb2)
 let g_sb3 = v(xdut.xcore.g_sb3)
 let g_sb4 = v(xdut.xcore.g_sb4)
 let g_sbo = v(xdut.xcore.g_sbo)
-let i_sa1 = -@n.xdut.xcore.xsa1.nsg13_hv_pmos[ise]
-let i_sa2 = -@n.xdut.xcore.xsa2.nsg13_hv_pmos[ise]
-let i_sa3 = -@n.xdut.xcore.xsa3.nsg13_hv_pmos[ise]
-let i_sa4 = -@n.xdut.xcore.xsa4.nsg13_hv_pmos[ise]
-let i_sao = -@n.xdut.xcore.xsao.nsg13_hv_pmos[ise]
-let i_sb1 = -@n.xdut.xcore.xsb1.nsg13_hv_pmos[ise]
-let i_sb2 = -@n.xdut.xcore.xsb2.nsg13_hv_pmos[ise]
-let i_sb3 = -@n.xdut.xcore.xsb3.nsg13_hv_pmos[ise]
-let i_sb4 = -@n.xdut.xcore.xsb4.nsg13_hv_pmos[ise]
-let i_sbo = -@n.xdut.xcore.xsbo.nsg13_hv_pmos[ise]
-let i_ra = -@n.xdut.xcore.xra.nsg13_hv_pmos[ise]
-let i_rb = -@n.xdut.xcore.xrb.nsg13_hv_pmos[ise]
+let d1 = v(xdut.d1)
+let d2 = v(xdut.d2)
+let w1 = v(xdut.w1)
+let w2 = v(xdut.w2)
+let k1h = v(xdut.k1h)
+let k2h = v(xdut.k2h)
+let to1 = v(xdut.xclkgen.to1)
+let to2 = v(xdut.xclkgen.to2)
 
 set filetype=binary
-write fast_load.raw v(vdd) idd v(vout) v(en) vg2 k1 k2 a1 a2 a3 a4 b1 b2 b3 b4 g_sa1 g_sa2 g_sa3 g_sa4 g_sao g_sb1 g_sb2 g_sb3 g_sb4 g_sbo i_sa1 i_sa2 i_sa3 i_sa4 i_sao i_sb1 i_sb2 i_sb3 i_sb4 i_sbo i_ra i_rb
+write fast_load.raw v(vdd) idd v(vout) v(en) vg2 k1 k2 a1 a2 a3 a4 b1 b2 b3 b4 g_sa1 g_sa2 g_sa3 g_sa4 g_sao g_sb1 g_sb2 g_sb3 g_sb4 g_sbo d1 d2 w1 w2 k1h k2h to1 to2
 echo "vdd $&vdd_p" > fast_load.par
 echo "i_load $&i_load" >> fast_load.par
 echo "t_en $&t_en" >> fast_load.par

@@ -3,7 +3,7 @@ hold_load: fast at 50 uA, hold at 5 uA, then back to fast and 50 uA
 
 * mode is low from the start: the controller holds fast mode for its 128
 * start-up cycles, then hands over to the hold clock
-.param t_en=0.1u t_hold=6.6u t_meas=11u t_stop_hold=13u t_mode=13u t_return=14.5u t_stop=15.5u
+.param t_en=0.1u t_hold=6.6u t_meas=11u t_stop_hold=13u t_mode=13u t_return=14.5u t_stop=17.5u
 .csparam vdd_p={vdd}
 .csparam t_meas={t_meas}
 .csparam t_stop_hold={t_stop_hold}
@@ -11,12 +11,13 @@ hold_load: fast at 50 uA, hold at 5 uA, then back to fast and 50 uA
 .csparam t_stop={t_stop}
 .csparam f_hold=2e6
 
+* supply ramps up first, so vg2 and the kick lines start from 0 V
 vsup vdd 0 pwl(0 0 {t_en} {vdd})
 
-* clocks and controls through 50 ohm, 200 ps edges
-vcf cf 0 pulse(0 {vdd} 10n 0.2n 0.2n 24.8n 50n)
+* clocks and controls through 50 ohm, 200 ps edges, from the settled supply
+vcf cf 0 pulse(0 {vdd} {t_en+10n} 0.2n 0.2n 24.8n 50n)
 rcf cf clk_fast 50
-vch ch 0 pulse(0 {vdd} 10n 0.2n 0.2n 249.8n 500n)
+vch ch 0 pulse(0 {vdd} {t_en+10n} 0.2n 0.2n 249.8n 500n)
 rch ch clk_hold 50
 ven en0 0 pwl(0 0 {t_en} 0 {t_en+0.2n} {vdd})
 ren en0 en 50
@@ -32,7 +33,7 @@ iload vout 0 pwl(0 0 {t_en} 0 {t_en+10n} 50u {t_hold} 50u {t_hold+10n} 5u {t_ret
 
 * 0.2 ns maximum step: a longer step into the gate-to-well diode turn-on
 * after a plate edge leaves ngspice stuck (timestep too small)
-.tran 1n 15.5u 0 0.2n
+.tran 1n {t_stop} 0 0.2n
 
 .control
 save v(vdd) i(vsup) v(vout) v(en) v(mode) v(xdut.d1) v(xdut.d2)

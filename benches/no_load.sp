@@ -7,12 +7,13 @@ no_load: pump with no load, then power down
 .csparam t_off={t_off}
 .csparam t_stop={t_stop}
 
+* supply ramps up first, so vg2 and the kick lines start from 0 V
 vsup vdd 0 pwl(0 0 {t_en} {vdd})
 
-* clocks and controls through 50 ohm, 200 ps edges
-vcf cf 0 pulse(0 {vdd} 10n 0.2n 0.2n 24.8n 50n)
+* clocks and controls through 50 ohm, 200 ps edges, from the settled supply
+vcf cf 0 pulse(0 {vdd} {t_en+10n} 0.2n 0.2n 24.8n 50n)
 rcf cf clk_fast 50
-vch ch 0 pulse(0 {vdd} 10n 0.2n 0.2n 249.8n 500n)
+vch ch 0 pulse(0 {vdd} {t_en+10n} 0.2n 0.2n 249.8n 500n)
 rch ch clk_hold 50
 ven en0 0 pwl(0 0 {t_en} 0 {t_en+0.2n} {vdd} {t_off} {vdd} {t_off+0.2n} 0)
 ren en0 en 50
@@ -22,9 +23,9 @@ rmo mo mode 50
 xdut vdd 0 en mode clk_fast clk_hold vout raise
 cload vout 0 20p
 
-* 0.25 ns maximum step: a longer step into the gate-to-well diode turn-on
-* after a plate edge leaves ngspice stuck (timestep too small)
-.tran 1n 7.5u 0 0.25n
+* 0.25 ns maximum step: a longer step into a junction turn-on after a plate
+* edge can leave ngspice stuck (timestep too small)
+.tran 1n {t_stop} 0 0.25n
 
 .control
 save all @n.xdut.xdis.xn1.nsg13_hv_nmos[ids]

@@ -51,19 +51,22 @@ xna y a vss vss sg13_lv_nmos w=0.5u l=0.13u ad=0.17p as=0.17p pd=1.68u ps=1.68u
 xnb y b vss vss sg13_lv_nmos w=0.5u l=0.13u ad=0.17p as=0.17p pd=1.68u ps=1.68u
 .ends clkgen_nor2
 
-* ready: the kick line sensed high, or the window closed for longer than the
-* slow chain. the timeout lets the pump start while vg2 is still too low for
-* the kick lines to rise.
-.subckt clkgen_ready kh wb r vdd vss
+* ready: the kick line sensed high, or, during boot only, the window closed
+* for longer than the slow chain. the timeout lets the pump start while vg2 is
+* still too low for the kick lines to rise; after boot every step waits for
+* its sensed line.
+.subckt clkgen_ready kh wb boot r to vdd vss
 xd1 wb t1 vdd vss clkgen_slow
 xd2 t1 t2 vdd vss clkgen_slow
 xd3 t2 t3 vdd vss clkgen_slow
 xd4 t3 t vdd vss clkgen_slow
-xo kh t rb vdd vss clkgen_nor2
+xg boot t tob vdd vss clkgen_nand2
+xgi tob to vdd vss clkgen_inv
+xo kh to rb vdd vss clkgen_nor2
 xi rb r vdd vss clkgen_inv
 .ends clkgen_ready
 
-.subckt raise_clkgen clk run d1 d2 k1h k2h p1 p2 w1 w2 off_a1 off_b1 vdd vss
+.subckt raise_clkgen clk run boot d1 d2 k1h k2h p1 p2 w1 w2 off_a1 off_b1 vdd vss
 * sensed levels
 xic clk clkb vdd vss clkgen_inv
 xs1l d1 d1l vdd vss clkgen_inv
@@ -76,8 +79,8 @@ xt1a d1l t1a vdd vss clkgen_slow
 xt1b t1a d1q vdd vss clkgen_slow
 xt2a d2l t2a vdd vss clkgen_slow
 xt2b t2a d2q vdd vss clkgen_slow
-xr1 k1h w1b r1 vdd vss clkgen_ready
-xr2 k2h w2b r2 vdd vss clkgen_ready
+xr1 k1h w1b boot r1 to1 vdd vss clkgen_ready
+xr2 k2h w2b boot r2 to2 vdd vss clkgen_ready
 
 * phase 1 latch: set on clk once plate 2 is down and k2 is up,
 * reset on clkb once k1 is up

@@ -1,4 +1,4 @@
-.subckt raise_core d1 d2 k1 k2 off_a1 off_b1 vg2 vout a2 a4 vdd vss
+.subckt raise_core d1 d2 k1 k2 off_a1 off_b1 vg2 vout a1 a2 a3 a4 b1 b2 b3 b4 vdd vss
 
 * pumping capacitors, top plate on the node
 * 57.7u square: 5.0 pF at cap_typ, 4.5 pF at bcs (output resistance 4/(2 f C))
@@ -59,29 +59,4 @@ xra vg2 k1 a1 vg2 sg13_hv_pmos w=4u l=0.45u ad=1.36p as=1.36p pd=8.68u ps=8.68u
 xrb vg2 k2 b1 vg2 sg13_hv_pmos w=4u l=0.45u ad=1.36p as=1.36p pd=8.68u ps=8.68u
 xcr vg2 vss cap_cmim w=57.7u l=57.7u
 
-* estimated wire loads
-xwa1 a1 vss cparasitic c=40f
-xwa2 a2 vss cparasitic c=40f
-xwa3 a3 vss cparasitic c=40f
-xwa4 a4 vss cparasitic c=40f
-xwb1 b1 vss cparasitic c=40f
-xwb2 b2 vss cparasitic c=40f
-xwb3 b3 vss cparasitic c=40f
-xwb4 b4 vss cparasitic c=40f
-xwo vout vss cparasitic c=60f
-xwg2 vg2 vss cparasitic c=30f
-xwga1 g_sa1 vss cparasitic c=5f
-xwga2 g_sa2 vss cparasitic c=5f
-xwga3 g_sa3 vss cparasitic c=5f
-xwga4 g_sa4 vss cparasitic c=5f
-xwgao g_sao vss cparasitic c=5f
-xwgb1 g_sb1 vss cparasitic c=5f
-xwgb2 g_sb2 vss cparasitic c=5f
-xwgb3 g_sb3 vss cparasitic c=5f
-xwgb4 g_sb4 vss cparasitic c=5f
-xwgbo g_sbo vss cparasitic c=5f
-
-* bottom plates to substrate, 1.5% of the mim plus the plate bus
-xwd1 d1 vss cparasitic c=350f
-xwd2 d2 vss cparasitic c=350f
 .ends raise_core

@@ -7,21 +7,27 @@ xn out ng vss vss sg13_lv_nmos w=4u l=0.13u ng=2 ad=0.76p as=1.36p pd=4.8u ps=9.
 .ends drv_segment
 
 * one phase: segment 0 always switches, segments 1 to 3 share a nand/nor
-* predriver that parks them in high impedance while full is low
+* predriver that parks them in high impedance while full is low.
+* every predriver turns its output device off fast and on slowly, so the
+* plate edge takes 0.7 to 0.9 ns with no crowbar current. a faster plate
+* edge outruns the off auxiliaries and forward-biases the switch wells.
 .subckt drv_phase p full fullb d vdd vss
-xp0 pg0 p vdd vdd sg13_lv_pmos w=2u l=0.13u ad=0.68p as=0.68p pd=4.68u ps=4.68u
-xn0 pg0 p vss vss sg13_lv_nmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u
-xs0 pg0 pg0 d vdd vss drv_segment
+* segment 0
+xp0a pg0 p vdd vdd sg13_lv_pmos w=2u l=0.13u ad=0.68p as=0.68p pd=4.68u ps=4.68u
+xn0a pg0 p vss vss sg13_lv_nmos w=0.3u l=1u ad=0.1p as=0.1p pd=1.28u ps=1.28u
+xp0b ng0 p vdd vdd sg13_lv_pmos w=0.5u l=1u ad=0.17p as=0.17p pd=1.68u ps=1.68u
+xn0b ng0 p vss vss sg13_lv_nmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u
+xs0 pg0 ng0 d vdd vss drv_segment
 
 * nand: pmos gates low only when p and full
 xpa pg p vdd vdd sg13_lv_pmos w=2u l=0.13u ad=0.68p as=0.68p pd=4.68u ps=4.68u
 xpb pg full vdd vdd sg13_lv_pmos w=2u l=0.13u ad=0.68p as=0.68p pd=4.68u ps=4.68u
-xna pg p mid vss sg13_lv_nmos w=2u l=0.13u ad=0.68p as=0.68p pd=4.68u ps=4.68u
-xnb mid full vss vss sg13_lv_nmos w=2u l=0.13u ad=0.68p as=0.68p pd=4.68u ps=4.68u
+xna pg p mid vss sg13_lv_nmos w=1u l=1.5u ad=0.34p as=0.34p pd=2.68u ps=2.68u
+xnb mid full vss vss sg13_lv_nmos w=1u l=1.5u ad=0.34p as=0.34p pd=2.68u ps=2.68u
 
 * nor: nmos gates high only when not p and full
-xpc ref p vdd vdd sg13_lv_pmos w=4u l=0.13u ng=2 ad=0.76p as=1.36p pd=4.8u ps=9.4u
-xpd ng fullb ref vdd sg13_lv_pmos w=4u l=0.13u ng=2 ad=0.76p as=1.36p pd=4.8u ps=9.4u
+xpc ref p vdd vdd sg13_lv_pmos w=1.5u l=1.5u ad=0.51p as=0.51p pd=3.68u ps=3.68u
+xpd ng fullb ref vdd sg13_lv_pmos w=1.5u l=1.5u ad=0.51p as=0.51p pd=3.68u ps=3.68u
 xnc ng p vss vss sg13_lv_nmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u
 xnd ng fullb vss vss sg13_lv_nmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u
 

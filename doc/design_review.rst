@@ -29,7 +29,7 @@ First review
        oxide.
      - Turn-on by a kick capacitor on each switch gate, driven from the vg2
        rail; the off auxiliary from the next node is kept.
-     - ``fast_load`` (unjudged ``kick_step_v_*``, ``reverse_pct_*``) and
+     - ``fast_load`` (project rows ``kick_step`` and ``reverse_kicked``) and
        ``no_load`` (``stress_v``) at every corner.
    * - R1
      - critical
@@ -44,15 +44,17 @@ First review
      - Cascode gates of the discharge stack on nodes that only peak at 2 vdd
        and 4 vdd drop by vdd when the clocks stop and overstress the top
        device.
-     - Cascode gates on a2 and a4, whose rest levels are 2 vdd and 4 vdd.
+     - Cascode gates on pump nodes whose rest levels still share vout over
+       the stack when the clocks stop. R13 later made the stack four devices
+       with gates on a4, a2 and a1.
      - ``no_load`` at every corner (``stress_v`` over pumping and discharge).
    * - R3
      - major
      - A cross-coupled vg2 rectifier conducts backwards in every dead time.
      - Rectifier gates on the kick lines, so each side conducts only in its
        own window; 5 pF reservoir.
-     - ``fast_load`` (unjudged ``vg2_min_v``, ``reverse_pct_ra``,
-       ``reverse_pct_rb``).
+     - ``fast_load`` (unjudged ``vg2_min_v`` and ``forward_v_ra``,
+       ``forward_v_rb``).
    * - R4
      - major
      - At the slow corner the kick step is about 1 V because vg2 sags under
@@ -116,8 +118,9 @@ First review
      - minor
      - The kick power was budgeted at a third of its real value.
      - Budget corrected; kick capacitors sized to the gate node.
-     - ``fast_load`` and ``hold_load`` (unjudged ``vg2_current_ua``,
-       ``kick_power_uw``, ``kick_share_pct``).
+     - Not measured since the core is simulated from its layout, whose
+       devices carry no names to probe; the kick power is inside
+       ``fast_load`` ``power_uw``.
 
 Second review
 -------------
@@ -139,9 +142,10 @@ Second review
        en low hides this.
      - A timeout (four long-channel inverters after the window closes) stands
        in for the kick-line sense in each step and in the stage-1
-       auxiliaries. A small PMOS from vdd holds vg2 at vdd for the first 16
+       auxiliaries. A PMOS from vdd holds vg2 at vdd for the first 32
        counted clk_fast cycles (the controller's boot output), so the level
-       shifters switch before the pump can lift vg2.
+       shifters switch before the pump can lift vg2. R14 later limited the
+       timeout to that boot window.
      - Every bench ramps the supply from 0 V with vg2 and the kick lines at
        0 V; ``fast_load`` at every corner gives ``startup_us``.
    * - S2
@@ -159,3 +163,122 @@ Second review
      - The model's error is to be taken on a transistor record not used in
        the fit, with an intermediate load and a mode change each way.
      - Pending: the model is not built yet.
+
+Third review
+------------
+
+The first cut's sign-off run through ``.ci/run`` was read again with its
+waveforms re-measured and its netlists checked. The rows below carry the
+faults found there. Figures are from the clean-clone sign-off run named in
+the README unless a row names another run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 10 34 28 22
+
+   * - id
+     - severity
+     - failing case
+     - fix
+     - covered by
+   * - R12
+     - major
+     - The sign-off run took 63 min wall and 323 CPU-min on eight cores. The
+       controller's 45 kit cells at transistor level cost 80% of every
+       whole-circuit transient.
+     - The synthesised controller runs event-driven in Icarus through
+       d_cosim, between transistor-level kit input and output cells, so
+       every pin still sees a real cell. Its own supply power is measured at
+       transistor level in ``ctrl_power`` and is not part of the
+       whole-circuit power figures.
+     - CI prints the CPU time of every ngspice run and the wall time of the
+       whole sign-off run; ``ctrl_power`` at every corner.
+   * - R13
+     - major
+     - At the fast corner the bottom device of the discharge stack saw
+       3.15 V across drain and source, above the 3.0 V of the kit's hv model
+       cards. Its source followed the 3 vdd peak of a2 while pumping.
+     - Four devices in series with gates on a4, a2 and a1 and the
+       controller's dis, so each cascode source follows a lower peak. The
+       gate-to-bulk pair is measured on its own. A substrate NMOS whose
+       drain sits at vout cannot keep both |Vgd| and |Vgb| within 3.0 V
+       (Vgb = Vd - Vgd is at least 6.3 - 3.0 V at the fast corner), so that
+       row is open.
+     - Project rows ``device_rating`` (3.0 V), ``device_rating_gate_bulk``
+       and ``junction_breakdown`` (12 V) on ``no_load`` at every corner.
+   * - R14
+     - major
+     - At tt and slow the four-inverter timeout, not the sensed kick line,
+       ended each step, so the sequence fell back to matched delays.
+     - The timeout is gated by the controller's boot output and acts only
+       during the boot window. Afterwards every step waits for its sensed
+       line.
+     - Project row ``sensed_steps`` (``fast_load.timeout_steps``, at most 0)
+       and unjudged ``sense_margin_ns`` at every corner.
+   * - R15
+     - major
+     - Junctions in the switch wells were forward biased every half cycle:
+       gate node to well 0.45 to 0.58 V after a plate fall, source to well
+       up to 0.65 V before the kick, kick lines 0.3 V above vg2.
+     - The plate drivers now turn their output devices on slowly and off
+       fast (no crowbar current), which stretches the plate edges from 0.2
+       to 0.3 ns to 0.6 to 1.0 ns. The gate-to-well and kick-line overshoots
+       fall by about 0.1 V. Open: the source-to-well bias stays, because the
+       input node rises a full plate step about 1 ns before the sensed kick
+       turns its switch on.
+     - Unjudged ``forward_v_*`` and ``forward_max_v`` per switch, rectifier
+       and kick line on ``fast_load`` at every corner.
+   * - R16
+     - minor
+     - vg2 sat at 1.49 vdd at the slow corner against the plan's 1.8 vdd,
+       and the boot window was 32 cycles in the RTL and 16 in the notes.
+     - vg2 is charged from a1 inside the same window in which a1 feeds a2,
+       so it follows a1's drooping high level and cannot reach 1.8 vdd
+       under load. A rectifier 2.5 times wider raised vg2 by less than
+       10 mV at tt and was not kept. The kick still moves every gate by at
+       least 1.5 V at the slow corner, about twice the hv PMOS threshold.
+       The documents now give 32 cycles (1.6 us).
+     - Unjudged ``vg2_min_v`` and project row ``kick_step`` on
+       ``fast_load`` at every corner.
+   * - R17
+     - major
+     - Two planted kick faults were missed because no row judged the kick.
+     - Project rows on the smallest kick step over all ten switches (at
+       least 1.0 V) and on the largest output-over-input voltage of any
+       switch while its line is low (at most 0.1 V). Both faults are now
+       planted in the schematic and the layout alike and aimed at
+       ``kick_step``.
+     - ``[[fault]]`` entries ``kick_line_swap`` and ``output_kick_swap``.
+   * - R18
+     - major
+     - The reverse charge read the PSP ``[ise]``, which stays in the model's
+       internal frame, so reverse current was never seen.
+     - Device currents cannot be probed in the drawn core, whose devices
+       are renumbered. Reverse conduction is now judged from the voltage
+       across each switch while its kick line is low, signed output minus
+       input.
+     - ``tests/test_meas_fast_load.py`` (a record whose voltage reverses
+       inside a kick, and one where it reverses only outside).
+   * - R19
+     - minor
+     - ``vout_return_v`` was taken at the last sample while Vout still fell
+       0.2 V/us.
+     - ``hold_load`` runs 3 us past the load's return, and the measurement
+       fails when the minimum sits in the last 10% of the window while Vout
+       still falls faster than 20 mV/us.
+     - ``tests/test_meas_hold_load.py``; project row ``vout_hold_to_fast``.
+   * - R20
+     - minor
+     - ``fast_load``'s window ended while Vout at the slow corner still rose
+       45 mV/us.
+     - The bench runs to 6 us, the measurement fails on a drift of more
+       than 20 mV between the window's halves, and start-up is taken against
+       the second half's mean.
+     - Unjudged ``drift_mv``; ``tests/test_meas_fast_load.py``.
+   * - R21
+     - minor
+     - The netlist reader passed over an undefined subcircuit, a never
+       pumped output gave ``discharge_us`` = 0, and a release with no fall
+       counted the whole half cycle.
+     - Each now fails with its reason.
+     - ``tests/test_meas_no_load.py`` and ``tests/test_meas_fast_load.py``.

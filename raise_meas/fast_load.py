@@ -1,5 +1,7 @@
 import sys
 
+import numpy as np
+
 from . import MeasureError
 from .bench import Report, load, main
 from .waveform import Window, value_at
@@ -18,11 +20,23 @@ SWITCHES = {
     "sbo": ("k1", "b4", "vout"),
 }
 
+# vg2 rectifier: source node
+RECTIFIERS = {"ra": "a1", "rb": "b1"}
+
+# kick line: window, sensed line, timeout
+STEPS = {
+    "k1": ("w1", "k1h", "to1"),
+    "k2": ("w2", "k2h", "to2"),
+}
+
 # the gate is sampled this long before the kick line falls
 GATE_LEAD = 0.5e-9
 
 # drop of (v_in - v_out) that marks the fall after a release
 RELEASE_DROP = 0.05
+
+# largest change of the mean vout between the halves of the measurement window
+DRIFT_LIMIT = 0.02
 
 
 class KickLine:
@@ -47,21 +61,23 @@ def kick_step(time, line, gate):
     return min(steps)
 
 
-def release_to_fall(time, line, difference):
+def reverse_kicked(time, line, reverse):
+    return max(Window(time, fall, rise, "kick").maximum(reverse) for fall, rise in line.kicks)
+
+
+def release_to_fall(time, line, difference, switch):
     delays = []
     for release, kick in line.releases:
         span = Window(time, release, kick, "release span")
         start = span.take(difference)[0]
         reached = span.first_reach(difference, start - RELEASE_DROP, "fall")
-        delays.append((kick if reached is None else reached) - release)
+        if reached is None:
+            raise MeasureError(
+                f"v(in) - v(out) of {switch} does not fall by {1e3 * RELEASE_DROP:g} mV between the release"
+                f" at t = {release:.6g} s and the next kick at t = {kick:.6g} s"
+            )
+        delays.append(reached - release)
     return min(delays)
-
-
-def reverse_pct(window, current, name):
-    forward, reverse = window.positive_negative(current)
-    if forward <= 0:
-        raise MeasureError(f"{name} carries no forward charge in the measurement window")
-    return 100 * reverse / forward
 
 
 def overshoot(window, line, difference, name):
@@ -69,6 +85,29 @@ def overshoot(window, line, difference, name):
     if not outside.any():
         raise MeasureError(f"no sample outside the {line.name} kicks for {name}")
     return float(window.take(difference)[outside].max())
+
+
+def sense_margins(time, window, waves, threshold):
+    """Time by which the sensed line rises ahead of the timeout, for every step closed in the window."""
+    closes = []
+    for line, (window_open, _, _) in STEPS.items():
+        times, rising = window.crossings(waves[window_open], threshold)
+        closes += [(float(instant), line) for instant in times[~rising]]
+    closes.sort()
+    if len(closes) < 2:
+        raise MeasureError("fewer than two kick windows close in the measurement window")
+
+    # the last close has no full half cycle after it in the window, so it is not judged
+    margins = []
+    for (close, line), (following, _) in zip(closes[:-1], closes[1:]):
+        _, sensed, timeout = STEPS[line]
+        step = Window(time, close, following, "step")
+        sensed_at = step.first_reach(waves[sensed], threshold, "rise")
+        timeout_at = step.first_reach(waves[timeout], threshold, "rise")
+        sensed_at = following if sensed_at is None else sensed_at
+        timeout_at = following if timeout_at is None else timeout_at
+        margins.append(timeout_at - sensed_at)
+    return np.array(margins)
 
 
 def measure(folder):
@@ -85,40 +124,71 @@ def measure(folder):
     power = vdd * window.mean(waves["idd"])
     if power <= 0:
         raise MeasureError(f"supply power {power:g} W is not positive")
-    settle = Window(time, params["t_en"], params["t_stop"], "start-up window")
-    reached = settle.first_reach(vout, 0.9 * vout_mean, "rise")
-    if reached is None:
-        raise MeasureError(f"vout never reaches 90% of its mean {vout_mean:g} V after t_en")
-
     report.figure("vout_v", window.minimum(vout))
     report.figure("ripple_mv", 1e3 * window.peak_to_peak(vout))
     report.figure("power_uw", 1e6 * power)
     report.figure("efficiency_pct", 100 * vout_mean * i_load / power)
+
+    # settling
+    middle = (window.start + window.stop) / 2
+    early = Window(time, window.start, middle, "first half of the measurement window").mean(vout)
+    settled = Window(time, middle, window.stop, "second half of the measurement window").mean(vout)
+    drift = settled - early
+    if abs(drift) > DRIFT_LIMIT:
+        raise MeasureError(
+            f"vout drifts by {1e3 * drift:+.4g} mV between the halves of the measurement window,"
+            f" more than {1e3 * DRIFT_LIMIT:g} mV, so it has not settled"
+        )
+    start_up = Window(time, params["t_en"], params["t_stop"], "start-up window")
+    reached = start_up.first_reach(vout, 0.9 * settled, "rise")
+    if reached is None:
+        raise MeasureError(f"vout never reaches 90% of its settled {settled:g} V after t_en")
+    report.figure("drift_mv", 1e3 * abs(drift))
     report.figure("startup_us", 1e6 * (reached - params["t_en"]))
 
     # vg2 kick supply
-    vg2_current = window.mean(waves["i_ra"] + waves["i_rb"])
-    kick_power = 2 * vdd * vg2_current
-    report.figure("vg2_min_v", window.minimum(waves["vg2"]))
-    report.figure("vg2_current_ua", 1e6 * vg2_current)
-    report.figure("kick_power_uw", 1e6 * kick_power)
-    report.figure("kick_share_pct", 100 * kick_power / power)
+    vg2 = waves["vg2"]
+    report.figure("vg2_min_v", window.minimum(vg2))
 
     # switches
-    lines = {name: KickLine(waves, window, name) for name in ("k1", "k2")}
+    lines = {name: KickLine(waves, window, name) for name in STEPS}
+    steps, reverses, forwards = [], [], []
     for switch, (line_name, node_in, node_out) in SWITCHES.items():
         line = lines[line_name]
-        difference = waves[node_in] - waves[node_out]
-        report.figure(f"kick_step_v_{switch}", kick_step(time, line, waves[f"g_{switch}"]))
-        report.figure(f"reverse_pct_{switch}", reverse_pct(window, waves[f"i_{switch}"], f"i_{switch}"))
-        report.figure(f"release_to_fall_ns_{switch}", 1e9 * release_to_fall(time, line, difference))
-    for rectifier in ("ra", "rb"):
-        report.figure(f"reverse_pct_{rectifier}", reverse_pct(window, waves[f"i_{rectifier}"], f"i_{rectifier}"))
+        gate = waves[f"g_{switch}"]
+        v_in, v_out = waves[node_in], waves[node_out]
+        steps.append(kick_step(time, line, gate))
+        reverses.append(reverse_kicked(time, line, v_out - v_in))
+
+        # the main source and the off auxiliary drain are p+ in the well on the output node
+        forwards.append(window.maximum(np.maximum(v_in - v_out, gate - v_out)))
+        report.figure(f"kick_step_v_{switch}", steps[-1])
+        report.figure(f"reverse_kicked_v_{switch}", reverses[-1])
+        report.figure(f"release_to_fall_ns_{switch}", 1e9 * release_to_fall(time, line, v_in - v_out, switch))
+        report.figure(f"forward_v_{switch}", forwards[-1])
+    report.figure("kick_step_min_v", min(steps))
+    report.figure("reverse_kicked_max_v", max(reverses))
+
+    # rectifier sources and kick line drains in the vg2 well
+    for rectifier, node in RECTIFIERS.items():
+        forwards.append(window.maximum(waves[node] - vg2))
+        report.figure(f"forward_v_{rectifier}", forwards[-1])
+    for line_name, line in lines.items():
+        forwards.append(window.maximum(line.values - vg2))
+        report.figure(f"forward_v_{line_name}", forwards[-1])
+    report.figure("forward_max_v", max(forwards))
+
+    # stage-1 gates above their output outside the kick
     for branch in ("a", "b"):
         switch = f"s{branch}1"
         line = lines[SWITCHES[switch][0]]
         difference = waves[f"g_{switch}"] - waves[f"{branch}1"]
         report.figure(f"g1_overshoot_v_{branch}", overshoot(window, line, difference, f"g_{switch}"))
+
+    # step endings in the clock generator
+    margins = sense_margins(time, window, waves, vdd / 2)
+    report.figure("timeout_steps", np.count_nonzero(margins <= 0))
+    report.figure("sense_margin_ns", 1e9 * margins.min())
     return report
 
 

@@ -9,6 +9,11 @@ from .waveform import Window
 # a half period of d1 further than this from 1/(2 f_hold) is not the hold clock
 HALF_PERIOD_TOLERANCE = 0.5
 
+# vout_return_v is refused while the minimum sits in this last part of the
+# return window and vout there still falls faster than RETURN_SLOPE
+RETURN_TAIL = 0.1
+RETURN_SLOPE = 20e-3 / 1e-6
+
 
 def quiet_current(time, window, plate, idd, threshold, f_hold):
     times, _ = window.crossings(plate, threshold)
@@ -26,6 +31,17 @@ def quiet_current(time, window, plate, idd, threshold, f_hold):
         quarter = length / 4
         means.append(Window(time, start + quarter, stop - quarter, "quiet window").mean(idd))
     return float(np.mean(means))
+
+
+def settled_minimum(time, back, vout):
+    tail = Window(time, back.stop - RETURN_TAIL * (back.stop - back.start), back.stop, "return tail")
+    slope = tail.slope(vout)
+    if back.time_of_minimum(vout) >= tail.start and slope < -RETURN_SLOPE:
+        raise MeasureError(
+            f"vout still falls at {1e-3 * slope:.4g} mV/us at the end of the return window"
+            f" (limit {-1e-3 * RETURN_SLOPE:g} mV/us), so its minimum there has not settled"
+        )
+    return back.minimum(vout)
 
 
 def measure(folder):
@@ -46,7 +62,7 @@ def measure(folder):
     report.figure("power_uw", 1e6 * vdd * hold.mean(idd))
     report.figure("plate_swing_pct", 100 * swing / vdd)
     report.figure("idd_quiet_ua", 1e6 * quiet_current(time, hold, d1, idd, vdd / 2, f_hold))
-    report.figure("vout_return_v", back.minimum(vout))
+    report.figure("vout_return_v", settled_minimum(time, back, vout))
     return report
 
 

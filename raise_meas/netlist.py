@@ -5,6 +5,15 @@ from pathlib import Path
 from . import MeasureError
 
 DEVICE_MODELS = ("sg13_hv_pmos", "sg13_hv_nmos")
+
+# kit subcircuits that a deck instantiates without defining them
+KIT_DEVICES = (
+    "sg13_lv_nmos", "sg13_lv_pmos", "sg13_hv_nmos", "sg13_hv_pmos", "sg13_hv_svaricap",
+    "cap_cmim", "cap_rfcmim", "cparasitic", "rparasitic", "rsil", "rppd", "rhigh",
+    "ddnwpsub", "dpwdnw", "dantenna", "dpantenna", "schottky_nbl1", "isolbox", "ntap1", "ptap1",
+    "npn13g2", "npn13g2_5t", "npn13g2l", "npn13g2l_5t", "npn13g2v", "npn13g2v_5t", "pnpmpa",
+)
+KIT_CELL_PREFIX = "sg13g2_"
 TERMINALS = ("d", "g", "s", "b")
 GROUND_NAMES = ("0", "gnd")
 GROUND = "0"
@@ -102,6 +111,10 @@ def _instance(tokens, where):
     return words[0], words[1:-1], words[-1]
 
 
+def is_kit_device(model):
+    return model in KIT_DEVICES or model.startswith(KIT_CELL_PREFIX)
+
+
 def read_devices(deck):
     deck = Path(deck)
     subcircuits = {}
@@ -157,6 +170,10 @@ def read_devices(deck):
                         f"{where}: {path} connects {len(nets)} nodes to {model}, which has {len(inner_ports)}"
                     )
                 expand(body, path + ".", dict(zip(inner_ports, nets)), depth + 1)
+            elif not is_kit_device(model):
+                raise MeasureError(
+                    f"{where}: {path} instantiates {model}, which is neither defined in the deck nor a kit device"
+                )
 
     expand(top, "", {}, 0)
     return devices

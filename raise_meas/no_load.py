@@ -6,12 +6,19 @@ import numpy as np
 from . import MeasureError
 from .bench import Report, load, main
 from .netlist import GROUND, read_devices
-from .waveform import Window
+from .waveform import Window, value_at
 
 DISCHARGED = 0.2
 
-# figure name, terminal pair
-PAIRS = (("vgs", "g", "s"), ("vgd", "g", "d"), ("vds", "d", "s"))
+# figure name, terminal pair; gate to bulk is judged apart, because on a
+# substrate nmos whose drain sits near vout no gate voltage keeps both it and
+# vgd within the rating
+CHANNEL_PAIRS = (("vgs", "g", "s"), ("vgd", "g", "d"), ("vds", "d", "s"))
+BULK_PAIRS = (("vgb", "g", "b"),)
+PAIRS = CHANNEL_PAIRS + BULK_PAIRS
+
+# terminals that form a junction with the p-substrate (nmos n+ diffusion, pmos n-well)
+JUNCTIONS = {"sg13_hv_nmos": ("d", "s"), "sg13_hv_pmos": ("b",)}
 
 
 class Stress:
@@ -30,27 +37,59 @@ class Stress:
         )
 
 
-def worst_stress(window, devices, waves):
-    local = {}
+class Junction:
+    def __init__(self, value, device, terminal, instant):
+        self.value = value
+        self.device = device
+        self.terminal = terminal
+        self.instant = instant
 
-    def node(device, terminal):
+    def describe(self):
+        return (
+            f"{self.value:.6g} V from {self.terminal} of {self.device.name} ({self.device.model},"
+            f" {self.terminal} = {self.device.nodes[self.terminal]}) to the substrate at t = {self.instant:.6g} s"
+        )
+
+
+class Nodes:
+    def __init__(self, window, waves):
+        self.window = window
+        self.waves = waves
+        self.local = {}
+
+    def __call__(self, device, terminal):
         net = device.nodes[terminal]
-        if net not in local:
+        if net not in self.local:
             if net == GROUND:
-                local[net] = np.zeros_like(window.time)
-            elif net not in waves:
+                self.local[net] = np.zeros_like(self.window.time)
+            elif net not in self.waves:
                 raise MeasureError(f"no vector for node {net} ({terminal} of {device.name})")
             else:
-                local[net] = window.take(waves[net])
-        return local[net]
+                self.local[net] = self.window.take(self.waves[net])
+        return self.local[net]
 
+
+def worst_stress(window, devices, waves, pairs=CHANNEL_PAIRS):
+    node = Nodes(window, waves)
     worst = None
     for device in devices:
-        for pair, first, second in PAIRS:
+        for pair, first, second in pairs:
             stress = np.abs(node(device, first) - node(device, second))
             index = int(np.argmax(stress))
             if worst is None or stress[index] > worst.value:
                 worst = Stress(float(stress[index]), device, pair, float(window.time[index]))
+    return worst
+
+
+def worst_junction(window, devices, waves):
+    node = Nodes(window, waves)
+    worst = None
+    for device in devices:
+        for terminal in JUNCTIONS[device.model]:
+            reverse = node(device, terminal)
+            index = int(np.argmax(reverse))
+            if worst is None or reverse[index] > worst.value:
+                worst = Junction(float(reverse[index]), device, terminal, float(window.time[index]))
     return worst
 
 
@@ -75,6 +114,11 @@ def measure(folder):
     if not falls.size:
         raise MeasureError("en does not fall through vdd/2 after t_off")
     released = float(falls[0])
+    pumped = value_at(time, vout, released)
+    if pumped < 2 * vdd:
+        raise MeasureError(
+            f"vout is {pumped:.4g} V when en falls, below 2 vdd ({2 * vdd:g} V), so the pump never ran"
+        )
     tail = Window(time, released, params["t_stop"], "discharge window")
     discharged = tail.first_reach(vout, DISCHARGED, "fall")
     if discharged is None:
@@ -94,9 +138,16 @@ def measure(folder):
     report.figure("stress_v", overall.value)
     report.figure("stress_pumping_v", during.value)
     report.figure("stress_discharge_v", after.value)
+    whole = Window(time, params["t_meas"], params["t_stop"], "stress window")
+    gate_bulk = worst_stress(whole, devices, waves, BULK_PAIRS)
+    junction = worst_junction(whole, devices, waves)
+    report.figure("stress_gb_v", gate_bulk.value)
+    report.figure("junction_v", junction.value)
     report.note(f"stress_v: {overall.describe()}")
     report.note(f"stress_pumping_v: {during.describe()}")
     report.note(f"stress_discharge_v: {after.describe()}")
+    report.note(f"stress_gb_v: {gate_bulk.describe()}")
+    report.note(f"junction_v: {junction.describe()}")
     return report
 
 

@@ -69,6 +69,20 @@ class Window:
     def maximum(self, values):
         return float(np.max(self.take(values)))
 
+    def time_of_minimum(self, values):
+        return float(self.time[int(np.argmin(self.take(values)))])
+
+    def slope(self, values):
+        """Least-squares slope of the straight line through the interpolated waveform, weighted by time."""
+        local = self.take(values)
+        centre = (self.start + self.stop) / 2
+
+        # simpson's rule is exact for the product of two straight segments
+        left, right = self.time[:-1] - centre, self.time[1:] - centre
+        middle = (left + right) / 2 * (local[:-1] + local[1:]) / 2
+        moment = np.sum((right - left) / 6 * (left * local[:-1] + 4 * middle + right * local[1:]))
+        return float(moment / ((self.stop - self.start) ** 3 / 12))
+
     def peak_to_peak(self, values):
         local = self.take(values)
         return float(np.max(local) - np.min(local))

@@ -238,6 +238,28 @@ def test_first_reach():
     assert window.first_reach(values, 3.0, "rise") is None
 
 
+def test_slope_of_a_line_is_exact():
+    time = np.array([0.0, 0.1, 0.15, 0.7, 1.0])
+    window = Window(time, 0.05, 0.9)
+    assert window.slope(3.0 - 2.0 * time) == pytest.approx(-2.0, rel=1e-12)
+
+
+def test_slope_is_time_weighted():
+    # a symmetric vee has no slope, however its samples are crowded
+    time = np.concatenate(([0.0], np.linspace(0.5, 1.0, 200)))
+    values = np.abs(time - 0.5)
+    assert Window(time, 0.0, 1.0).slope(values) == pytest.approx(0.0, abs=1e-12)
+    assert Window(time, 0.5, 1.0).slope(values) == pytest.approx(1.0, rel=1e-12)
+
+
+def test_time_of_minimum():
+    time = np.array([0.0, 1.0, 2.0, 3.0])
+    values = np.array([2.0, -1.0, 0.0, -3.0])
+    assert Window(time, 0.0, 2.2).time_of_minimum(values) == pytest.approx(1.0)
+    assert Window(time, 0.0, 2.5).time_of_minimum(values) == pytest.approx(2.5)
+    assert Window(time, 0.0, 3.0).time_of_minimum(values) == pytest.approx(3.0)
+
+
 def test_split_integral_is_exact():
     time = np.array([0.0, 1.0, 2.0])
     values = np.array([3.0, -1.0, -1.0])

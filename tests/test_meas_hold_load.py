@@ -24,7 +24,7 @@ def triangle(time, start, stop, height):
     return np.interp(time, [start, (start + stop) / 2, stop], [0.0, height, 0.0])
 
 
-def hold_run(d1_levels=(0.0, 1.2), d2_levels=(0.1, 1.1)):
+def hold_run(d1_levels=(0.0, 1.2), d2_levels=(0.1, 1.1), dip=0.14, fall_from=14.0, fall_mv_per_us=0.0):
     time = grid()
     phase = periodic(time, 1.0, [(0.0, 0.0), (0.01, 1.0), (0.5, 1.0), (0.51, 0.0), (1.0, 0.0)])
     spikes = periodic(time, 0.5, [(0.0, 0.0), (0.02, 50e-6), (0.04, 0.0), (0.5, 0.0)])
@@ -36,7 +36,8 @@ def hold_run(d1_levels=(0.0, 1.2), d2_levels=(0.1, 1.1)):
         "time": time * US,
         "vdd": np.full_like(time, VDD),
         "i(idd)": 4e-6 - 2e-6 * phase + spikes,
-        "v(vout)": 3.395 + ripple + triangle(time, 0.9, 1.1, -0.4) + triangle(time, 10.6, 11.6, -0.14),
+        "v(vout)": 3.395 + ripple + triangle(time, 0.9, 1.1, -0.4) + triangle(time, 10.6, 11.6, -dip)
+        - 1e-3 * fall_mv_per_us * np.maximum(time - fall_from, 0.0),
         "en": np.full_like(time, VDD),
         "mode": np.where(time < 10.5, 0.0, VDD),
         "d1": low1 + (high1 - low1) * phase,
@@ -64,6 +65,23 @@ def test_output(figures):
     assert figures["vout_v"] == pytest.approx(3.38, rel=1e-9)
     assert figures["ripple_mv"] == pytest.approx(30.0, rel=1e-6)
     assert figures["vout_return_v"] == pytest.approx(3.255, rel=1e-9)
+
+
+@pytest.mark.parametrize(
+    "dip, fall_mv_per_us, vout_return",
+    [(0.0, 12.0, 3.395 - 0.012 * 2), (0.14, 50.0, 3.255)],
+)
+def test_return_after_settling(tmp_path, dip, fall_mv_per_us, vout_return):
+    # a slow tail may hold the minimum, and a fast one may end the window above it
+    vectors = hold_run(dip=dip, fall_from=12.0, fall_mv_per_us=fall_mv_per_us)
+    figures = measure(write_run(tmp_path, vectors)).values()
+    assert figures["vout_return_v"] == pytest.approx(vout_return, rel=1e-9)
+
+
+def test_return_still_falling_fails(tmp_path):
+    vectors = hold_run(dip=0.0, fall_from=12.0, fall_mv_per_us=30.0)
+    with pytest.raises(MeasureError, match="still falls at -30 mV/us"):
+        measure(write_run(tmp_path, vectors))
 
 
 def test_power(figures):

@@ -13,7 +13,8 @@ from raise_meas.no_load import measure
 from raise_meas.rawfile import write_raw
 
 ROOT = Path(__file__).resolve().parents[1]
-STRESS_CASE = Path(__file__).resolve().parent / "cases" / "stress"
+CASES = Path(__file__).resolve().parent / "cases"
+STRESS_CASE = CASES / "stress"
 US = 1e-6
 VDD = 1.2
 TAU = 0.2
@@ -38,13 +39,13 @@ def triangle(time, start, stop, height):
     return np.interp(time, [start, (start + stop) / 2, stop], [0.0, height, 0.0])
 
 
-def no_load_run(gate1_dip=1.7, gate2_peak=2.9, discharged=True):
+def no_load_run(gate1_dip=1.7, gate2_peak=2.9, discharged=True, pumped=3.0):
     time = np.sort(np.concatenate([np.arange(0, 4001) * 1e-3, 0.9 + np.arange(1, 4000) * 1e-4]))
     time = np.unique(np.round(time, 9))
     decay = np.exp(-np.maximum(time - EN_FALL, 0.0) / TAU)
     floor = 0.0 if discharged else 0.5
-    vout = np.interp(time, [0.0, 0.4], [0.0, 3.0]) + triangle(time, 1.0, 1.2, -0.3)
-    vout = np.where(time < EN_FALL, vout, floor + (3.0 - floor) * decay)
+    vout = np.interp(time, [0.0, 0.4], [0.0, pumped]) + triangle(time, 1.0, 1.2, -0.3)
+    vout = np.where(time < EN_FALL, vout, floor + (pumped - floor) * decay)
     return {
         "time": time * US,
         "v(vdd)": np.full_like(time, VDD),
@@ -94,12 +95,23 @@ def test_library_sections_and_comments_are_skipped(tmp_path):
         ("t\nx1 a b c sg13_hv_nmos\n", "needs 4 nodes"),
         ("t\n.subckt cell a b\n", "no .ends"),
         ("t\n+ w=1u\n", "continuation"),
+        ("t\nx1 a b c d sg13_hv_nmoss\n", "x1 instantiates sg13_hv_nmoss"),
     ],
 )
 def test_bad_netlist_fails(tmp_path, text, message):
     (tmp_path / "run.sp").write_text(text)
     with pytest.raises(MeasureError, match=message):
         read_devices(tmp_path / "run.sp")
+
+
+def test_kit_parts_and_xspice_gates_need_no_definition():
+    devices = read_devices(CASES / "netlist" / "kit_parts.sp")
+    assert [device.name for device in devices] == ["x1.xp", "x1.xn"]
+
+
+def test_undefined_subcircuit_fails():
+    with pytest.raises(MeasureError, match="x1.xbuf instantiates level_shifter, which is neither defined"):
+        read_devices(CASES / "netlist" / "undefined.sp")
 
 
 def test_missing_deck_fails(tmp_path):
@@ -140,6 +152,56 @@ def test_stress_picks_the_worst_device(tmp_path, gate1_dip, gate2_peak, pumping,
     assert worst in report.notes[0]
 
 
+def test_gate_to_bulk_is_its_own_figure(tmp_path):
+    # the well of xwell sits 4.2 V above its gate while its other pairs stay at 1.2 V
+    vectors = no_load_run()
+    time = vectors["time"] / US
+    vectors["v(well)"] = 1.2 + triangle(time, 1.3, 1.5, 3.0)
+    run_folder(tmp_path, vectors)
+    with open(tmp_path / "run.sp", "r+") as deck:
+        text = deck.read().replace(".control", "xwell vdd 0 vdd well sg13_hv_pmos w=1u l=0.45u\n.control")
+        deck.seek(0)
+        deck.write(text)
+    report = measure(tmp_path)
+    figures = report.values()
+    assert figures["stress_gb_v"] == pytest.approx(4.2, rel=1e-9)
+    assert figures["stress_pumping_v"] == pytest.approx(3.5, rel=1e-9)
+    assert any(note.startswith("stress_gb_v: 4.2 V as |vgb| of xwell") for note in report.notes)
+
+
+def junction_folder(folder, drain, source, well):
+    vectors = no_load_run()
+    time = vectors["time"] / US
+    vectors["v(nd)"] = triangle(time, 1.0, 1.2, drain) + triangle(time, 0.1, 0.3, 9.0)
+    vectors["v(ns)"] = triangle(time, 2.5, 2.7, source)
+    vectors["v(pw)"] = triangle(time, 1.6, 1.8, well)
+    (folder / "run.sp").write_text(
+        "junction case\n"
+        "xn nd 0 0 0 sg13_hv_nmos w=1u l=0.45u\n"
+        "xs 0 0 ns 0 sg13_hv_nmos w=1u l=0.45u\n"
+        "xp 0 0 0 pw sg13_hv_pmos w=1u l=0.45u\n"
+        "xlv nd 0 ns 0 sg13_lv_nmos w=1u l=0.13u\n"
+    )
+    write_raw(folder / "no_load.raw", vectors)
+    (folder / "no_load.par").write_text("".join(f"{key} {value:.12g}\n" for key, value in PARAMS.items()))
+    return folder
+
+
+@pytest.mark.parametrize(
+    "drain, source, well, junction, where",
+    [
+        (7.0, 5.0, 6.0, 7.0, "d of xn"),
+        (5.0, 7.5, 6.0, 7.5, "s of xs"),
+        (5.0, 6.0, 8.0, 8.0, "b of xp"),
+    ],
+)
+def test_junction_takes_the_worst_terminal(tmp_path, drain, source, well, junction, where):
+    # the 9 V drain spike before t_meas and the lv device do not count
+    report = measure(junction_folder(tmp_path, drain, source, well))
+    assert report.values()["junction_v"] == pytest.approx(junction, rel=1e-9)
+    assert report.notes[-1].startswith(f"junction_v: {junction:.6g} V from {where} ")
+
+
 def test_missing_node_fails(tmp_path):
     vectors = no_load_run()
     del vectors["v(xdut.xs2.gate)"]
@@ -150,6 +212,12 @@ def test_missing_node_fails(tmp_path):
 def test_output_that_never_discharges_fails(tmp_path):
     with pytest.raises(MeasureError, match="never falls below 0.2 V"):
         measure(run_folder(tmp_path, no_load_run(discharged=False)))
+
+
+@pytest.mark.parametrize("pumped", [2.35, 1.2, 0.0])
+def test_output_that_never_pumped_fails(tmp_path, pumped):
+    with pytest.raises(MeasureError, match="below 2 vdd"):
+        measure(run_folder(tmp_path, no_load_run(pumped=pumped)))
 
 
 def test_enable_that_never_falls_fails(tmp_path):
@@ -176,7 +244,8 @@ def test_module_prints_figures_and_the_worst_device(tmp_path):
     lines = dict(line.split(" = ") for line in result.stdout.splitlines())
     assert list(lines) == [
         "vout_v", "vout_ratio", "discharge_us", "peak_discharge_ma",
-        "stress_v", "stress_pumping_v", "stress_discharge_v",
+        "stress_v", "stress_pumping_v", "stress_discharge_v", "stress_gb_v", "junction_v",
     ]
     assert float(lines["stress_v"]) == pytest.approx(3.5, rel=1e-5)
+    assert float(lines["junction_v"]) == pytest.approx(3.0, rel=1e-5)
     assert "xdut.xs1.xn" in result.stderr

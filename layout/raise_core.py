@@ -1,0 +1,589 @@
+"""Draws cells/raise_core.sp as one flat cell and writes build/layout/raise_core.gds.
+
+Branch a is drawn left of the centre line and mirrored into branch b, so that
+both branches carry the same wiring. Run from the project root.
+"""
+import math
+import sys
+from pathlib import Path
+
+import gdstk
+
+# device sizes from cells/raise_core.sp, in um
+SIZES = {
+    "switch": {"w": 10.0, "l": 0.45, "ng": 2},
+    "aux": {"w": 6.0, "l": 0.45, "ng": 2},
+    "rectifier": {"w": 4.0, "l": 0.45, "ng": 1},
+    "pump": 57.7,
+    "reservoir": 57.7,
+    "kick": 10.0,
+}
+
+GDS = "build/layout/raise_core.gds"
+WELLS = "cells/raise_core_wells.sp"
+
+LAYERS = {
+    "activ": (1, 0), "poly": (5, 0), "cont": (6, 0), "psd": (14, 0),
+    "nwell": (31, 0), "tgo": (44, 0),
+    "m1": (8, 0), "m2": (10, 0), "m3": (30, 0), "m4": (50, 0), "m5": (67, 0),
+    "v1": (19, 0), "v2": (29, 0), "v3": (49, 0), "v4": (66, 0),
+    "mim": (36, 0), "vmim": (129, 0), "tv1": (125, 0), "tm1": (126, 0),
+}
+METALS = ["m1", "m2", "m3", "m4", "m5", "tm1"]
+VIAS = {"m1": "v1", "m2": "v2", "m3": "v3", "m4": "v4", "m5": "tv1"}
+PIN = {"m1": 8, "m2": 10, "m3": 30, "m4": 50, "m5": 67, "tm1": 126}
+CUTS = {"cont", "v1", "v2", "v3", "v4", "vmim", "tv1"}
+
+GRID = 0.005
+
+# device rules
+GATE_END = 0.18          # poly beyond activ
+OUTER_DIFF = 0.34        # activ beyond the outer gate
+INNER_DIFF = 0.38        # activ between gates
+CONT = 0.16
+CONT_PITCH = 0.34
+COLUMN = 0.21            # metal1 over a contact column, wide enough for via1
+VIA = 0.19
+TOPVIA = 0.42
+MIM_VIA_PITCH = 1.26
+
+# cap plates: metal5 beyond mim, topmetal1 beyond mim
+M5_OVER_MIM = 0.6
+TM1_OVER_MIM = 0.65
+
+# floorplan, distance u from the centre line
+# kick lines run beside the kick capacitors, not under them, to keep k1 and k2 apart
+KICK_LINES = {"inner": 1.8, "outer": 4.8}
+LINE_WIDTH = 2.0
+KICK_U = 8.0             # inner mim edge of the kick capacitors
+GATE_STACK_U = KICK_U + SIZES["kick"] + 2.2
+TILE_EDGE_U = GATE_STACK_U + 1.8       # well edge of every tile on the centre side
+TRUNK_U = {1: TILE_EDGE_U + 17.0, 2: TILE_EDGE_U + 19.5, 3: TILE_EDGE_U + 17.0, 4: TILE_EDGE_U + 19.5}
+PUMP_U = TILE_EDGE_U + 25.6            # inner mim edge of the pump capacitors
+ROW_PITCH = 61.0
+BOTTOM = 5.0             # lowest mim edge
+
+# well tie ring
+RING_GAP = 0.8
+RING_WIDTH = 0.5
+WELL_OVER_TIE = 0.62
+
+
+def snap(value):
+    return round(round(value / GRID) * GRID, 4)
+
+
+class Drawing:
+    def __init__(self):
+        self.shapes = {name: [] for name in LAYERS}
+        self.labels = []
+
+    def rect(self, layer, x0, y0, x1, y1):
+        x0, x1 = sorted((snap(x0), snap(x1)))
+        y0, y1 = sorted((snap(y0), snap(y1)))
+        self.shapes[layer].append((x0, y0, x1, y1))
+
+    def square(self, layer, x, y, size):
+        self.rect(layer, x - size / 2, y - size / 2, x + size / 2, y + size / 2)
+
+    def label(self, metal, text, x, y):
+        self.labels.append((metal, text, snap(x), snap(y)))
+
+    def via(self, lower, x, y, nx=1, ny=1):
+        # cut array with square landing pads on both metals
+        cut = VIAS[lower]
+        size = TOPVIA if cut == "tv1" else VIA
+        pitch = 2 * size + (0.0 if cut == "tv1" else 0.1)
+        upper = METALS[METALS.index(lower) + 1]
+        width = (nx - 1) * pitch + size
+        height = (ny - 1) * pitch + size
+        for i in range(nx):
+            for j in range(ny):
+                self.square(cut, x - width / 2 + size / 2 + i * pitch, y - height / 2 + size / 2 + j * pitch, size)
+        # pads meet the minimum areas: 0.31 um on metal1, 0.39 um above, 1.64 um on topmetal1
+        low = 0.1 if cut == "tv1" else 0.05
+        high = 0.42 if cut == "tv1" else 0.05
+        least = 0.31 if lower == "m1" else 0.39
+        low_w, low_h = max(width + 2 * low, least), max(height + 2 * low, least)
+        self.rect(lower, x - low_w / 2, y - low_h / 2, x + low_w / 2, y + low_h / 2)
+        least = 1.64 if upper == "tm1" else 0.39
+        top_w = max(width + 2 * high, least)
+        top_h = max(height + 2 * high, least)
+        self.rect(upper, x - top_w / 2, y - top_h / 2, x + top_w / 2, y + top_h / 2)
+
+    def stack(self, lower, upper, x, y, nx=1, ny=1):
+        for metal in METALS[METALS.index(lower):METALS.index(upper)]:
+            self.via(metal, x, y, nx, ny)
+
+    def mirrored(self):
+        copy = Drawing()
+        for layer, boxes in self.shapes.items():
+            copy.shapes[layer] = [(-x1, y0, -x0, y1) for x0, y0, x1, y1 in boxes]
+        return copy
+
+
+def contacts(d, x, y0, y1):
+    count = max(1, int((y1 - y0 - 2 * 0.07 - CONT) / CONT_PITCH) + 1)
+    span = (count - 1) * CONT_PITCH + CONT
+    start = (y0 + y1) / 2 - span / 2 + CONT / 2
+    for i in range(count):
+        d.square("cont", x, start + i * CONT_PITCH, CONT)
+
+
+def mos(d, x0, y0, size):
+    """hv pmos with vertical fingers and the gates joined above the activ;
+    returns the column centres (source first) and the gate contact centre."""
+    fingers = size["ng"]
+    finger = size["w"] / fingers
+    length = size["l"]
+    width = 2 * OUTER_DIFF + fingers * length + (fingers - 1) * INNER_DIFF
+    top = y0 + finger
+    d.rect("activ", x0, y0, x0 + width, top)
+    d.rect("psd", x0 - 0.18, y0 - 0.4, x0 + width + 0.18, top + 0.4)
+
+    columns = []
+    gates = []
+    for index in range(fingers + 1):
+        columns.append(x0 + 0.15 if index == 0 else gates[-1][1] + 0.11 + CONT / 2)
+        if index < fingers:
+            left = x0 + OUTER_DIFF + index * (length + INNER_DIFF)
+            gates.append((left, left + length))
+    for column in columns:
+        contacts(d, column, y0, top)
+        d.rect("m1", column - COLUMN / 2, y0, column + COLUMN / 2, top)
+    for left, right in gates:
+        d.rect("poly", left, y0 - GATE_END, right, top + 0.56)
+    d.rect("poly", gates[0][0], top + GATE_END, gates[-1][1], top + 0.56)
+    gate = ((gates[0][0] + gates[-1][1]) / 2, top + 0.38)
+    d.square("cont", gate[0], gate[1], CONT)
+    d.rect("m1", gate[0] - 0.26, gate[1] - 0.13, gate[0] + 0.26, gate[1] + 0.13)
+    d.via("m1", gate[0], gate[1])
+    return columns, gate, width
+
+
+def ring(d, x0, y0, x1, y1):
+    """n+ tie ring with inner edges x0..x1, y0..y1; draws the well and thick oxide"""
+    w = RING_WIDTH
+    sides = [(x0 - w, y0 - w, x1 + w, y0), (x0 - w, y1, x1 + w, y1 + w),
+             (x0 - w, y0, x0, y1), (x1, y0, x1 + w, y1)]
+    for side in sides:
+        d.rect("activ", *side)
+        d.rect("m1", *side)
+    pitch = 0.6
+    for cx0, cx1, cy in ((x0 - w, x1 + w, y0 - w / 2), (x0 - w, x1 + w, y1 + w / 2)):
+        count = int((cx1 - cx0 - 0.3) / pitch) + 1
+        start = (cx0 + cx1) / 2 - (count - 1) * pitch / 2
+        for i in range(count):
+            d.square("cont", start + i * pitch, cy, CONT)
+    for cx in (x0 - w / 2, x1 + w / 2):
+        count = int((y1 - y0 - 0.3) / pitch)
+        start = (y0 + y1) / 2 - (count - 1) * pitch / 2
+        for i in range(count):
+            d.square("cont", cx, start + i * pitch, CONT)
+    edge = w + WELL_OVER_TIE
+    well = (x0 - edge, y0 - edge, x1 + edge, y1 + edge)
+    d.rect("nwell", *well)
+    d.rect("tgo", *well)
+    return well
+
+
+def capacitor(d, x0, y0, side):
+    d.rect("mim", x0, y0, x0 + side, y0 + side)
+    d.rect("m5", x0 - M5_OVER_MIM, y0 - M5_OVER_MIM, x0 + side + M5_OVER_MIM, y0 + side + M5_OVER_MIM)
+    d.rect("tm1", x0 - TM1_OVER_MIM, y0 - TM1_OVER_MIM, x0 + side + TM1_OVER_MIM, y0 + side + TM1_OVER_MIM)
+    count = int((side - 2 * 0.36 - TOPVIA) / MIM_VIA_PITCH) + 1
+    margin = (side - (count - 1) * MIM_VIA_PITCH - TOPVIA) / 2
+    for i in range(count):
+        for j in range(count):
+            x = x0 + margin + i * MIM_VIA_PITCH
+            y = y0 + margin + j * MIM_VIA_PITCH
+            d.rect("vmim", x, y, x + TOPVIA, y + TOPVIA)
+
+
+def line(d, layer, x0, y0, x1, y1, width=0.3):
+    # straight or L-shaped wire, horizontal first
+    h = width / 2
+    d.rect(layer, min(x0, x1) - h, y0 - h, max(x0, x1) + h, y0 + h)
+    if y1 != y0:
+        d.rect(layer, x1 - h, min(y0, y1) - h, x1 + h, max(y0, y1) + h)
+
+
+class Tile:
+    """one stage of a branch: main switch and off auxiliary in the well of the
+    output node, drawn in local coordinates and shifted so that the well's
+    centre-side edge lies at TILE_EDGE_U"""
+
+    def __init__(self, d, base, first=False):
+        main = SIZES["switch"]
+        aux = SIZES["aux"]
+        local = Drawing()
+        main_cols, main_gate, main_width = mos(local, 0.0, 0.0, main)
+        aux_x = main_width + 1.0
+        aux_cols, aux_gate, aux_width = mos(local, aux_x, 0.0, aux)
+        main_top = main["w"] / main["ng"]
+        aux_top = aux["w"] / aux["ng"]
+        self.gap_x = main_width + 0.5
+
+        # input node: main sources joined above the gate contact
+        bar_y = main_top + 1.0
+        right = aux_gate[0] + 0.1 if not first else main_cols[-1] + COLUMN / 2
+        for column in main_cols[0::2]:
+            local.rect("m1", column - COLUMN / 2, main_top, column + COLUMN / 2, bar_y + 0.15)
+        local.rect("m1", main_cols[0] - COLUMN / 2, bar_y - 0.15, right, bar_y + 0.15)
+        if not first:
+            local.rect("m1", aux_gate[0] - 0.1, aux_gate[1], aux_gate[0] + 0.1, bar_y)
+        local.via("m1", main_gate[0], bar_y)
+
+        # output node: main drains and aux sources down to the ring
+        inner = (-RING_GAP, -1.0, aux_x + aux_width + RING_GAP, bar_y + 0.65)
+        for column in main_cols[1::2]:
+            local.rect("m1", column - COLUMN / 2, inner[1], column + COLUMN / 2, 0.0)
+        for column in aux_cols[0::2]:
+            local.rect("m1", column - COLUMN / 2, inner[1], column + COLUMN / 2, 0.0)
+        well = ring(local, *inner)
+
+        # gate node: aux drains to the main gate, and out to the kick capacitor
+        gate_y = aux_top / 2
+        for column in aux_cols[1::2]:
+            local.via("m1", column, gate_y)
+        self.shift = -(TILE_EDGE_U + well[2])
+        stack_x = -GATE_STACK_U - self.shift
+        line(local, "m2", aux_cols[-2], gate_y, self.gap_x, main_gate[1])
+        line(local, "m2", main_gate[0], main_gate[1], self.gap_x, main_gate[1])
+        line(local, "m2", self.gap_x, gate_y, stack_x, gate_y)
+
+        self.local = local
+        self.base = base
+        self.main_cols, self.aux_cols = main_cols, aux_cols
+        self.main_gate, self.aux_gate = main_gate, aux_gate
+        self.bar_y, self.gate_y, self.inner, self.well = bar_y, gate_y, inner, well
+        for layer, boxes in local.shapes.items():
+            for x0, y0, x1, y1 in boxes:
+                d.rect(layer, x0 + self.shift, y0 + base, x1 + self.shift, y1 + base)
+
+    def at(self, x, y):
+        return x + self.shift, y + self.base
+
+    def gate_stack(self):
+        return self.at(-GATE_STACK_U - self.shift, self.gate_y)
+
+    def input_pad(self):
+        return self.at(self.main_gate[0], self.bar_y)
+
+    def aux_gate_pad(self):
+        return self.at(*self.aux_gate)
+
+    def ring_left(self, y):
+        x, _ = self.at(self.inner[0] - RING_WIDTH / 2, 0)
+        return x, self.base + y
+
+    def ring_right(self, y):
+        x, _ = self.at(self.inner[2] + RING_WIDTH / 2, 0)
+        return x, self.base + y
+
+    def well_box(self):
+        x0, y0 = self.at(self.well[0], self.well[1])
+        x1, y1 = self.at(self.well[2], self.well[3])
+        return x0, y0, x1, y1
+
+
+class Rectifier:
+    """vg2 rectifier: drain and well on vg2, source on the branch's first node"""
+
+    def __init__(self, d, base):
+        local = Drawing()
+        size = SIZES["rectifier"]
+        cols, gate, width = mos(local, 0.0, 0.0, size)
+        top = size["w"] / size["ng"]
+        inner = (-RING_GAP, -1.0, width + RING_GAP, gate[1] + 0.7)
+        for column in cols[1::2]:
+            local.rect("m1", column - COLUMN / 2, inner[1], column + COLUMN / 2, 0.0)
+        self.source_y = top / 2
+        for column in cols[0::2]:
+            local.via("m1", column, self.source_y)
+        line(local, "m2", cols[0], self.source_y, cols[-1] if len(cols) % 2 else cols[-2], self.source_y)
+        well = ring(local, *inner)
+        self.shift = -(TILE_EDGE_U + well[2])
+        self.base = base
+        self.cols, self.gate, self.inner, self.well = cols, gate, inner, well
+        for layer, boxes in local.shapes.items():
+            for x0, y0, x1, y1 in boxes:
+                d.rect(layer, x0 + self.shift, y0 + base, x1 + self.shift, y1 + base)
+
+    def at(self, x, y):
+        return x + self.shift, y + self.base
+
+    def well_box(self):
+        x0, y0 = self.at(self.well[0], self.well[1])
+        x1, y1 = self.at(self.well[2], self.well[3])
+        return x0, y0, x1, y1
+
+
+def layout():
+    pump = SIZES["pump"]
+    kick = SIZES["kick"]
+    half = Drawing()
+    labels = []
+    wells = []
+
+    # branch a stage rows: tile base heights, the reservoir sits below them
+    reservoir_top = BOTTOM + SIZES["reservoir"] + M5_OVER_MIM
+    rect_base = reservoir_top + 5.2
+    bases = {1: rect_base + 17.5}
+    bases[2] = bases[1] + 26.0
+    bases[3] = BOTTOM + 2 * ROW_PITCH + 8.0
+    bases[4] = BOTTOM + 3 * ROW_PITCH - 11.0
+    bases[5] = BOTTOM + 3 * ROW_PITCH + 23.0
+
+    # pump capacitors a1..a4, bottom plates on d1 d2 d1 d2 through tongues to the
+    # plate buses outside the column, so that no bus runs under the other phase's plates
+    pump_x = -(PUMP_U + pump)
+    phases = {1: "d1", 2: "d2", 3: "d1", 4: "d2"}
+    bus_x = {"d2": pump_x - 3.1, "d1": pump_x - 9.1}
+    top_y = BOTTOM + 3 * ROW_PITCH + pump
+    for name, x in bus_x.items():
+        half.rect("m4", x - 1.5, -8.0, x + 1.5, top_y)
+    for row in range(1, 5):
+        y0 = BOTTOM + (row - 1) * ROW_PITCH
+        capacitor(half, pump_x, y0, pump)
+        bus = bus_x[phases[row]]
+        for tongue in (0.25, 0.75):
+            y = y0 + tongue * pump
+            half.rect("m5", bus - 1.5, y - 2.5, pump_x, y + 2.5)
+            half.via("m4", bus, y, 5, 8)
+
+    # kick lines under the kick capacitors
+    kick_lines = {"k1": -KICK_LINES["inner"], "k2": -KICK_LINES["outer"]}
+
+    # stage tiles
+    tiles = {}
+    for stage in range(1, 6):
+        tiles[stage] = Tile(half, bases[stage], first=stage == 1)
+        wells.append((f"a{stage}" if stage < 5 else "vout", tiles[stage].well_box()))
+    kick_of = {1: "k2", 2: "k1", 3: "k2", 4: "k1", 5: "k2"}
+    gate_names = {1: "g_sa1", 2: "g_sa2", 3: "g_sa3", 4: "g_sa4", 5: "g_sao"}
+    for stage, tile in tiles.items():
+        gx, gy = tile.gate_stack()
+        y0 = gy - kick / 2
+        capacitor(half, -KICK_U - kick, y0, kick)
+        half.stack("m2", "tm1", gx, gy)
+        line(half, "tm1", -KICK_U - kick, gy, gx, gy, 1.64)
+        line_x = kick_lines[kick_of[stage]]
+        half.rect("m5", line_x + 1.0, gy - 1.5, -KICK_U, gy + 1.5)
+        half.via("m4", line_x, gy, 3, 5)
+        labels.append(("m2", gate_names[stage], gx, gy))
+
+    # trunks: each node from its own tile's ring to the next tile's input
+    straps = {}
+    for node in range(1, 5):
+        tile, above = tiles[node], tiles[node + 1]
+        trunk_x = -TRUNK_U[node]
+        out_x, out_y = tile.ring_left(tile.gate_y + 1.0)
+        half.via("m1", out_x, out_y)
+        line(half, "m2", out_x, out_y, trunk_x, out_y)
+        in_x, in_y = above.input_pad()
+        line(half, "m2", in_x, in_y, trunk_x, in_y)
+        row_low = BOTTOM + (node - 1) * ROW_PITCH + 3.0
+        row_high = row_low + pump - 6.0
+        strap_y = min(max(out_y, row_low), row_high)
+        strap_y = min(strap_y, in_y) if strap_y > out_y else strap_y
+        low = min(out_y, in_y, strap_y)
+        half.rect("m3", trunk_x - 0.25, low - 0.25, trunk_x + 0.25, max(out_y, in_y) + 0.25)
+        half.via("m2", trunk_x, out_y)
+        half.via("m2", trunk_x, in_y)
+        half.stack("m3", "tm1", trunk_x, strap_y, 1, 1)
+        line(half, "tm1", pump_x, strap_y, trunk_x, strap_y, 2.0)
+        straps[node] = (trunk_x, strap_y, low)
+        labels.append(("tm1", f"a{node}", (pump_x + trunk_x) / 2 - 2.0, strap_y))
+
+    # stage 1: vdd from the centre, aux gate on its own port
+    tile = tiles[1]
+    in_x, in_y = tile.input_pad()
+    line(half, "m2", in_x, in_y, 0.0, in_y)
+    ax, ay = tile.aux_gate_pad()
+    edge = tile.well_box()[2]
+    line(half, "m2", ax, ay, edge + 0.6, ay)
+    labels.append(("m2", "off_a1", edge + 0.3, ay))
+
+    # output tile: vout to the centre
+    tile = tiles[5]
+    ox, oy = tile.ring_right(tile.bar_y - 1.5)
+    half.via("m1", ox, oy)
+    line(half, "m2", ox, oy, 0.0, oy, 0.6)
+    vout_y = oy
+    vdd_y = in_y
+
+    # rectifier: source on a1, gate on k1, drain and well on vg2
+    rect = Rectifier(half, rect_base)
+    wells.append(("vg2", rect.well_box()))
+    sx, sy = rect.at(rect.cols[0], rect.source_y)
+    trunk_x, _, low = straps[1]
+    line(half, "m2", sx, sy, trunk_x, sy)
+    half.via("m2", trunk_x, sy)
+    if sy - 0.25 < low:
+        half.rect("m3", trunk_x - 0.25, sy - 0.25, trunk_x + 0.25, low)
+    gx, gy = rect.at(*rect.gate)
+    line(half, "m2", gx, gy, kick_lines["k1"], gy)
+    half.stack("m2", "m4", kick_lines["k1"], gy)
+    dx, _ = rect.at(rect.cols[1], 0.0)
+    ring_y = rect.base + rect.inner[1] - RING_WIDTH / 2
+    half.via("m1", dx, ring_y)
+    stack_y = reservoir_top + 2.2
+    line(half, "m2", dx, ring_y, dx, stack_y)
+    half.stack("m2", "tm1", dx, stack_y)
+    line(half, "tm1", dx, reservoir_top - 0.5, dx, stack_y, 1.64)
+
+    # kick lines, from the rectifier gate to the crossings at the top
+    cross_y = {"k1": bases[5] + 14.0, "k2": bases[5] + 17.0}
+    for name, x in kick_lines.items():
+        half.rect("m4", x - LINE_WIDTH / 2, gy - 1.0, x + LINE_WIDTH / 2, cross_y["k2"] + 1.0)
+
+    # whole core: branch b is the mirror image with these nets exchanged
+    core = Drawing()
+    other = half.mirrored()
+    for layer in LAYERS:
+        core.shapes[layer] = half.shapes[layer] + other.shapes[layer]
+    swap = {"d1": "d2", "d2": "d1", "k1": "k2", "k2": "k1", "off_a1": "off_b1"}
+
+    def mirror_name(name):
+        if name in swap:
+            return swap[name]
+        if name.startswith("g_sa"):
+            return "g_sb" + name[4:]
+        if name[0] == "a" and name[1:].isdigit():
+            return "b" + name[1:]
+        return name
+
+    for metal, text, x, y in labels:
+        core.label(metal, text, x, y)
+        core.label(metal, mirror_name(text), -x, y)
+    wells += [(mirror_name(net), (-x1, y0, -x0, y1)) for net, (x0, y0, x1, y1) in wells]
+
+    # vg2 reservoir on the centre line, bottom plate on vss
+    capacitor(core, -SIZES["reservoir"] / 2, BOTTOM, SIZES["reservoir"])
+    core.label("tm1", "vg2", 0.0, BOTTOM + SIZES["reservoir"] / 2)
+
+    # substrate tie along the centre line, joined to the reservoir's bottom plate
+    tie_low, tie_high = reservoir_top + 1.0, cross_y["k2"] + 2.0
+    core.rect("activ", -0.3, tie_low, 0.3, tie_high)
+    core.rect("psd", -0.45, tie_low - 0.15, 0.45, tie_high + 0.15)
+    core.rect("m1", -0.25, tie_low, 0.25, tie_high)
+    count = int((tie_high - tie_low - 0.3) / 0.5) + 1
+    for i in range(count):
+        core.square("cont", 0.0, tie_low + 0.23 + i * 0.5, CONT)
+    core.stack("m1", "m5", 0.0, tie_low + 0.5)
+    core.rect("m5", -0.5, reservoir_top - 0.5, 0.5, tie_low + 0.9)
+    core.label("m1", "vss", 0.0, (tie_low + tie_high) / 2)
+
+    # kick line crossings: left k1 (inner) to right k1 (outer), and the reverse for k2
+    for name, y in cross_y.items():
+        left = kick_lines[name]
+        right = -kick_lines[swap[name]]
+        core.rect("m3", left - 1.0, y - 1.0, right + 1.0, y + 1.0)
+        core.via("m3", left, y, 3, 3)
+        core.via("m3", right, y, 3, 3)
+        core.label("m4", name, left, y - 4.0)
+
+    # plate bus crossings below the pump capacitors
+    for index, name in enumerate(("d1", "d2")):
+        y = -1.0 - 5.5 * index
+        left = bus_x[name]
+        right = -bus_x[swap[name]]
+        core.rect("m3", left - 1.5, y - 1.25, right + 1.5, y + 1.25)
+        core.via("m3", left, y, 5, 4)
+        core.via("m3", right, y, 5, 4)
+        core.label("m4", name, left, BOTTOM + ROW_PITCH)
+
+    core.label("m2", "vdd", 0.0, vdd_y)
+    core.label("m2", "vout", 0.0, vout_y)
+    return core, wells
+
+
+def write_gds(core, path):
+    library = gdstk.Library("raise_core", unit=1e-6, precision=1e-9)
+    cell = library.new_cell("raise_core")
+    for layer, boxes in core.shapes.items():
+        number, datatype = LAYERS[layer]
+        polygons = [gdstk.rectangle((x0, y0), (x1, y1), layer=number, datatype=datatype) for x0, y0, x1, y1 in boxes]
+        if layer not in CUTS and polygons:
+            polygons = gdstk.boolean(polygons, [], "or", precision=1e-4, layer=number, datatype=datatype)
+        cell.add(*polygons)
+    for metal, text, x, y in core.labels:
+        number = PIN[metal]
+        cell.add(gdstk.Label(text, (x, y), layer=number, texttype=25))
+        cell.add(gdstk.rectangle((x - 0.05, y - 0.05), (x + 0.05, y + 0.05), layer=number, datatype=2))
+    path.parent.mkdir(parents=True, exist_ok=True)
+    library.write_gds(str(path))
+    return cell
+
+
+def merged_wells(wells):
+    nets = {}
+    for net, box in wells:
+        nets.setdefault(net, []).append(box)
+    result = {}
+    for net, boxes in nets.items():
+        shapes = gdstk.boolean([gdstk.rectangle(box[:2], box[2:]) for box in boxes], [], "or", precision=1e-4)
+        sides = {(round(box[2] - box[0], 4), round(box[3] - box[1], 4)) for box in boxes}
+        result[net] = {
+            "area": sum(shape.area() for shape in shapes),
+            "perimeter": sum(shape.perimeter() for shape in shapes),
+            "count": len(shapes),
+            "sides": sides.pop() if len(sides) == 1 and len(shapes) == len(boxes) else None,
+        }
+    return result
+
+
+# one plain junction diode with the bottom, edge and corner values of the kit's
+# n-well to substrate diode (ddnwpsub at xd=0), because signoff does not
+# resolve that subcircuit from the kit. the kit's high-injection knee and its
+# series resistance left ngspice stuck (timestep too small) on the reverse
+# biased wells, so the diode has neither; corners are folded into the edge
+# capacitance (14.4 um at 390 aF/um).
+JUNCTION = """\
+.subckt well_junction nwell sub w=3u l=3u mf=1
+.param area={mf*w*l*1e12} perimeter={mf*2*(w+l)*1e6}
+dwell sub nwell well_diode area={area} pj={perimeter}
+.model well_diode d level=1 tnom=27 is=4.052e-18 jsw=17.26e-18 n=1.01 xti=2.112
++ cj0=70.13e-18 mj=0.3874 vj=0.3357 cjsw={471.3e-18 + 14.4 * 389.8e-18 / perimeter * mf}
++ mjsw=0.2843 php=0.6372
+.ends well_junction
+"""
+
+
+def write_wells(wells, path):
+    order = ["a1", "a2", "a3", "a4", "b1", "b2", "b3", "b4", "vout", "vg2"]
+    lines = [
+        "* generated by layout/raise_core.py: n-well to substrate junctions of the drawn core",
+        "* magic extracts no well junction, so the kit's n-well diode stands in with the drawn area and perimeter",
+        "",
+        JUNCTION,
+        ".subckt raise_core_wells a1 a2 a3 a4 b1 b2 b3 b4 vout vg2 vss",
+    ]
+    for net in order:
+        well = wells[net]
+        if well["sides"]:
+            (width, length), count = well["sides"], well["count"]
+        else:
+            # one rectangle of the same area and perimeter
+            half = well["perimeter"] / 2
+            width = (half + math.sqrt(half * half - 4 * well["area"])) / 2
+            length, count = well["area"] / width, 1
+        lines.append(f"* {net}: {well['area']:.2f} um2, {well['perimeter']:.2f} um, {well['count']} well(s)")
+        lines.append(f"xw{net} {net} vss well_junction w={width:.4f}u l={length:.4f}u mf={count}")
+    lines.append(".ends raise_core_wells")
+    path.write_text("\n".join(lines) + "\n")
+
+
+def main():
+    target = Path(sys.argv[1]) if len(sys.argv) > 1 else Path(GDS)
+    core, wells = layout()
+    cell = write_gds(core, target)
+    write_wells(merged_wells(wells), Path(WELLS))
+    (x0, y0), (x1, y1) = cell.bounding_box()
+    print(f"raise_core: {x1 - x0:.1f} x {y1 - y0:.1f} um, written to {target}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

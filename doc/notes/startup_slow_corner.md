@@ -15,7 +15,10 @@ an operating point, but failed the sign-off bench at slow (vout 0.46 V after
 5 us): with the supply ramped from 0 V, a2 sat near 0.5 V, which left the
 PMOS below its 0.77 V threshold.
 
-Fix: the controller has a boot output, high for the first 16 counted
-clk_fast cycles (0.8 us). While it is high an hv NMOS pulls the gate of the
-1/1 um PMOS to ground and vg2 is held at vdd; afterwards an hv PMOS ties that
-gate to vg2 and the device is off both ways, with no static current.
+Fix: the controller has a boot output, high for the first 32 counted
+clk_fast cycles (1.6 us). While it is high an hv NMOS pulls the gate of a
+10/0.45 um PMOS (xpre in raise_kick) to ground and vg2 is held at vdd;
+afterwards an hv PMOS ties that gate to vg2 and the device is off both ways,
+with no static current. The PMOS is 10 um wide because, until the shifters
+run, both rectifiers are on and tie vg2 to a1 and b1. The clock generator's
+timeout acts only while boot is high.

@@ -1,0 +1,20 @@
+# Timestep too small in the well junctions
+
+Seen in dev runs of fast_load at tt once the drawn core's n-well junctions
+were added (cells/raise_core_wells.sp): ngspice stopped with "timestep too
+small" at 2.5 us and 3.5 us, naming the corner and then the bottom diode of
+the a1 well. The layout's own core_load bench had stopped the same way at the
+slow corner with a 0.25 ns step limit.
+
+Cause: the first junction model copied the kit's n-well diode as four
+diodes, with a high-injection knee of 1 nA per um2, a 5e5 ohm series
+resistance per um2 and breakdown terms. At start-up the pump nodes swing
+below ground and the wells conduct, and the knee and series resistance made
+the Newton iterations fail.
+
+Fix: one plain junction diode per well with the kit's bottom and edge
+saturation currents and capacitances, and the corner capacitance folded into
+the edge. At 6.6 V reverse it gives 13.5 fF on an 8.76 by 9.89 um well, the
+same as the kit's model. fast_load then ran through at tt, slow and fast
+with the event-driven controller. Dev runs with a behavioural stand-in for
+the controller still stopped near the a1 well, so the stand-in is not used.
