@@ -3,7 +3,7 @@ CORNER ?= tt
 STDCELL := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell
 STDCELL_LIB := $(STDCELL)/lib/sg13g2_stdcell_typ_1p20V_25C.lib
 
-.PHONY: all build ctrl ctrl_power layout sizing test fast_load hold_load no_load core_load signoff pending clean
+.PHONY: all build ctrl ctrl_power layout sizing test fast_load hold_load no_load core_load crossings signoff pending clean
 
 all: build
 
@@ -54,6 +54,14 @@ fast_load hold_load no_load ctrl_power: build
 # the drawn core with the schematic blocks around it: make core_load CORNER=slow
 core_load: build
 	signoff sim signoff/raise_core.toml $@ --corner $(CORNER) --samples 0
+
+# the crossings outside CI: the core's bench, then the whole circuit hot and
+# fast at low supply
+crossings: build
+	signoff sim crossings/raise_core.toml core_load --corner slow_cap_wcs --samples 0
+	signoff sim crossings/raise_core.toml core_load --corner fast_low_cap_bcs --samples 0
+	signoff sim $(CONFIG) fast_load --corner fast --at vdd=1.08 --samples 0
+	signoff sim $(CONFIG) no_load --corner fast --at vdd=1.08 --samples 0
 
 signoff: build
 	signoff run $(CONFIG)

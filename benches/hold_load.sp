@@ -3,7 +3,7 @@ hold_load: fast at 50 uA, hold at 5 uA, then back to fast and 50 uA
 
 * mode is low from the start: the controller holds fast mode for its 128
 * start-up cycles, then hands over to the hold clock
-.param t_en=0.1u t_hold=6.6u t_meas=11u t_stop_hold=13u t_mode=13u t_return=14.5u t_stop=17.5u
+.param t_en=0.1u t_hold=6.6u t_meas=11u t_stop_hold=13u t_mode=13u t_return=14.5u t_stop=19u
 .csparam vdd_p={vdd}
 .csparam t_meas={t_meas}
 .csparam t_stop_hold={t_stop_hold}

@@ -263,7 +263,7 @@ the README unless a row names another run.
      - minor
      - ``vout_return_v`` was taken at the last sample while Vout still fell
        0.2 V/us.
-     - ``hold_load`` runs 3 us past the load's return, and the measurement
+     - ``hold_load`` runs 4.5 us past the load's return, and the measurement
        fails when the minimum sits in the last 10% of the window while Vout
        still falls faster than 20 mV/us.
      - ``tests/test_meas_hold_load.py``; project row ``vout_hold_to_fast``.

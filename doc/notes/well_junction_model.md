@@ -18,3 +18,9 @@ the edge. At 6.6 V reverse it gives 13.5 fF on an 8.76 by 9.89 um well, the
 same as the kit's model. fast_load then ran through at tt, slow and fast
 with the event-driven controller. Dev runs with a behavioural stand-in for
 the controller still stopped near the a1 well, so the stand-in is not used.
+
+A later attempt to halve the run time with `set xtrtol=7` (ngspice otherwise
+drops trtol to 1 in a deck with xspice devices) brought the stop back:
+fast_load at the slow corner stopped at 0.99 us, naming the a1 well diode.
+The benches keep ngspice's trtol of 1, and the behavioural stand-in runs
+that stopped had trtol 7 as well, since they held no xspice device.
