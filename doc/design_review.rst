@@ -91,11 +91,9 @@ First review
      - major
      - The whole-circuit transients are long enough to push the sign-off run
        past its time budget.
-     - Runs are timed and windows kept short, never the design. Open: the
-       controller's 45 cells (about 650 transistors) triple the cost of every
-       Newton iteration, and fast_load at tt takes 820 to 1060 s on one thread
-       against the 300 s aim; the whole sign-off run takes about an hour on
-       eight cores.
+     - Runs are timed and windows kept short, never the design. The
+       controller's 45 cells at transistor level tripled the cost of every
+       Newton iteration; R12 moved them into an event-driven simulation.
      - CI prints the CPU time of every ngspice run and the wall time of the
        whole sign-off run.
    * - R9
@@ -109,10 +107,9 @@ First review
      - A stage-1 off auxiliary gated from the lv window alone turns on before
        the kick line has risen and lifts g1 above a1.
      - Its gate is the OR of the window and the not-yet-ready kick line.
-       Open: the sign-off benches still show 0.45 to 0.47 V of overshoot at
-       the slow and fast corners. It comes from the plate's fast falling
-       edge, which no auxiliary of this size can follow, and the same
-       junction turns on at every switch.
+       The first cut still showed 0.45 to 0.47 V of overshoot, from the
+       plate's fast falling edge; with the slower plate edges of R15 it is
+       0.27 V at tt and fast and 0.30 V at the slow corner.
      - ``fast_load`` (unjudged ``g1_overshoot_v_a``, ``g1_overshoot_v_b``).
    * - R11
      - minor
@@ -192,7 +189,11 @@ the README unless a row names another run.
        transistor level in ``ctrl_power`` and is not part of the
        whole-circuit power figures.
      - CI prints the CPU time of every ngspice run and the wall time of the
-       whole sign-off run; ``ctrl_power`` at every corner.
+       whole sign-off run: 1980 s wall and 175 CPU-min, so the 30 min and
+       150 CPU-min aim is still missed. ngspice lowers trtol to 1 in a deck
+       with xspice devices, which doubles the cost of the whole-circuit
+       runs, and restoring 7 left ngspice stuck at a well junction.
+       ``ctrl_power`` at tt (6.9 uW fast, 5.8 uW hold).
    * - R13
      - major
      - At the fast corner the bottom device of the discharge stack saw
@@ -203,7 +204,8 @@ the README unless a row names another run.
        gate-to-bulk pair is measured on its own. A substrate NMOS whose
        drain sits at vout cannot keep both |Vgd| and |Vgb| within 3.0 V
        (Vgb = Vd - Vgd is at least 6.3 - 3.0 V at the fast corner), so that
-       row is open.
+       row is open. The largest channel stress is now 2.76 V at the fast
+       corner, on a kick level shifter.
      - Project rows ``device_rating`` (3.0 V), ``device_rating_gate_bulk``
        and ``junction_breakdown`` (12 V) on ``no_load`` at every corner.
    * - R14
@@ -223,9 +225,11 @@ the README unless a row names another run.
      - The plate drivers now turn their output devices on slowly and off
        fast (no crowbar current), which stretches the plate edges from 0.2
        to 0.3 ns to 0.6 to 1.0 ns. The gate-to-well and kick-line overshoots
-       fall by about 0.1 V. Open: the source-to-well bias stays, because the
-       input node rises a full plate step about 1 ns before the sensed kick
-       turns its switch on.
+       fall by about 0.1 V (kick lines 0.29 to 0.36 V above vg2). Open: the
+       source-to-well bias stays at 0.54 to 0.65 V on the middle stages,
+       because the input node rises a full plate step about 1 ns before the
+       sensed kick turns its switch on. No timestep stop occurred in the
+       sign-off run.
      - Unjudged ``forward_v_*`` and ``forward_max_v`` per switch, rectifier
        and kick line on ``fast_load`` at every corner.
    * - R16
@@ -234,9 +238,10 @@ the README unless a row names another run.
        and the boot window was 32 cycles in the RTL and 16 in the notes.
      - vg2 is charged from a1 inside the same window in which a1 feeds a2,
        so it follows a1's drooping high level and cannot reach 1.8 vdd
-       under load. A rectifier 2.5 times wider raised vg2 by less than
-       10 mV at tt and was not kept. The kick still moves every gate by at
-       least 1.5 V at the slow corner, about twice the hv PMOS threshold.
+       under load (1.60 V, 1.48 vdd, at the slow corner). A rectifier 2.5
+       times wider raised vg2 by less than 10 mV at tt and was not kept. The
+       kick still moves every gate by at least 1.50 V at the slow corner,
+       about twice the hv PMOS threshold.
        The documents now give 32 cycles (1.6 us).
      - Unjudged ``vg2_min_v`` and project row ``kick_step`` on
        ``fast_load`` at every corner.
@@ -248,7 +253,10 @@ the README unless a row names another run.
        switch while its line is low (at most 0.1 V). Both faults are now
        planted in the schematic and the layout alike and aimed at
        ``kick_step``.
-     - ``[[fault]]`` entries ``kick_line_swap`` and ``output_kick_swap``.
+     - ``[[fault]]`` entries ``kick_line_swap`` and ``output_kick_swap``,
+       both caught (kick steps of 0.12 and 0.19 V at tt). The third fault,
+       the kick lines crossed at the top level, is now refused by the
+       measurement (R21) and stands as a listed miss.
    * - R18
      - major
      - The reverse charge read the PSP ``[ise]``, which stays in the model's

@@ -40,32 +40,55 @@ drawn by a gdstk script and simulated from its extracted layout.
 
 ## Results
 
-Figures from the whole-circuit benches on the schematic (estimated wire
-loads, no extraction yet), from `signoff run signoff/raise.toml` through
-`.ci/run` in a clean clone of commit 6fc04fe, whose verdict was SIGNOFF OPEN;
-`build/signoff/raise/spec/table.md` holds the full table. The slow corner is
-ss, 1.08 V, -40 C with cap bcs; the fast corner is ff, 1.32 V, 85 C with cap
-wcs.
+Figures from `signoff run signoff/raise.toml` and `signoff/raise_core.toml`
+through `.ci/run` in a clean clone of commit COMMIT, with the core simulated
+from its extracted layout and the controller event-driven; the verdicts
+were SIGNOFF OPEN for both (rows not yet built and open rows listed in
+`signoff/pending`). signoff labels every row "met on the schematic" because
+only the core is drawn. `build/signoff/raise/spec/table.md` holds the full
+table. The slow corner is ss, 1.08 V, -40 C with cap bcs; the fast corner is
+ff, 1.32 V, 85 C with cap wcs.
 
 | row | limit | tt | slow | fast |
 |---|---|---|---|---|
-| Vout, fast mode, 50 uA | at least 3.2 V | 4.69 V | 3.96 V | 5.37 V |
-| efficiency, fast mode, 50 uA | at least 25 % | 52.4 % | 52.4 % | 49.9 % |
-| efficiency over 5 mismatch samples (tt) | at least 25 % | 52.4 to 52.6 % | | |
-| ripple, fast mode, 50 uA | at most 120 mV | 34 mV | 47 mV | 32 mV |
-| start-up to 90 %, fast mode, 50 uA | at most 5 us | 2.19 us | 2.65 us | 2.00 us |
-| supply power, fast mode, 50 uA | at most 900 uW (tt) | 450 uW | 380 uW | 540 uW |
-| Vout, hold mode, 5 uA | at least 3.2 V | 4.68 V | 3.98 V | 5.34 V |
-| ripple, hold mode, 5 uA | at most 120 mV | 47 mV | 52 mV | 46 mV |
-| supply power, hold mode, 5 uA | at most 100 uW, stretch 60 uW (tt) | 50.6 uW | 42.7 uW | 62.2 uW |
-| Vout, 50 uA 1.5 us after mode rises | at least 3.2 V | 4.84 V | 4.16 V | 5.49 V |
-| no-load Vout over vdd | at least 4.5 | 4.74 | 4.72 | 4.75 |
-| discharge to 0.2 V | at most 2 us | 0.19 us | 0.29 us | 0.17 us |
-| largest device voltage | at most 3.3 V | 2.85 V | 2.46 V | 3.15 V |
+| Vout, fast mode, 50 uA | at least 3.2 V | 4.68 V | 3.95 V | 5.35 V |
+| Vout, drawn core alone (`core_load`) | at least 3.2 V | 4.69 V | 3.96 V | 5.37 V |
+| efficiency, fast mode, 50 uA | at least 25 % | 54.1 % | 53.7 % | 53.0 % |
+| efficiency over 5 mismatch samples (tt) | at least 25 % | 54.11 to 54.13 % | | |
+| ripple, fast mode, 50 uA | at most 120 mV | 32 mV | 42 mV | 30 mV |
+| start-up to 90 %, fast mode, 50 uA | at most 5 us | 2.12 us | 2.58 us | 1.97 us |
+| supply power, fast mode, 50 uA | at most 900 uW (tt) | 434 uW | 371 uW | 507 uW |
+| Vout, hold mode, 5 uA | at least 3.2 V | 4.63 V | 3.93 V | 5.29 V |
+| ripple, hold mode, 5 uA | at most 120 mV | 47 mV | 52 mV | 48 mV |
+| supply power, hold mode, 5 uA | at most 100 uW, stretch 60 uW (tt) | 45.9 uW | 39.4 uW | 54.3 uW |
+| controller's own power, fast and hold (`ctrl_power`) | at most 40 and 9 uW (tt) | 6.9 and 5.8 uW | | |
+| Vout, 50 uA 1.5 us after mode rises | at least 3.2 V | 4.69 V | 3.97 V | 5.36 V |
+| no-load Vout over vdd | at least 4.5 | 4.72 | 4.70 | 4.74 |
+| discharge to 0.2 V | at most 2 us | 0.37 us | 0.65 us | 0.30 us |
+| largest \|Vgs\|, \|Vgd\|, \|Vds\| | at most 3.3 V, and 3.0 V (project) | 2.58 V | 2.35 V | 2.76 V |
+| largest \|Vgb\| | at most 3.0 V (project) | 5.69 V | 5.10 V | 6.27 V (open) |
+| junction to substrate | at most 12 V (project) | 5.69 V | 5.10 V | 6.27 V |
+| smallest kick step | at least 1.0 V (project) | 1.70 V | 1.50 V | 1.90 V |
+| largest reverse voltage while kicked | at most 0.1 V (project) | 0.0001 V | -0.006 V | 0.004 V |
+| steps ended by the timeout after boot | 0 (project) | 0 | 0 | 0 |
 
-The hold-mode ripple is taken while Vout is still settling toward its hold
-level, so it includes that drift. The model, the logic bench and the
-controller's flow are not built yet; their rows stand in `signoff/pending`.
+The whole-circuit power figures leave out the controller's own gates,
+which `ctrl_power` measures at transistor level; with them, hold power at
+tt is 51.7 uW, inside the 60 uW stretch. The gate-to-bulk row of the
+discharge stack is open: a substrate NMOS whose drain sits at vout cannot
+keep both |Vgd| and |Vgb| within 3.0 V. The hold-mode ripple is taken while
+Vout still settles toward its hold level, so it includes that drift. The
+model, the logic bench and the controller's flow are not built yet; their
+rows stand in `signoff/pending`.
+
+Unjudged figures of the same run: vg2 falls to 1.84, 1.60 and 2.07 V (tt,
+slow, fast); the stage-1 gates rise 0.27, 0.30 and 0.27 V above their wells
+after the plate falls; the largest forward bias of any switch junction is
+0.59, 0.65 and 0.54 V, at the source of a middle stage before its kick.
+
+The sign-off run took 1980 s wall on eight cores and 175 CPU-min of
+ngspice (hold_load 1115 to 1148 s a run, fast_load 435 to 507 s, no_load
+about 410 s, core_load about 200 s, ctrl_power 231 s).
 
 ## Ports
 
@@ -84,6 +107,46 @@ hold-mode 5 uA. The clock switch needs up to two clk_hold periods and three
 clk_fast periods to hand over, and hold mode supplies only the hold load
 until then.
 
+## Layout
+
+The pump core is one flat cell drawn by `layout/raise_core.py` with gdstk
+into `build/layout/raise_core.gds`. Branch b is the mirror image of branch
+a about the centre line, so both branches carry the same wiring, and each
+switch sits with its off auxiliary in the n-well of its output node, wells
+of different nets 1.8 um apart. The pumping capacitors form the two outer
+columns and the vg2 reservoir sits below the switch rows. The core is
+231.8 by 254.4 um and holds 30,964 um2 of MIM.
+
+![raise_core](doc/raise_core_layout.png)
+
+Magic extracts no n-well junction, so the script also writes
+`cells/raise_core_wells.sp`, one junction diode per well net with the drawn
+area and perimeter and the kit's n-well diode values. `layout/rules.py`
+measures two of the kit's rules on the GDS apart from the kit's deck (N+
+outside a well within 20 um of a substrate tie, and the wide-line spacing
+on Metal1 to Metal5 and TopMetal2). On the drawn core it finds no violation;
+the core has no N+ outside a well.
+
+## Simulation
+
+The whole-circuit benches run every analog block as transistors, with the
+core from its extracted layout (capacitance only) and the well junctions.
+The controller's synthesised netlist runs event-driven in Icarus through
+ngspice's d_cosim, between kit buffer cells at transistor level on each of
+its pins, so every pin still sees a kit cell. Its own supply power is
+therefore not part of the whole-circuit power figures; the bench
+`ctrl_power` measures it with the controller's 45 cells at transistor level
+and its real loads, and the project rows `ctrl_power_fast` and
+`ctrl_power_hold` bound it at tt.
+
+Besides the locked rows, `signoff/raise.toml` judges project rows on the
+kit's 3.0 V hv rating, the 12 V junction breakdown, the smallest kick step
+of any switch, the reverse voltage of a kicked switch and the clock
+generator's step endings. `signoff/raise_core.toml` signs off the drawn
+core as kind analog: DRC, LVS, extraction and the `core_load` bench, which
+drives the extracted core from the schematic clock generator, drivers and
+kick block with the controller's outputs supplied by the bench.
+
 ## Use
 
 signoff is a tool the project needs: it runs the benches at every corner
@@ -95,10 +158,18 @@ From a fresh clone, with the kit in `$PDK_ROOT`:
 
 | command | what it does |
 |---|---|
-| `make fast_load` | builds the controller netlist and runs the whole circuit in fast mode at 50 uA at tt, printing its figures (`CORNER=slow` or `fast` for the others) |
-| `make test` | the measurement tests and the controller's Icarus tests (`python3 -m pytest -q tests`) |
-| `make signoff` | the whole sign-off run |
+| `make build` | the controller's netlist, its Icarus image and both SPICE views, and the core's GDS and well junctions |
+| `make fast_load` | runs the whole circuit in fast mode at 50 uA at tt, printing its figures (`CORNER=slow` or `fast` for the others; likewise `hold_load`, `no_load`, `ctrl_power`) |
+| `make core_load` | the drawn core's bench in `signoff/raise_core.toml` |
+| `make test` | the measurement, layout-rule and controller tests (`python3 -m pytest -q tests`) |
+| `make signoff` | the whole sign-off run of `signoff/raise.toml` |
+| `make crossings` | the crossings outside CI (`crossings/raise_core.toml` and two whole-circuit benches hot and fast at low supply) |
 | `make sizing` | rebuilds the sizing tables in `sizing/tables` from the decks in `sizing/` |
 
 `make test` installs pytest if it is missing; `.ci/run` installs everything
-it uses.
+it uses and runs `signoff run` on both configurations. The controller's
+Icarus image is named in the generated `build/ctrl/raise_ctrl.sp` by its
+absolute path, because ngspice lowers the case of the model line and
+signoff substitutes `$ROOT` only in decks; under a path with capitals the
+image is copied to the temporary folder under a lower-case name. Rebuild
+after moving the tree.
