@@ -86,6 +86,11 @@ slow, fast); the stage-1 gates rise 0.27, 0.30 and 0.27 V above their wells
 after the plate falls; the largest forward bias of any switch junction is
 0.59, 0.65 and 0.54 V, at the source of a middle stage before its kick.
 
+The crossings that the corners leave out (fast and hot at low supply;
+slow transistors against the largest capacitors and fast against the
+smallest) ran outside CI; `doc/notes/crossings.md` holds their figures and
+the one that ngspice does not finish.
+
 The sign-off run took 1980 s wall on eight cores and 175 CPU-min of
 ngspice (hold_load 1115 to 1148 s a run, fast_load 435 to 507 s, no_load
 about 410 s, core_load about 200 s, ctrl_power 231 s).
