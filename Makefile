@@ -55,13 +55,14 @@ fast_load hold_load no_load ctrl_power: build
 core_load: build
 	signoff sim signoff/raise_core.toml $@ --corner $(CORNER) --samples 0
 
-# the crossings outside CI: the core's bench, then the whole circuit hot and
-# fast at low supply
+# the crossings outside CI: the whole circuit hot and fast at low supply,
+# then the core's bench; slow_cap_wcs comes last because ngspice stops in it
+# (doc/notes/crossings.md), which fails the target
 crossings: build
-	signoff sim crossings/raise_core.toml core_load --corner slow_cap_wcs --samples 0
-	signoff sim crossings/raise_core.toml core_load --corner fast_low_cap_bcs --samples 0
 	signoff sim $(CONFIG) fast_load --corner fast --at vdd=1.08 --samples 0
 	signoff sim $(CONFIG) no_load --corner fast --at vdd=1.08 --samples 0
+	signoff sim crossings/raise_core.toml core_load --corner fast_low_cap_bcs --samples 0
+	signoff sim crossings/raise_core.toml core_load --corner slow_cap_wcs --samples 0
 
 signoff: build
 	signoff run $(CONFIG)
