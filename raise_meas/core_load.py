@@ -1,7 +1,7 @@
 import sys
 
-from . import MeasureError
 from .bench import Report, load, main
+from .output import output_figures
 from .waveform import Window
 
 
@@ -13,25 +13,10 @@ def measure(folder):
     window = Window(time, params["t_meas"], params["t_stop"], "measurement window")
     report = Report()
 
-    # output
-    vout = waves["vout"]
-    vout_mean = window.mean(vout)
-    settle = Window(time, params["t_run"], params["t_stop"], "start-up window")
-    reached = settle.first_reach(vout, 0.9 * vout_mean, "rise")
-    if reached is None:
-        raise MeasureError(f"vout never reaches 90% of its mean {vout_mean:g} V after t_run")
-    report.figure("vout_v", window.minimum(vout))
+    # output and supply, without the controller's own share
+    vout_mean = output_figures(report, time, window, waves, vdd, i_load, params["t_run"], "t_run")
     report.figure("vout_mean_v", vout_mean)
-    report.figure("ripple_mv", 1e3 * window.peak_to_peak(vout))
-    report.figure("vout_slope_mv_per_us", 1e-3 * window.slope(vout))
-    report.figure("startup_us", 1e6 * (reached - params["t_run"]))
-
-    # supply, without the controller's own share
-    power = vdd * window.mean(waves["idd"])
-    if power <= 0:
-        raise MeasureError(f"supply power {power:g} W is not positive")
-    report.figure("power_uw", 1e6 * power)
-    report.figure("efficiency_pct", 100 * vout_mean * i_load / power)
+    report.figure("vout_slope_mv_per_us", 1e-3 * window.slope(waves["vout"]))
 
     # kick supply and branch balance
     report.figure("vg2_min_v", window.minimum(waves["vg2"]))

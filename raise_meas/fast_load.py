@@ -4,6 +4,7 @@ import numpy as np
 
 from . import MeasureError
 from .bench import Report, load, main
+from .output import output_figures
 from .waveform import Window, value_at
 
 # switch: kick line, input node, output node
@@ -34,9 +35,6 @@ GATE_LEAD = 0.5e-9
 
 # drop of (v_in - v_out) that marks the fall after a release
 RELEASE_DROP = 0.05
-
-# largest change of the mean vout between the halves of the measurement window
-DRIFT_LIMIT = 0.02
 
 
 class KickLine:
@@ -118,33 +116,7 @@ def measure(folder):
     window = Window(time, params["t_meas"], params["t_stop"], "measurement window")
     report = Report()
 
-    # output and supply
-    vout = waves["vout"]
-    vout_mean = window.mean(vout)
-    power = vdd * window.mean(waves["idd"])
-    if power <= 0:
-        raise MeasureError(f"supply power {power:g} W is not positive")
-    report.figure("vout_v", window.minimum(vout))
-    report.figure("ripple_mv", 1e3 * window.peak_to_peak(vout))
-    report.figure("power_uw", 1e6 * power)
-    report.figure("efficiency_pct", 100 * vout_mean * i_load / power)
-
-    # settling
-    middle = (window.start + window.stop) / 2
-    early = Window(time, window.start, middle, "first half of the measurement window").mean(vout)
-    settled = Window(time, middle, window.stop, "second half of the measurement window").mean(vout)
-    drift = settled - early
-    if abs(drift) > DRIFT_LIMIT:
-        raise MeasureError(
-            f"vout drifts by {1e3 * drift:+.4g} mV between the halves of the measurement window,"
-            f" more than {1e3 * DRIFT_LIMIT:g} mV, so it has not settled"
-        )
-    start_up = Window(time, params["t_en"], params["t_stop"], "start-up window")
-    reached = start_up.first_reach(vout, 0.9 * settled, "rise")
-    if reached is None:
-        raise MeasureError(f"vout never reaches 90% of its settled {settled:g} V after t_en")
-    report.figure("drift_mv", 1e3 * abs(drift))
-    report.figure("startup_us", 1e6 * (reached - params["t_en"]))
+    output_figures(report, time, window, waves, vdd, i_load, params["t_en"], "t_en")
 
     # vg2 kick supply
     vg2 = waves["vg2"]

@@ -79,7 +79,8 @@ def test_output(figures):
     assert abs(figures["vout_slope_mv_per_us"]) < 0.5
 
 
-def test_startup_against_the_mean(figures):
+def test_startup_against_the_settled_output(figures):
+    assert figures["drift_mv"] == pytest.approx(0.0, abs=1e-6)
     assert figures["startup_us"] == pytest.approx(1e-3 * RAMP * 0.9 * VOUT_MEAN / VOUT, rel=1e-6)
 
 
@@ -101,7 +102,14 @@ def test_branch_offset_keeps_its_sign(tmp_path, a4, b4, offset_mv):
 def test_drift_is_reported(tmp_path):
     figures = measure(write_run(tmp_path, core_run(drift=10.0))).values()
     assert figures["vout_slope_mv_per_us"] == pytest.approx(10.0, abs=0.5)
+    assert figures["drift_mv"] == pytest.approx(5.0, abs=0.1)
     assert figures["vout_v"] == pytest.approx(VOUT - DIP, abs=1e-3)
+
+
+def test_unsettled_output_fails(tmp_path):
+    # 50 mV/us over the 1 us window moves the second half's mean 25 mV above the first's
+    with pytest.raises(MeasureError, match="has not settled"):
+        measure(write_run(tmp_path, core_run(drift=50.0)))
 
 
 # bad input

@@ -40,7 +40,8 @@ The drawn core's bench core_load, the core extracted and the other blocks
 as schematics:
 
 - fast_low_cap_bcs (ff, 1.08 V, 85 C, res wcs, cap bcs): Vout 3.99 V (at
-  least 3.2 V), ripple 32 mV, start-up 2.06 us, efficiency 53.7 %, vg2
+  least 3.2 V), ripple 32 mV, start-up 2.06 us (the same to three digits
+  when measured again against the settled second half), efficiency 53.7 %, vg2
   minimum 1.59 V. Met.
 - slow_cap_wcs (ss, 1.08 V, -40 C, res bcs, cap wcs): ngspice stopped with
   "timestep too small" at 4.016 us, naming the a1 well diode. Not measured
@@ -55,8 +56,9 @@ biased.
 
 With `xmu=0.49` added to the [spice] options (a copy of the configuration
 in a scratch worktree of 0bae9d7), which damps that ringing, the run went
-through: Vout 4.16 V, ripple 37 mV, start-up 2.49 us, efficiency 55.7 %,
-vg2 minimum 1.65 V. The same setting in `signoff/raise_core.toml` stopped
+through: Vout 4.16 V, ripple 37 mV, efficiency 55.7 %, vg2 minimum
+1.65 V (its start-up, 2.49 us, was taken against the window's mean, before
+core_load took it against the settled second half as fast_load does). The same setting in `signoff/raise_core.toml` stopped
 core_load at the slow sign-off corner at 2.21 us (naming node clk), a run
 that passes with plain trapezoidal integration, so the sign-off keeps its
 options and this crossing stays open in `signoff/pending`.
