@@ -9,7 +9,7 @@ xn out ng vss vss sg13_lv_nmos w=4u l=0.13u ng=2 ad=0.76p as=1.36p pd=4.8u ps=9.
 * one phase: segment 0 always switches, segments 1 to 3 share a nand/nor
 * predriver that parks them in high impedance while full is low.
 * every predriver turns its output device off fast and on slowly, so the
-* plate edge takes 0.7 to 0.9 ns with no crowbar current. a faster plate
+* plate edge takes 0.6 to 1.0 ns with no crowbar current. a faster plate
 * edge outruns the off auxiliaries and forward-biases the switch wells.
 .subckt drv_phase p full fullb d vdd vss
 * segment 0

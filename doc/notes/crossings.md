@@ -12,6 +12,8 @@ every CI run covers.
 
 ## Fast and hot at low supply (ff, 85 C, 1.08 V, cap wcs)
 
+The whole circuit with the core extracted, the other blocks as schematics
+and the controller event-driven, as in the sign-off configuration.
 `signoff sim signoff/raise.toml fast_load --corner fast --at vdd=1.08`:
 
 | figure | value | limit |

@@ -1,6 +1,6 @@
 # Switch gates left high after the dead time
 
-Seen in the first whole-circuit run at tt, 50 uA (dev run, 3 us). The gate of
+Seen in the first whole-circuit run at tt, 50 uA (dev run, 3 us, core as a schematic). The gate of
 the a2 switch was still 0.8 V above a2 when its kick line fell, so the kick
 left only about 1.3 V of gate drive instead of about 2 V.
 

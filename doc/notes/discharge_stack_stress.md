@@ -14,11 +14,13 @@ Fix: four devices in series, with gates on a4, a2 and a1 above the bottom
 switch. While pumping the nodes sit at about 5.4, 3.0 and 1.7 V at the fast
 corner, and once the clocks stop the gates rest at 4, 2 and 1 vdd, which
 still shares vout over the stack during the discharge. In a dev run at the
-fast corner (no_load, signoff sim) the largest channel stress in the whole
-circuit fell to 2.77 V, on a kick level shifter, and the discharge took
-0.30 us; at the slow corner the discharge took 0.65 us.
+fast corner (no_load, signoff sim; whether the core was its schematic or its
+extracted layout was not recorded) the largest channel stress in the whole
+circuit fell to 2.77 V, on a kick level shifter. The clean-clone sign-off
+run of 1cae1dc, with the core extracted, gives 2.76 V there, a discharge of
+0.30 us at the fast corner and 0.65 us at the slow corner.
 
 Not fixed: the gate-to-bulk voltage of the upper stack devices. Their bulk
 is the substrate, so with the drain at vout and |Vgd| within 3.0 V the gate
-must sit at least vout - 3.0 V above the bulk (6.3 V at the fast corner in
-the same run). It stays an open row.
+must sit at least vout - 3.0 V above the bulk (6.27 V at the fast corner in
+the sign-off run of 1cae1dc). It stays an open row.

@@ -1,6 +1,7 @@
 # hold_load return window too short
 
-Seen in a dev run of hold_load at the slow corner: the measurement refused
+Seen in a dev run of hold_load at the slow corner (core extracted, as in
+the sign-off configuration): the measurement refused
 the run because Vout still fell 20.03 mV/us at the end of the return window
 (the limit is 20 mV/us), 3 us after the 50 uA load came back.
 
@@ -10,5 +11,5 @@ to about 4.35 V before the load returns; it then falls back toward the
 3 us does not fully cover.
 
 Fix: the bench runs to 19 us, 4.5 us after the load's return. The clean
-clone sign-off run then measured vout_return_v at every corner (3.97 V at
-the slow corner).
+clone sign-off runs of 65bb781 and 1cae1dc, with the core extracted, then
+measured vout_return_v at every corner (3.97 V at the slow corner).

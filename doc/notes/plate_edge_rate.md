@@ -17,5 +17,9 @@ Fix: the slow side of every predriver is 1 um (segment 0) and 1.5 um
 output device turns off fast and on slowly with no crowbar current. The
 plate edges now take 0.6 to 1.0 ns, the gate overshoot fell to 0.42 to
 0.48 V on the middle stages and 0.27 to 0.30 V on stage 1, and the kick lines
-to 0.29 to 0.36 V above vg2 (dev runs at tt, slow and fast). The source to
-well bias before the kick is unchanged.
+to 0.29 to 0.36 V above vg2 (dev runs at tt, slow and fast; whether the
+core was its schematic or its extracted layout was not recorded). The
+clean-clone sign-off run of 1cae1dc, with the core extracted, gives a
+stage-1 overshoot of 0.27, 0.30 and 0.27 V at tt, slow and fast. The source
+to well bias before the kick is unchanged (0.59, 0.65 and 0.54 V in that
+run).

@@ -1,7 +1,7 @@
 # No start-up at the slow corner under load
 
-Seen in a dev run at ss, 1.08 V, -40 C with the 50 uA load applied at
-enable: after 3 us vout sat at 0.5 V and vg2 at 0.88 V.
+Seen, while the core was still only a schematic, in a dev run at ss,
+1.08 V, -40 C with the 50 uA load applied at enable: after 3 us vout sat at 0.5 V and vg2 at 0.88 V.
 
 Cause: at start-up vg2 is below the 1.01 V that the kick level shifters need
 at the slow corner, so the kick lines stay at 0 V and every switch conducts

@@ -1,6 +1,7 @@
 # Timestep too small after clock edges
 
-Seen in most whole-circuit runs at one corner or another: ngspice stopped
+Seen in most whole-circuit runs at one corner or another, all with the core
+as a schematic, before it was drawn: ngspice stopped
 with "timestep too small" 2 to 3 ns after a clk_fast edge, naming node
 clk_fast. The failing points repeated exactly from their decks.
 

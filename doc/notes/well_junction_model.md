@@ -24,3 +24,8 @@ drops trtol to 1 in a deck with xspice devices) brought the stop back:
 fast_load at the slow corner stopped at 0.99 us, naming the a1 well diode.
 The benches keep ngspice's trtol of 1, and the behavioural stand-in runs
 that stopped had trtol 7 as well, since they held no xspice device.
+
+The device that ngspice names need not be the cause. The crossing stop in
+doc/notes/crossings.md also named the a1 well diode, but the saved nodes
+showed the well reverse biased and trapezoidal ringing in clkgen nodes. The
+stops above were not examined that way.
