@@ -208,7 +208,26 @@ def line(d, layer, x0, y0, x1, y1, width=0.3):
         d.rect(layer, x1 - h, min(y0, y1) - h, x1 + h, max(y0, y1) + h)
 
 
-class Tile:
+class Placed:
+    """a block drawn in local coordinates, copied into the core shifted by
+    (shift, base); its well box is kept in local coordinates"""
+
+    def place(self, d, local, shift, base):
+        self.shift, self.base = shift, base
+        for layer, boxes in local.shapes.items():
+            for x0, y0, x1, y1 in boxes:
+                d.rect(layer, x0 + shift, y0 + base, x1 + shift, y1 + base)
+
+    def at(self, x, y):
+        return x + self.shift, y + self.base
+
+    def well_box(self):
+        x0, y0 = self.at(self.well[0], self.well[1])
+        x1, y1 = self.at(self.well[2], self.well[3])
+        return x0, y0, x1, y1
+
+
+class Tile(Placed):
     """one stage of a branch: main switch and off auxiliary in the well of the
     output node, drawn in local coordinates and shifted so that the well's
     centre-side edge lies at TILE_EDGE_U"""
@@ -246,23 +265,17 @@ class Tile:
         gate_y = aux_top / 2
         for column in aux_cols[1::2]:
             local.via("m1", column, gate_y)
-        self.shift = -(TILE_EDGE_U + well[2])
-        stack_x = -GATE_STACK_U - self.shift
+        shift = -(TILE_EDGE_U + well[2])
+        stack_x = -GATE_STACK_U - shift
         line(local, "m2", aux_cols[-2], gate_y, self.gap_x, main_gate[1])
         line(local, "m2", main_gate[0], main_gate[1], self.gap_x, main_gate[1])
         line(local, "m2", self.gap_x, gate_y, stack_x, gate_y)
 
         self.local = local
-        self.base = base
         self.main_cols, self.aux_cols = main_cols, aux_cols
         self.main_gate, self.aux_gate = main_gate, aux_gate
         self.bar_y, self.gate_y, self.inner, self.well = bar_y, gate_y, inner, well
-        for layer, boxes in local.shapes.items():
-            for x0, y0, x1, y1 in boxes:
-                d.rect(layer, x0 + self.shift, y0 + base, x1 + self.shift, y1 + base)
-
-    def at(self, x, y):
-        return x + self.shift, y + self.base
+        self.place(d, local, shift, base)
 
     def gate_stack(self):
         return self.at(-GATE_STACK_U - self.shift, self.gate_y)
@@ -281,13 +294,8 @@ class Tile:
         x, _ = self.at(self.inner[2] + RING_WIDTH / 2, 0)
         return x, self.base + y
 
-    def well_box(self):
-        x0, y0 = self.at(self.well[0], self.well[1])
-        x1, y1 = self.at(self.well[2], self.well[3])
-        return x0, y0, x1, y1
 
-
-class Rectifier:
+class Rectifier(Placed):
     """vg2 rectifier: drain and well on vg2, source on the branch's first node"""
 
     def __init__(self, d, base):
@@ -303,20 +311,8 @@ class Rectifier:
             local.via("m1", column, self.source_y)
         line(local, "m2", cols[0], self.source_y, cols[-1] if len(cols) % 2 else cols[-2], self.source_y)
         well = ring(local, *inner)
-        self.shift = -(TILE_EDGE_U + well[2])
-        self.base = base
         self.cols, self.gate, self.inner, self.well = cols, gate, inner, well
-        for layer, boxes in local.shapes.items():
-            for x0, y0, x1, y1 in boxes:
-                d.rect(layer, x0 + self.shift, y0 + base, x1 + self.shift, y1 + base)
-
-    def at(self, x, y):
-        return x + self.shift, y + self.base
-
-    def well_box(self):
-        x0, y0 = self.at(self.well[0], self.well[1])
-        x1, y1 = self.at(self.well[2], self.well[3])
-        return x0, y0, x1, y1
+        self.place(d, local, -(TILE_EDGE_U + well[2]), base)
 
 
 def layout():
