@@ -32,8 +32,8 @@ xwells a1 a2 a3 a4 b1 b2 b3 b4 vout vg2 0 raise_core_wells
 cload vout 0 20p
 iload vout 0 pwl(0 0 {t_run} 0 {t_run+10n} {i_load})
 
-* 0.2 ns maximum step: a longer step into a junction turn-on after a plate
-* edge left ngspice stuck at the slow corner (timestep too small)
+* 0.2 ns maximum step: with 0.25 ns ngspice stopped at the slow corner
+* (timestep too small)
 .tran 1n {t_stop} 0 0.2n
 
 .control

@@ -24,5 +24,7 @@ under gear (fast_load at tt, at the fast corner and in one mismatch sample,
 hold_load at the fast corner) ran past their failing points with it. In the
 next full sign-off run hold_load still stopped at the fast corner (4.91 us),
 so that bench has a 0.2 ns limit; it then ran through at all three corners. The
-overshoot itself misses the 0.3 V that the design review set for the
-stage-1 gates (R10) and stays open there.
+overshoot itself then missed the 0.3 V that the design review set for the
+stage-1 gates (R10). Since the slower plate edges of
+doc/notes/plate_edge_rate.md it is 0.27, 0.30 (0.297) and 0.27 V at tt,
+slow and fast in the clean-clone sign-off run of 1cae1dc, core extracted.
