@@ -189,9 +189,11 @@ the README unless a row names another run.
        transistor level in ``ctrl_power`` and is not part of the
        whole-circuit power figures.
      - CI prints the CPU time of every ngspice run and the wall time of the
-       whole sign-off run: 2222 s wall and 200 CPU-min (1980 s and
-       175 CPU-min in an earlier run of the same design), so the 30 min
-       and 150 CPU-min aim is still missed. ngspice lowers trtol to 1 in a deck
+       whole sign-off run: 1440 s wall and 127 CPU-min in the run of
+       9c47336, inside the 30 min and 150 CPU-min aim, but 1980 s and
+       175 CPU-min (65bb781) and 2222 s and 200 CPU-min (1cae1dc) in two
+       earlier runs of the same circuit, so the aim is not yet held with
+       margin. ngspice lowers trtol to 1 in a deck
        with xspice devices, which doubles the cost of the whole-circuit
        runs, and restoring 7 left ngspice stuck at a well junction.
        ``ctrl_power`` at tt (6.9 uW fast, 5.8 uW hold).

@@ -41,7 +41,7 @@ drawn by a gdstk script and simulated from its extracted layout.
 ## Results
 
 Figures from `signoff run signoff/raise.toml` and `signoff/raise_core.toml`
-through `.ci/run` in a clean clone of commit 1cae1dc, with the core simulated
+through `.ci/run` in a clean clone of commit 9c47336 (nothing beside the clone, empty HOME), with the core simulated
 from its extracted layout and the controller event-driven; the verdicts
 were SIGNOFF OPEN for both (rows not yet built and open rows listed in
 `signoff/pending`). signoff labels every row "met on the schematic" because
@@ -91,12 +91,14 @@ slow transistors against the largest capacitors and fast against the
 smallest) ran outside CI; `doc/notes/crossings.md` holds their figures and
 the one that ngspice does not finish.
 
-The sign-off run took 2222 s wall on eight cores and 200 CPU-min of
-ngspice (hold_load 1236 to 1321 s a run, fast_load 470 to 636 s, the three
-fault runs 545 to 584 s, no_load 377 to 571 s, ctrl_power 218 s,
-core_load about 157 s), above the aim of 30 min and 150 CPU-min; an
-earlier clean-clone run of the same design (65bb781) took 1980 s and
-175 CPU-min.
+That sign-off run took 1440 s wall on eight cores and 127 CPU-min of
+ngspice (hold_load 814 to 852 s a run, fast_load 327 to 357 s, the three
+fault runs 289 to 307 s, no_load 307 to 316 s, ctrl_power 177 s,
+core_load about 130 s), inside the aim of 30 min and 150 CPU-min. Two
+earlier clean-clone runs of the same circuit on the same machine took
+1980 s and 175 CPU-min (65bb781) and 2222 s and 200 CPU-min (1cae1dc),
+with every run slower by the same share, so the margin depends on the
+machine's load (`doc/notes/signoff_time.md`).
 
 ## Ports
 

@@ -1,11 +1,16 @@
-# Sign-off run above its time aim
+# Sign-off run near its time aim
 
 Seen in the clean-clone CI run of 1cae1dc: the sign-off took 2222 s wall on
 eight cores and 200 CPU-min of ngspice, against the design review's aim of
-30 min and 150 CPU-min (R12). An earlier run of the same design took 1980 s
-and 175 CPU-min, so the figures move by about 10 % with the machine's load.
+30 min and 150 CPU-min (R12). An earlier run of the same design (65bb781)
+took 1980 s and 175 CPU-min. The run of 9c47336, the same circuit with only
+measurement code and comments changed, took 1440 s and 127 CPU-min, inside
+the aim: every ngspice run in it was about 35 % faster than in the run of
+1cae1dc, while the decks were the same, so the spread comes from the
+machine, not from the decks.
 
-Where the time goes, from that run's logs and raw files:
+Where the time goes, from the logs and raw files of the run of 1cae1dc
+(in the run of 9c47336 the spec stage took 992 s and the fault stage 310 s):
 
 - The spec stage took 1466 s. Its longest runs are the three hold_load runs
   (1236 to 1321 s each, 19 us, 168201 time points at tt); 15 runs share the
@@ -23,8 +28,8 @@ Cause: the truncation-error tolerance forced by the xspice controller, the
 step limit that hold_load needs in its fast phase, and the fault runs that
 wait for the spec stage.
 
-Not fixed yet. What was tried: `set xtrtol=7` halved the run time but
-stopped fast_load at the slow corner (doc/notes/well_junction_model.md);
+Not fixed with margin: one of three runs meets the aim. What was tried:
+`set xtrtol=7` halved the run time but stopped fast_load at the slow corner (doc/notes/well_junction_model.md);
 the crossing stop in doc/notes/crossings.md shows that such stops come from
 point-to-point ringing of trapezoidal integration in the clkgen nodes, and
 `xmu=0.49`, which damps it, stopped core_load at the slow corner instead.
