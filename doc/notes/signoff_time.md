@@ -29,10 +29,11 @@ step limit that hold_load needs in its fast phase, and the fault runs that
 wait for the spec stage.
 
 Not fixed with margin: one of three runs meets the aim. What was tried:
-`set xtrtol=7` halved the run time but stopped fast_load at the slow corner (doc/notes/well_junction_model.md);
-the crossing stop in doc/notes/crossings.md shows that such stops come from
-point-to-point ringing of trapezoidal integration in the clkgen nodes, and
-`xmu=0.49`, which damps it, stopped core_load at the slow corner instead.
+`set xtrtol=7` halved the run time but stopped fast_load at the slow corner
+(doc/notes/well_junction_model.md). The one stop examined node by node, the
+crossing in doc/notes/crossings.md, came from point-to-point ringing of
+trapezoidal integration in clkgen nodes, and `xmu=0.49`, which damps it,
+stopped core_load at the slow corner instead.
 Ways still open: a step limit that applies to the fast phase of hold_load
 alone, a shorter bench for the kick faults with the kick rows on it, and a
 damping setting that holds at every corner with trtol 7. The row stands in
