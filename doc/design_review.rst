@@ -229,10 +229,13 @@ the README unless a row names another run.
        fast (no crowbar current), which stretches the plate edges from 0.2
        to 0.3 ns to 0.6 to 1.0 ns. The gate-to-well and kick-line overshoots
        fall by about 0.1 V (kick lines 0.29 to 0.36 V above vg2). Open: the
-       source-to-well bias stays at 0.54 to 0.65 V on the middle stages,
-       because the input node rises a full plate step about 1 ns before the
-       sensed kick turns its switch on. No timestep stop occurred in the
-       sign-off run.
+       source-to-well bias stays at 0.54 to 0.65 V, highest on stage 2. It
+       is the voltage that drives each transfer (about 1.25 pC a cycle over
+       2.5 pF), so an earlier kick and a slower rising plate edge, tried as
+       two further attempts, moved it by 10 mV at the slow corner. The
+       junction carries at most 92 nA (kit model at the fast corner) for
+       about 2 ns a half cycle. No timestep stop occurred in the sign-off
+       run.
      - Unjudged ``forward_v_*`` and ``forward_max_v`` per switch, rectifier
        and kick line on ``fast_load`` at every corner.
    * - R16
