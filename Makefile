@@ -56,8 +56,7 @@ core_load: build
 	signoff sim signoff/raise_core.toml $@ --corner $(CORNER) --samples 0
 
 # the crossings outside CI: the whole circuit hot and fast at low supply,
-# then the core's bench; slow_cap_wcs comes last because ngspice stops in it
-# (doc/notes/crossings.md), which fails the target
+# then the core's bench against the passives' corners
 crossings: build
 	signoff sim $(CONFIG) fast_load --corner fast --at vdd=1.08 --samples 0
 	signoff sim $(CONFIG) no_load --corner fast --at vdd=1.08 --samples 0
