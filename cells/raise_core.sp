@@ -55,8 +55,17 @@ xkb4 g_sb4 k2 cap_cmim w=10u l=10u
 xkbo g_sbo k1 cap_cmim w=10u l=10u
 
 * vg2 rectifier, each side on only inside its own kick window
-xra vg2 k1 a1 vg2 sg13_hv_pmos w=4u l=0.45u ad=1.36p as=1.36p pd=8.68u ps=8.68u
-xrb vg2 k2 b1 vg2 sg13_hv_pmos w=4u l=0.45u ad=1.36p as=1.36p pd=8.68u ps=8.68u
+* it draws from a peak node of its own, not from a1, because a1 droops by
+* 0.3 V while it feeds a2 in the same window and vg2 would follow it down
+xra vg2 k1 peak_a vg2 sg13_hv_pmos w=4u l=0.45u ad=1.36p as=1.36p pd=8.68u ps=8.68u
+xrb vg2 k2 peak_b vg2 sg13_hv_pmos w=4u l=0.45u ad=1.36p as=1.36p pd=8.68u ps=8.68u
 xcr vg2 vss cap_cmim w=57.7u l=57.7u
+
+* peak nodes, doublers on the stage-1 plate phases with vg2 as their only load
+* the charge switch shares the stage-1 gate node, so it needs no kick of its own
+xspa peak_a g_sa1 vdd peak_a sg13_hv_pmos w=4u l=0.45u ad=1.36p as=1.36p pd=8.68u ps=8.68u
+xspb peak_b g_sb1 vdd peak_b sg13_hv_pmos w=4u l=0.45u ad=1.36p as=1.36p pd=8.68u ps=8.68u
+xcpa peak_a d1 cap_cmim w=57.7u l=57.7u
+xcpb peak_b d2 cap_cmim w=57.7u l=57.7u
 
 .ends raise_core

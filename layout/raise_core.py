@@ -14,8 +14,10 @@ SIZES = {
     "switch": {"w": 10.0, "l": 0.45, "ng": 2},
     "aux": {"w": 6.0, "l": 0.45, "ng": 2},
     "rectifier": {"w": 4.0, "l": 0.45, "ng": 1},
+    "peak_switch": {"w": 4.0, "l": 0.45, "ng": 1},
     "pump": 57.7,
     "reservoir": 57.7,
+    "peak": 57.7,
     "kick": 10.0,
 }
 
@@ -61,12 +63,14 @@ TILE_EDGE_U = GATE_STACK_U + 1.8       # well edge of every tile on the centre s
 TRUNK_U = {1: TILE_EDGE_U + 17.0, 2: TILE_EDGE_U + 19.5, 3: TILE_EDGE_U + 17.0, 4: TILE_EDGE_U + 19.5}
 PUMP_U = TILE_EDGE_U + 25.6            # inner mim edge of the pump capacitors
 ROW_PITCH = 61.0
-BOTTOM = 5.0             # lowest mim edge
+BOTTOM = 5.0             # lowest mim edge of the pump columns
+PEAK_TOP = -9.5          # peak capacitors below the plate bus crossings
 
 # well tie ring
 RING_GAP = 0.8
 RING_WIDTH = 0.5
 WELL_OVER_TIE = 0.62
+WELL_SPACE = 1.8         # wells on different nets
 
 
 def snap(value):
@@ -295,12 +299,12 @@ class Tile(Placed):
         return x, self.base + y
 
 
-class Rectifier(Placed):
-    """vg2 rectifier: drain and well on vg2, source on the branch's first node"""
+class SingleDevice(Placed):
+    """one pmos in its own ring with drain and well on the ring net, source on
+    a metal2 pad; the well's centre-side edge lies at u"""
 
-    def __init__(self, d, base):
+    def __init__(self, d, base, u=TILE_EDGE_U, size=SIZES["rectifier"]):
         local = Drawing()
-        size = SIZES["rectifier"]
         cols, gate, width = mos(local, 0.0, 0.0, size)
         top = size["w"] / size["ng"]
         inner = (-RING_GAP, -1.0, width + RING_GAP, gate[1] + 0.7)
@@ -312,7 +316,15 @@ class Rectifier(Placed):
         line(local, "m2", cols[0], self.source_y, cols[-1] if len(cols) % 2 else cols[-2], self.source_y)
         well = ring(local, *inner)
         self.cols, self.gate, self.inner, self.well = cols, gate, inner, well
-        self.place(d, local, -(TILE_EDGE_U + well[2]), base)
+        self.place(d, local, -(u + well[2]), base)
+
+    def ring_left(self, y):
+        x, _ = self.at(self.inner[0] - RING_WIDTH / 2, 0)
+        return x, y
+
+    def ring_right(self, y):
+        x, _ = self.at(self.inner[2] + RING_WIDTH / 2, 0)
+        return x, y
 
 
 def layout():
@@ -337,8 +349,10 @@ def layout():
     phases = {1: "d1", 2: "d2", 3: "d1", 4: "d2"}
     bus_x = {"d2": pump_x - 3.1, "d1": pump_x - 9.1}
     top_y = BOTTOM + 3 * ROW_PITCH + pump
+    peak_y = PEAK_TOP - SIZES["peak"]
     for name, x in bus_x.items():
-        half.rect("m4", x - 1.5, -8.0, x + 1.5, top_y)
+        low = peak_y if name == "d1" else -8.0
+        half.rect("m4", x - 1.5, low, x + 1.5, top_y)
     for row in range(1, 5):
         y0 = BOTTOM + (row - 1) * ROW_PITCH
         capacitor(half, pump_x, y0, pump)
@@ -370,7 +384,6 @@ def layout():
         labels.append(("m2", gate_names[stage], gx, gy))
 
     # trunks: each node from its own tile's ring to the next tile's input
-    straps = {}
     for node in range(1, 5):
         tile, above = tiles[node], tiles[node + 1]
         trunk_x = -TRUNK_U[node]
@@ -389,7 +402,6 @@ def layout():
         half.via("m2", trunk_x, in_y)
         half.stack("m3", "tm1", trunk_x, strap_y, 1, 1)
         line(half, "tm1", pump_x, strap_y, trunk_x, strap_y, 2.0)
-        straps[node] = (trunk_x, strap_y, low)
         labels.append(("tm1", f"a{node}", (pump_x + trunk_x) / 2 - 2.0, strap_y))
 
     # stage 1: vdd from the centre, aux gate on its own port
@@ -409,15 +421,53 @@ def layout():
     vout_y = oy
     vdd_y = in_y
 
-    # rectifier: source on a1, gate on k1, drain and well on vg2
-    rect = Rectifier(half, rect_base)
+    # rectifier: source on peak_a, gate on k1, drain and well on vg2
+    rect = SingleDevice(half, rect_base)
     wells.append(("vg2", rect.well_box()))
+
+    # the peak switch well is left out of raise_core_wells, whose ports are the
+    # core's; peak_a stays above 0.8 V, so the junction would add only about
+    # 15 fF to the 5 pF peak capacitor
+    rect_width = rect.well_box()[2] - rect.well_box()[0]
+    peak_switch = SingleDevice(half, rect_base, TILE_EDGE_U + rect_width + WELL_SPACE, SIZES["peak_switch"])
     sx, sy = rect.at(rect.cols[0], rect.source_y)
-    trunk_x, _, low = straps[1]
-    line(half, "m2", sx, sy, trunk_x, sy)
-    half.via("m2", trunk_x, sy)
-    if sy - 0.25 < low:
-        half.rect("m3", trunk_x - 0.25, sy - 0.25, trunk_x + 0.25, low)
+    px, _ = peak_switch.ring_right(sy)
+    line(half, "m2", sx, sy, px, sy)
+    half.via("m1", px, sy)
+
+    # peak capacitor below the pump column, bottom plate on d1 like a1
+    capacitor(half, pump_x, peak_y, SIZES["peak"])
+    for tongue in (0.25, 0.75):
+        y = peak_y + tongue * SIZES["peak"]
+        half.rect("m5", bus_x["d1"] - 1.5, y - 2.5, pump_x, y + 2.5)
+        half.via("m4", bus_x["d1"], y, 5, 8)
+    labels.append(("tm1", "peak_a", pump_x + SIZES["peak"] / 2, peak_y + SIZES["peak"] / 2))
+
+    # peak_a up beside the pump column to the peak switch ring
+    riser_x = -(PUMP_U - 3.6)
+    cap_y = PEAK_TOP - 3.0
+    line(half, "tm1", pump_x + SIZES["peak"], cap_y, riser_x, cap_y, 1.64)
+    half.stack("m4", "tm1", riser_x, cap_y)
+    ring_x, _ = peak_switch.ring_left(sy)
+    line(half, "m4", ring_x, sy, riser_x, cap_y, 1.0)
+    half.stack("m1", "m4", ring_x, sy)
+
+    # peak switch source on vdd, down past the rectifier and along under it
+    vx, vy = peak_switch.at(peak_switch.cols[0], peak_switch.source_y)
+    half.via("m2", vx, vy)
+    vdd_x, under_y = -(KICK_U - 1.5), reservoir_top + 1.2
+    line(half, "m3", vdd_x, under_y, vx, vy)
+    line(half, "m3", vdd_x, under_y, vdd_x, vdd_y)
+    half.via("m2", vdd_x, vdd_y)
+
+    # peak switch gate on g_sa1, from the stage-1 gate stack
+    g1x, g1y = tiles[1].gate_stack()
+    pgx, pgy = peak_switch.at(*peak_switch.gate)
+    over_y = rect.well_box()[3] + 2.3
+    line(half, "m3", g1x, g1y, g1x, over_y)
+    line(half, "m3", g1x, over_y, pgx, pgy)
+    half.via("m2", pgx, pgy)
+
     gx, gy = rect.at(*rect.gate)
     line(half, "m2", gx, gy, kick_lines["k1"], gy)
     half.stack("m2", "m4", kick_lines["k1"], gy)
@@ -439,7 +489,7 @@ def layout():
     other = half.mirrored()
     for layer in LAYERS:
         core.shapes[layer] = half.shapes[layer] + other.shapes[layer]
-    swap = {"d1": "d2", "d2": "d1", "k1": "k2", "k2": "k1", "off_a1": "off_b1"}
+    swap = {"d1": "d2", "d2": "d1", "k1": "k2", "k2": "k1", "off_a1": "off_b1", "peak_a": "peak_b"}
 
     def mirror_name(name):
         if name in swap:

@@ -22,7 +22,7 @@ SWITCHES = {
 }
 
 # vg2 rectifier: source node
-RECTIFIERS = {"ra": "a1", "rb": "b1"}
+RECTIFIERS = {"ra": "peak_a", "rb": "peak_b"}
 
 # kick line: window, sensed line, timeout
 STEPS = {

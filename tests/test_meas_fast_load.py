@@ -35,6 +35,9 @@ DROPS = {
     "sb1": 0.44, "sb2": 0.48, "sb3": 0.51, "sb4": 0.55, "sbo": 0.52,
 }
 
+# droop of the peak nodes that feed the vg2 rectifiers
+PEAK_DROPS = {"a": 0.12, "b": 0.15}
+
 # gate bumps outside the kick, and larger spikes inside the stage-1 kicks
 BUMP_START = {"k1": 60.0, "k2": 45.0}
 SPIKE = 1.5
@@ -159,6 +162,7 @@ def fast_run(step_scale=None, bumps=None, moved_capacitor=None, timeouts=None, s
             level += (VDD if SWITCHES[switch][1] != "vdd" else 0.0) - DROPS[switch]
             nodes[node] = level + VDD * plate_of(time, node)
             vectors[node] = nodes[node]
+        vectors[f"peak_{branch}"] = VDD - PEAK_DROPS[branch] + VDD * plate_of(time, f"{branch}1")
 
     # gates follow the output node and drop by the kick step; the output switch gates
     # float through their kick, so the vout ripple inside it does not reach them
@@ -357,8 +361,8 @@ def test_forward_per_switch(figures, switch):
 
 
 def test_forward_of_rectifiers_and_kick_lines(figures):
-    assert figures["forward_v_ra"] == pytest.approx(VDD - DROPS["sa1"] + VDD - (VG2 - 0.1), rel=1e-9)
-    assert figures["forward_v_rb"] == pytest.approx(VDD - DROPS["sb1"] + VDD - (VG2 - 0.25), rel=1e-9)
+    assert figures["forward_v_ra"] == pytest.approx(2 * VDD - PEAK_DROPS["a"] - (VG2 - 0.1), rel=1e-9)
+    assert figures["forward_v_rb"] == pytest.approx(2 * VDD - PEAK_DROPS["b"] - (VG2 - 0.25), rel=1e-9)
     assert figures["forward_v_k1"] == pytest.approx(LINE_HIGH - (VG2 - 0.25), rel=1e-9)
     assert figures["forward_v_k2"] == pytest.approx(LINE_HIGH - (VG2 - 0.1), abs=1e-12)
     assert figures["forward_max_v"] == pytest.approx(SPIKE - 0.75 * nominal_step("sa1"), rel=1e-9)
