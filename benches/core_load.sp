@@ -25,8 +25,8 @@ rboot boot0 boot 50
 xclkgen clk run boot d1 d2 k1h k2h p1 p2 w1 w2 off_a1 off_b1 vdd 0 raise_clkgen
 xdrv p1 p2 full d1 d2 vdd 0 raise_drv
 xkick w1 w2 boot vg2 k1 k2 k1h k2h vdd 0 raise_kick
-xcore d1 d2 k1 k2 off_a1 off_b1 vg2 vout a1 a2 a3 a4 b1 b2 b3 b4 vdd 0 raise_core
-xwells a1 a2 a3 a4 b1 b2 b3 b4 vout vg2 0 raise_core_wells
+xcore d1 d2 k1 k2 off_a1 off_b1 vg2 vout a1 a2 a3 a4 b1 b2 b3 b4 peak_a peak_b vdd 0 raise_core
+xwells a1 a2 a3 a4 b1 b2 b3 b4 peak_a peak_b vout vg2 0 raise_core_wells
 
 * rail load
 cload vout 0 20p

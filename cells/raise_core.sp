@@ -1,4 +1,4 @@
-.subckt raise_core d1 d2 k1 k2 off_a1 off_b1 vg2 vout a1 a2 a3 a4 b1 b2 b3 b4 vdd vss
+.subckt raise_core d1 d2 k1 k2 off_a1 off_b1 vg2 vout a1 a2 a3 a4 b1 b2 b3 b4 peak_a peak_b vdd vss
 
 * pumping capacitors, top plate on the node
 * 57.7u square: 5.0 pF at cap_typ, 4.5 pF at bcs (output resistance 4/(2 f C))

@@ -242,13 +242,16 @@ the README unless a row names another run.
      - minor
      - vg2 sat at 1.49 vdd at the slow corner against the plan's 1.8 vdd,
        and the boot window was 32 cycles in the RTL and 16 in the notes.
-     - vg2 is charged from a1 inside the same window in which a1 feeds a2,
-       so it follows a1's drooping high level and cannot reach 1.8 vdd
-       under load (1.60 V, 1.48 vdd, at the slow corner). A rectifier 2.5
-       times wider raised vg2 by less than 10 mV at tt and was not kept. The
-       kick still moves every gate by at least 1.50 V at the slow corner,
-       about twice the hv PMOS threshold.
-       The documents now give 32 cycles (1.6 us).
+     - vg2 was charged from a1 inside the same window in which a1 feeds
+       a2, so it followed a1's drooping high level (1.60 V, 1.48 vdd, at the
+       slow corner). A rectifier 2.5 times wider and a series device gated
+       from the other branch were tried and not kept. Each rectifier now
+       draws from a 5 pF peak node of its own on the stage-1 plate phase,
+       charged from vdd, whose only load is vg2. vg2 rose to 1.85 V
+       (1.71 vdd) at the slow corner in a dev run with the core extracted,
+       still short of 1.8 vdd, and the kick moves every gate by at least
+       1.65 V there. The row stays open. The documents now give 32 cycles
+       (1.6 us).
      - Unjudged ``vg2_min_v`` and project row ``kick_step`` on
        ``fast_load`` at every corner.
    * - R17

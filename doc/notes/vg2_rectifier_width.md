@@ -76,8 +76,10 @@ columns on the extended plate buses, and peak_a runs up on Metal4 beside
 the pump column to its switch, which is drawn left of the rectifier. The
 core grew from 231.8 by 254.4 um to 231.8 by 314.2 um, and from 30,964 to
 37,622 um2 of MIM. DRC and LVS of raise_core pass, and layout/rules.py
-finds no violation. The peak switch wells get no junction in
-raise_core_wells, because that cell sees only the core's ports. fast_load
+finds no violation. The runs below left the peak switch wells without a
+junction in raise_core_wells, about 15 fF on each 5 pF peak node. peak_a and
+peak_b have since become ports of raise_core, so that raise_core_wells gives
+them their junctions like every other well. fast_load
 now saves peak_a and peak_b, and forward_v_ra and forward_v_rb take them as
 the rectifier sources.
 
