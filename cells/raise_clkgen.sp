@@ -74,15 +74,6 @@ xs1h d1l d1h vdd vss clkgen_inv
 xs2l d2 d2l vdd vss clkgen_inv
 xs2h d2l d2h vdd vss clkgen_inv
 
-* estimated wire on the sense nodes. left bare, these nodes rang from step to
-* step under trapezoidal integration and stopped ngspice at ss with cap wcs
-xwd1l d1l vss cparasitic c=5f
-xwd2l d2l vss cparasitic c=5f
-xwd1h d1h vss cparasitic c=5f
-xwd2h d2h vss cparasitic c=5f
-xwk1h k1h vss cparasitic c=10f
-xwk2h k2h vss cparasitic c=10f
-
 * dead time: hold the other plate until the gates have followed their nodes down
 xt1a d1l t1a vdd vss clkgen_slow
 xt1b t1a d1q vdd vss clkgen_slow
