@@ -31,9 +31,10 @@ xdut vdd 0 en mode clk_fast clk_hold vout raise
 cload vout 0 20p
 iload vout 0 pwl(0 0 {t_en} 0 {t_en+10n} 50u {t_hold} 50u {t_hold+10n} 5u {t_return} 5u {t_return+10n} 50u)
 
-* 0.2 ns maximum step: a longer step into the gate-to-well diode turn-on
-* after a plate edge leaves ngspice stuck (timestep too small)
-.tran 1n {t_stop} 0 0.2n
+* no maximum step, so ngspice holds the step to the 1 ns print step. the
+* 0.2 ns limit that the faster plate edges needed is not kept, since every
+* corner runs through without it and it cost a sixth of the run time
+.tran 1n {t_stop}
 
 .control
 save v(vdd) i(vsup) v(vout) v(en) v(mode) v(xdut.d1) v(xdut.d2)

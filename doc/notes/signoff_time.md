@@ -22,19 +22,79 @@ Where the time goes, from the logs and raw files of the run of 1cae1dc
   58525 points in 6 us). ngspice sets trtol to 1 in a deck with xspice
   devices, where 7 is its default, and the event-driven controller is such a
   device. The hold phase of hold_load, with the clock at 2 MHz, still
-  steps 6 points per ns against its 0.2 ns step limit.
+  stepped 6 points per ns against the 0.2 ns step limit it had then.
 
 Cause: the truncation-error tolerance forced by the xspice controller, the
-step limit that hold_load needs in its fast phase, and the fault runs that
-wait for the spec stage.
+step limit that hold_load had, and the fault runs that wait for the spec
+stage.
 
-Not fixed with margin: one of three runs meets the aim. What was tried:
+## hold_load without its step limit
+
+The 0.2 ns limit dates from before the plate edges were slowed
+(doc/notes/plate_edge_rate.md). Without it ngspice caps the step at the 1 ns
+print step, and hold_load now runs through at all three corners. In the
+0.2 ns run at tt about 30600 of the 40400 points of the hold phase, and a
+third of the points of the fast phases, sat on the limit. Most of the run time
+goes to the first 10 ns after each clock edge, where the step is far below
+either limit, so the run time falls less than the point count.
+
+Dev runs of hold_load on the same machine, before (3e3e300, 0.2 ns limit)
+and after (no limit), each pair started together so that both saw the same
+load. The machine ran other work as well, so the times compare only within a
+pair.
+
+| corner | time before | time after | points before | points after |
+|---|---|---|---|---|
+| tt | 846 s | 699 s | 168201 | 108753 |
+| slow | 737 s | 618 s | 161819 | 108530 |
+| fast | 813 s | 672 s | 171812 | 110468 |
+
+The figures move by less than 1 mV and 0.3 %, the largest change being
+idd_quiet_ua.
+
+| figure | tt before | tt after | slow before | slow after | fast before | fast after |
+|---|---|---|---|---|---|---|
+| vout_v (V) | 4.6287 | 4.6289 | 3.9339 | 3.9342 | 5.2924 | 5.2925 |
+| ripple_mv | 46.61 | 46.58 | 52.09 | 52.02 | 47.87 | 47.89 |
+| power_uw | 45.95 | 45.94 | 39.40 | 39.39 | 54.31 | 54.29 |
+| plate_swing_pct | 103.81 | 103.81 | 103.36 | 103.37 | 104.14 | 104.14 |
+| idd_quiet_ua | 1.723 | 1.719 | 1.556 | 1.554 | 2.406 | 2.400 |
+| vout_return_v (V) | 4.6877 | 4.6879 | 3.9742 | 3.9748 | 5.3608 | 5.3609 |
+
+A 0.5 ns limit, run at tt in the same batch as the tt pair, took 739 s with
+the same figures to 0.1 mV, so no limit is kept. A breakpoint schedule that
+keeps the step fine only near the edges was not tried, since the bench needs
+no limit at all. A limit above the 1 ns print step was not tried either.
+
+## trtol with xtrtol
+
 `set xtrtol=7` halved the run time but stopped fast_load at the slow corner
-(doc/notes/well_junction_model.md). The one stop examined node by node, the
+(doc/notes/well_junction_model.md). Dev runs with lower values added to
+`[spice]` in signoff/raise.toml:
+
+- fast_load with `set xtrtol=2` at the slow corner ran through in 293 s,
+  against 354 s for a run of the current setting started with it. Its
+  figures moved by 2.4 % at most (drift_mv 7.24 to 7.41 mV, ripple_mv 41.58
+  to 42.03 mV, vout_v 3.9527 to 3.9516 V).
+- fast_load with `set xtrtol=3` at the slow corner stopped at 1.46 us
+  (timestep too small, naming the b1 well diode).
+- A sign-off run of signoff/raise.toml on three cores with `set xtrtol=2`
+  and the hold_load change stopped fast_load at the fast corner at 1.16 us
+  (timestep too small, naming a node of the controller's clk output cell).
+  fast_load at tt and hold_load at tt ran through before the run was ended
+  there.
+
+With stops at 2 and at 3, at different corners, no xtrtol is taken and the
+benches keep ngspice's trtol of 1. Values below 2 were not tried.
+
+## Still open
+
+No whole sign-off run (`.ci/run`) has been timed since hold_load lost its
+limit, so the aim is not shown to hold with margin. hold_load is still the
+longest run of the spec stage. Ways still open are a shorter bench for the
+kick faults with the kick rows on it, and a damping setting that holds at
+every corner with a looser trtol. The one stop examined node by node, the
 crossing in doc/notes/crossings.md, came from point-to-point ringing of
 trapezoidal integration in clkgen nodes, and `xmu=0.49`, which damps it,
-stopped core_load at the slow corner instead.
-Ways still open: a step limit that applies to the fast phase of hold_load
-alone, a shorter bench for the kick faults with the kick rows on it, and a
-damping setting that holds at every corner with trtol 7. The row stands in
+stopped core_load at the slow corner instead. The row stands in
 signoff/pending as signoff_time.

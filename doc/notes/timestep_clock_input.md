@@ -23,7 +23,9 @@ on every node (a few nanoamperes on the rail). Four decks that had stopped
 under gear (fast_load at tt, at the fast corner and in one mismatch sample,
 hold_load at the fast corner) ran past their failing points with it. In the
 next full sign-off run hold_load still stopped at the fast corner (4.91 us),
-so that bench has a 0.2 ns limit; it then ran through at all three corners. The
+so that bench had a 0.2 ns limit; it then ran through at all three corners.
+Since the plate edges were slowed it runs through at all three without any
+limit, and the limit is gone (doc/notes/signoff_time.md). The
 overshoot itself then missed the 0.3 V that the design review set for the
 stage-1 gates (R10). Since the slower plate edges of
 doc/notes/plate_edge_rate.md it is 0.27, 0.30 (0.297) and 0.27 V at tt,

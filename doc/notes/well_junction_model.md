@@ -22,6 +22,9 @@ the controller still stopped near the a1 well, so the stand-in is not used.
 A later attempt to halve the run time with `set xtrtol=7` (ngspice otherwise
 drops trtol to 1 in a deck with xspice devices) brought the stop back:
 fast_load at the slow corner stopped at 0.99 us, naming the a1 well diode.
+Later dev runs with `set xtrtol=3` stopped fast_load at the slow corner
+as well (1.46 us, naming the b1 well diode), and with `set xtrtol=2` at the
+fast corner (doc/notes/signoff_time.md).
 The benches keep ngspice's trtol of 1, and the behavioural stand-in runs
 that stopped had trtol 7 as well, since they held no xspice device.
 
