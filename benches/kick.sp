@@ -1,0 +1,67 @@
+kick: the kick of every switch in fast mode at 50 uA, from the end of boot
+.include $ROOT/cells/raise_top.sp
+
+* boot ends 1.7 us after enable; Vout is still rising, which the kick figures
+* do not need
+.param t_en=0.1u t_meas=2u t_stop=2.6u i_load=50u
+.csparam t_meas={t_meas}
+.csparam t_stop={t_stop}
+
+* supply ramps up first, so vg2 and the kick lines start from 0 V
+vsup vdd 0 pwl(0 0 {t_en} {vdd})
+
+* clocks and controls through 50 ohm, 200 ps edges, from the settled supply
+vcf cf 0 pulse(0 {vdd} {t_en+10n} 0.2n 0.2n 24.8n 50n)
+rcf cf clk_fast 50
+vch ch 0 pulse(0 {vdd} {t_en+10n} 0.2n 0.2n 249.8n 500n)
+rch ch clk_hold 50
+ven en0 0 pwl(0 0 {t_en} 0 {t_en+0.2n} {vdd})
+ren en0 en 50
+vmo mo 0 pwl(0 0 {t_en} 0 {t_en+0.2n} {vdd})
+rmo mo mode 50
+
+xdut vdd 0 en mode clk_fast clk_hold vout raise
+
+* rail load
+cload vout 0 20p
+iload vout 0 pwl(0 0 {t_en} 0 {t_en+10n} {i_load})
+
+* 0.25 ns maximum step: a longer step into a junction turn-on after a plate
+* edge can leave ngspice stuck (timestep too small)
+.tran 1n {t_stop} 0 0.25n
+
+.control
+save v(vdd) v(vout) v(xdut.k1) v(xdut.k2)
+save v(xdut.a1) v(xdut.a2) v(xdut.a3) v(xdut.a4) v(xdut.b1) v(xdut.b2) v(xdut.b3) v(xdut.b4)
+save v(xdut.xcore.g_sa1) v(xdut.xcore.g_sa2) v(xdut.xcore.g_sa3) v(xdut.xcore.g_sa4) v(xdut.xcore.g_sao)
+save v(xdut.xcore.g_sb1) v(xdut.xcore.g_sb2) v(xdut.xcore.g_sb3) v(xdut.xcore.g_sb4) v(xdut.xcore.g_sbo)
+run
+rusage time
+
+let k1 = v(xdut.k1)
+let k2 = v(xdut.k2)
+let a1 = v(xdut.a1)
+let a2 = v(xdut.a2)
+let a3 = v(xdut.a3)
+let a4 = v(xdut.a4)
+let b1 = v(xdut.b1)
+let b2 = v(xdut.b2)
+let b3 = v(xdut.b3)
+let b4 = v(xdut.b4)
+let g_sa1 = v(xdut.xcore.g_sa1)
+let g_sa2 = v(xdut.xcore.g_sa2)
+let g_sa3 = v(xdut.xcore.g_sa3)
+let g_sa4 = v(xdut.xcore.g_sa4)
+let g_sao = v(xdut.xcore.g_sao)
+let g_sb1 = v(xdut.xcore.g_sb1)
+let g_sb2 = v(xdut.xcore.g_sb2)
+let g_sb3 = v(xdut.xcore.g_sb3)
+let g_sb4 = v(xdut.xcore.g_sb4)
+let g_sbo = v(xdut.xcore.g_sbo)
+
+set filetype=binary
+write kick.raw v(vdd) v(vout) k1 k2 a1 a2 a3 a4 b1 b2 b3 b4 g_sa1 g_sa2 g_sa3 g_sa4 g_sao g_sb1 g_sb2 g_sb3 g_sb4 g_sbo
+echo "t_meas $&t_meas" > kick.par
+echo "t_stop $&t_stop" >> kick.par
+.endc
+.end

@@ -4,7 +4,7 @@ The sign-off corners pair slow transistors with cold, low supply and the
 smallest capacitors, and fast transistors with hot, high supply and the
 largest capacitors. `make crossings` runs the pairings that they leave
 out. The figures below are from `signoff sim` runs of 2026-12-24 on
-commit 0bae9d7 (the design of 65bb781; only documents changed), one run
+d5aa944 (peak nodes for the vg2 rectifiers, core_load at trtol 1), one run
 each, no mismatch samples. They are dev runs, not part of CI.
 
 Slow and cold is the slow sign-off corner itself (ss, 1.08 V, -40 C), which
@@ -18,22 +18,22 @@ and the controller event-driven, as in the sign-off configuration.
 
 | figure | value | limit |
 |---|---|---|
-| Vout, fast mode, 50 uA | 4.18 V | at least 3.2 V |
-| efficiency | 54.7 % | at least 25 % |
-| ripple | 29 mV | at most 120 mV |
-| start-up to 90 % | 2.12 us | at most 5 us |
-| supply power | 384 uW | at most 900 uW |
-| smallest kick step | 1.55 V | at least 1.0 V |
-| largest reverse voltage while kicked | -0.003 V | at most 0.1 V |
+| Vout, fast mode, 50 uA | 4.28 V | at least 3.2 V |
+| efficiency | 54.3 % | at least 25 % |
+| ripple | 28 mV | at most 120 mV |
+| start-up to 90 % | 1.92 us | at most 5 us |
+| supply power | 396 uW | at most 900 uW |
+| smallest kick step | 1.66 V | at least 1.0 V |
+| largest reverse voltage while kicked | -0.002 V | at most 0.1 V |
 | steps ended by the timeout after boot | 0 | 0 |
-| vg2 minimum | 1.65 V | not judged |
-| largest forward bias of a switch junction | 0.53 V (sb2) | not judged |
-| stage-1 gate above its well | 0.24 V | not judged |
+| vg2 minimum | 1.86 V | not judged |
+| largest forward bias of a switch junction | 0.45 V (sb2) | not judged |
+| stage-1 gate above its well | 0.22 V | not judged |
 
 `signoff sim signoff/raise.toml no_load --corner fast --at vdd=1.08`: Vout
-5.11 V, ratio 4.73 (at least 4.5), discharge to 0.2 V in 0.46 us (at most
-2 us), largest |Vgs|, |Vgd|, |Vds| 2.29 V (at most 3.0 V), |Vgb| 5.13 V
-(at most 3.0 V, the open gate-to-bulk row), junction to substrate 5.13 V
+5.20 V, ratio 4.82 (at least 4.5), discharge to 0.2 V in 0.45 us (at most
+2 us), largest |Vgs|, |Vgd|, |Vds| 2.30 V (at most 3.0 V), |Vgb| 5.22 V
+(at most 3.0 V, the open gate-to-bulk row), junction to substrate 5.22 V
 (at most 12 V).
 
 ## Passives against transistors (`crossings/raise_core.toml`)
@@ -41,26 +41,29 @@ and the controller event-driven, as in the sign-off configuration.
 The drawn core's bench core_load, the core extracted and the other blocks
 as schematics:
 
-- fast_low_cap_bcs (ff, 1.08 V, 85 C, res wcs, cap bcs): Vout 3.99 V (at
-  least 3.2 V), ripple 32 mV, start-up 2.06 us (the same to three digits
-  when measured again against the settled second half), efficiency 53.7 %, vg2
-  minimum 1.59 V. Met.
-- slow_cap_wcs (ss, 1.08 V, -40 C, res bcs, cap wcs): ngspice stopped with
-  "timestep too small" at 4.016 us, naming the a1 well diode. Not measured
-  with the sign-off's simulator options.
+| corner | Vout | ripple | start-up | efficiency | vg2 minimum |
+|---|---|---|---|---|---|
+| fast_low_cap_bcs (ff, 1.08 V, 85 C, res wcs, cap bcs) | 4.09 V | 32 mV | 1.83 us | 53.5 % | 1.84 V |
+| slow_cap_wcs (ss, 1.08 V, -40 C, res bcs, cap wcs) | 4.27 V | 32 mV | 2.29 us | 55.6 % | 1.85 V |
 
-The stop repeats exactly. A copy of its deck that saved every node shows,
-in the last 3 ns before the stop, the clkgen nodes k2h, d2h and d2q
-alternating by 0.05 to 0.6 V from one 0.2 ns step to the next while d2
-falls: the point-to-point ringing of trapezoidal integration, not a
-movement of the circuit. The well a1 itself sat at 1.05 V, reverse
-biased.
+Both meet the core's row (Vout at least 3.2 V).
 
-With `xmu=0.49` added to the [spice] options (a copy of the configuration
-in a scratch worktree of 0bae9d7), which damps that ringing, the run went
-through: Vout 4.16 V, ripple 37 mV, efficiency 55.7 %, vg2 minimum
-1.65 V (its start-up, 2.49 us, was taken against the window's mean, before
-core_load took it against the settled second half as fast_load does). The same setting in `signoff/raise_core.toml` stopped
-core_load at the slow sign-off corner at 2.21 us (naming node clk), a run
-that passes with plain trapezoidal integration, so the sign-off keeps its
-options and this crossing stays open in `signoff/pending`.
+## The slow_cap_wcs stop
+
+core_load at slow_cap_wcs used to stop with "timestep too small", naming the
+a1 well diode (at 4.016 us on 0bae9d7, at 1.537 us on ef9b3f1). A copy of
+the deck that saved every node showed, in the last steps before the stop,
+lv logic nodes of clkgen (the timeout of ready 1, e2b, the stage-1 window)
+and of the kick block's first shifter alternating by 0.4 to 0.9 V from one
+0.2 ns step to the next: the point-to-point ringing of trapezoidal
+integration, not a movement of the circuit. The well a1 itself was
+reverse biased.
+
+core_load held no xspice device, so it ran at ngspice's default trtol of 7,
+where the whole-circuit benches run at 1. Tried on ef9b3f1: trtol 1 ran both
+slow_cap_wcs and the slow sign-off corner through; gear integration stopped
+slow_cap_wcs at 0.31 us naming node clk. An estimated 5 to 10 fF of wire on
+the clkgen sense nodes ran the stop through on d207568 but not on ef9b3f1,
+and was taken out. On 0bae9d7 `xmu=0.49` ran slow_cap_wcs through but stopped
+core_load at the slow sign-off corner. `signoff/raise_core.toml` and `crossings/raise_core.toml`
+now set trtol=1, which costs about a third more run time a core_load run.
