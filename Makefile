@@ -3,7 +3,7 @@ CORNER ?= tt
 STDCELL := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell
 STDCELL_LIB := $(STDCELL)/lib/sg13g2_stdcell_typ_1p20V_25C.lib
 
-.PHONY: all build ctrl ctrl_power layout sizing test fast_load hold_load no_load core_load crossings signoff pending clean
+.PHONY: all build ctrl ctrl_power layout sizing test fast_load hold_load no_load kick core_load crossings signoff pending clean
 
 all: build
 
@@ -48,7 +48,7 @@ test: build
 	python3 -m pytest -q tests
 
 # one bench at one corner, no mismatch samples: make fast_load CORNER=slow
-fast_load hold_load no_load ctrl_power: build
+fast_load hold_load no_load ctrl_power kick: build
 	signoff sim $(CONFIG) $@ --corner $(CORNER) --samples 0
 
 # the drawn core with the schematic blocks around it: make core_load CORNER=slow

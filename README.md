@@ -153,7 +153,9 @@ and its real loads, and the project rows `ctrl_power_fast` and
 Besides the locked rows, `signoff/raise.toml` judges project rows on the
 kit's 3.0 V hv rating, the 12 V junction breakdown, the smallest kick step
 of any switch, the reverse voltage of a kicked switch and the clock
-generator's step endings. `signoff/raise_core.toml` signs off the drawn
+generator's step endings. The short bench `kick` (2.6 us, figures from
+the end of boot) repeats the kick rows at tt, so that each planted kick
+fault costs one short run. `signoff/raise_core.toml` signs off the drawn
 core as kind analog: DRC, LVS, extraction and the `core_load` bench, which
 drives the extracted core from the schematic clock generator, drivers and
 kick block with the controller's outputs supplied by the bench.
@@ -170,7 +172,7 @@ From a fresh clone, with the kit in `$PDK_ROOT`:
 | command | what it does |
 |---|---|
 | `make build` | the controller's netlist, its Icarus image and both SPICE views, and the core's GDS and well junctions |
-| `make fast_load` | runs the whole circuit in fast mode at 50 uA at tt, printing its figures (`CORNER=slow` or `fast` for the others; likewise `hold_load`, `no_load`, `ctrl_power`) |
+| `make fast_load` | runs the whole circuit in fast mode at 50 uA at tt, printing its figures (`CORNER=slow` or `fast` for the others; likewise `hold_load`, `no_load`, `ctrl_power` and the short `kick`) |
 | `make core_load` | the drawn core's bench in `signoff/raise_core.toml` |
 | `make test` | the measurement, layout-rule and controller tests (`python3 -m pytest -q tests`) |
 | `make signoff` | the whole sign-off run of `signoff/raise.toml` |
