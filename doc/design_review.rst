@@ -263,12 +263,14 @@ the README unless a row names another run.
        planted in the schematic and the layout alike and aimed at
        ``kick_step``.
      - ``[[fault]]`` entries ``kick_line_swap`` and ``output_kick_swap``,
-       both caught (kick steps of 0.12 and 0.19 V at tt). The third fault,
-       the kick lines crossed at the top level, is refused by the
-       fast_load measurement (R21) and stands as a listed miss there. The
-       short ``kick`` bench (2.6 us, figures from the end of boot) holds
-       ``kick_step_typical`` and ``reverse_kicked_typical`` at tt, and the
-       same patch aimed at the latter is caught (1.11 V in a dev run).
+       both caught (kick steps of 0.13 and 0.19 V at tt). The third fault,
+       the kick lines crossed at the top level, was refused by the
+       fast_load measurement (R21) and stood as a listed miss. The short
+       ``kick`` bench (2.6 us, figures from the end of boot) now holds
+       ``kick_step_typical`` and ``reverse_kicked_typical`` at tt, and
+       the crossed lines are aimed at the latter and caught (1.11 V in
+       the sign-off run of a125012, where fast_load also caught them with
+       Vout at 1.26 V).
    * - R18
      - major
      - The reverse charge read the PSP ``[ise]``, which stays in the model's
