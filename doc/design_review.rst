@@ -189,13 +189,13 @@ the README unless a row names another run.
        transistor level in ``ctrl_power`` and is not part of the
        whole-circuit power figures.
      - CI prints the CPU time of every ngspice run and the wall time of the
-       whole sign-off run: 1440 s wall and 127 CPU-min in the run of
-       9c47336, inside the 30 min and 150 CPU-min aim, but 1980 s and
-       175 CPU-min (65bb781) and 2222 s and 200 CPU-min (1cae1dc) in two
-       earlier runs of the same circuit, so the aim is not yet held with
-       margin. ngspice lowers trtol to 1 in a deck
+       whole sign-off run: 1312 s wall and 147 CPU-min in the run of
+       ea5781f, with hold_load free of its step limit, the kick faults on
+       a short bench and both configurations side by side. The wall time
+       holds with margin, the CPU time does not (earlier runs moved by a
+       third with the machine). ngspice lowers trtol to 1 in a deck
        with xspice devices, which doubles the cost of the whole-circuit
-       runs, and restoring 7 left ngspice stuck at a well junction.
+       runs, and restoring 7, or 2 or 3, left ngspice stuck.
        ``ctrl_power`` at tt (6.9 uW fast, 5.8 uW hold).
    * - R13
      - major
@@ -229,7 +229,8 @@ the README unless a row names another run.
        fast (no crowbar current), which stretches the plate edges from 0.2
        to 0.3 ns to 0.6 to 1.0 ns. The gate-to-well and kick-line overshoots
        fall by about 0.1 V (kick lines 0.29 to 0.36 V above vg2). Open: the
-       source-to-well bias stays at 0.54 to 0.65 V, highest on stage 2. It
+       source-to-well bias stays at 0.44 to 0.55 V (0.54 to 0.65 V before
+       the peak nodes of R16), highest on stage 2. It
        is the voltage that drives each transfer (about 1.25 pC a cycle over
        2.5 pF), so an earlier kick and a slower rising plate edge, tried as
        two further attempts, moved it by 10 mV at the slow corner. The
@@ -247,10 +248,10 @@ the README unless a row names another run.
        slow corner). A rectifier 2.5 times wider and a series device gated
        from the other branch were tried and not kept. Each rectifier now
        draws from a 5 pF peak node of its own on the stage-1 plate phase,
-       charged from vdd, whose only load is vg2. vg2 rose to 1.85 V
-       (1.71 vdd) at the slow corner in a dev run with the core extracted,
-       still short of 1.8 vdd, and the kick moves every gate by at least
-       1.65 V there. The row stays open. The documents now give 32 cycles
+       charged from vdd, whose only load is vg2. vg2 rose to 1.84 V
+       (1.71 vdd) at the slow corner in the sign-off run of ea5781f, still
+       short of 1.8 vdd, and the kick moves every gate by at least 1.65 V
+       there. The row stays open. The documents now give 32 cycles
        (1.6 us).
      - Unjudged ``vg2_min_v`` and project row ``kick_step`` on
        ``fast_load`` at every corner.

@@ -41,7 +41,7 @@ drawn by a gdstk script and simulated from its extracted layout.
 ## Results
 
 Figures from `signoff run signoff/raise.toml` and `signoff/raise_core.toml`
-through `.ci/run` in a clean clone of commit 9c47336 (nothing beside the clone, empty HOME), with the core simulated
+through `.ci/run` in a clean clone of commit ea5781f (nothing beside the clone, empty HOME), with the core simulated
 from its extracted layout and the controller event-driven; the verdicts
 were SIGNOFF OPEN for both (rows not yet built and open rows listed in
 `signoff/pending`). signoff labels every row "met on the schematic" because
@@ -51,54 +51,53 @@ ff, 1.32 V, 85 C with cap wcs.
 
 | row | limit | tt | slow | fast |
 |---|---|---|---|---|
-| Vout, fast mode, 50 uA | at least 3.2 V | 4.68 V | 3.95 V | 5.35 V |
-| Vout, drawn core alone (`core_load`) | at least 3.2 V | 4.69 V | 3.96 V | 5.37 V |
-| efficiency, fast mode, 50 uA | at least 25 % | 54.1 % | 53.7 % | 53.0 % |
-| efficiency over 5 mismatch samples (tt) | at least 25 % | 54.11 to 54.13 % | | |
-| ripple, fast mode, 50 uA | at most 120 mV | 32 mV | 42 mV | 30 mV |
-| start-up to 90 %, fast mode, 50 uA | at most 5 us | 2.12 us | 2.58 us | 1.97 us |
-| supply power, fast mode, 50 uA | at most 900 uW (tt) | 434 uW | 371 uW | 507 uW |
-| Vout, hold mode, 5 uA | at least 3.2 V | 4.63 V | 3.93 V | 5.29 V |
-| ripple, hold mode, 5 uA | at most 120 mV | 47 mV | 52 mV | 48 mV |
-| supply power, hold mode, 5 uA | at most 100 uW, stretch 60 uW (tt) | 45.9 uW | 39.4 uW | 54.3 uW |
+| Vout, fast mode, 50 uA | at least 3.2 V | 4.78 V | 4.07 V | 5.46 V |
+| Vout, drawn core alone (`core_load`) | at least 3.2 V | 4.79 V | 4.08 V | 5.48 V |
+| efficiency, fast mode, 50 uA | at least 25 % | 53.6 % | 53.6 % | 52.4 % |
+| efficiency over 5 mismatch samples (tt) | at least 25 % | 53.62 to 53.64 % | | |
+| ripple, fast mode, 50 uA | at most 120 mV | 31 mV | 37 mV | 29 mV |
+| start-up to 90 %, fast mode, 50 uA | at most 5 us | 1.87 us | 2.35 us | 1.70 us |
+| supply power, fast mode, 50 uA | at most 900 uW (tt) | 448 uW | 382 uW | 523 uW |
+| Vout, hold mode, 5 uA | at least 3.2 V | 4.73 V | 4.04 V | 5.40 V |
+| ripple, hold mode, 5 uA | at most 120 mV | 46 mV | 49 mV | 48 mV |
+| supply power, hold mode, 5 uA | at most 100 uW, stretch 60 uW (tt) | 47.6 uW | 40.6 uW | 56.3 uW |
 | controller's own power, fast and hold (`ctrl_power`) | at most 40 and 9 uW (tt) | 6.9 and 5.8 uW | | |
-| Vout, 50 uA 1.5 us after mode rises | at least 3.2 V | 4.69 V | 3.97 V | 5.36 V |
-| no-load Vout over vdd | at least 4.5 | 4.72 | 4.70 | 4.74 |
-| discharge to 0.2 V | at most 2 us | 0.37 us | 0.65 us | 0.30 us |
-| largest \|Vgs\|, \|Vgd\|, \|Vds\| | at most 3.3 V, and 3.0 V (project) | 2.58 V | 2.35 V | 2.76 V |
-| largest \|Vgb\| | at most 3.0 V (project) | 5.69 V | 5.10 V | 6.27 V (open) |
-| junction to substrate | at most 12 V (project) | 5.69 V | 5.10 V | 6.27 V |
-| smallest kick step | at least 1.0 V (project) | 1.70 V | 1.50 V | 1.90 V |
-| largest reverse voltage while kicked | at most 0.1 V (project) | 0.0001 V | -0.006 V | 0.004 V |
+| Vout, 50 uA 1.5 us after mode rises | at least 3.2 V | 4.79 V | 4.09 V | 5.47 V |
+| no-load Vout over vdd | at least 4.5 | 4.81 | 4.79 | 4.82 |
+| discharge to 0.2 V | at most 2 us | 0.37 us | 0.61 us | 0.31 us |
+| largest \|Vgs\|, \|Vgd\|, \|Vds\| | at most 3.3 V, and 3.0 V (project) | 2.60 V | 2.37 V | 2.79 V |
+| largest \|Vgb\| | at most 3.0 V (project) | 5.79 V | 5.19 V | 6.39 V (open) |
+| junction to substrate | at most 12 V (project) | 5.80 V | 5.20 V | 6.39 V |
+| smallest kick step | at least 1.0 V (project) | 1.83 V | 1.65 V | 2.02 V |
+| largest reverse voltage while kicked | at most 0.1 V (project) | 0.003 V | -0.001 V | 0.006 V |
 | steps ended by the timeout after boot | 0 (project) | 0 | 0 | 0 |
 
 The whole-circuit power figures leave out the controller's own gates,
 which `ctrl_power` measures at transistor level; with them, hold power at
-tt is 51.7 uW, inside the 60 uW stretch. The gate-to-bulk row of the
+tt is 53.4 uW, inside the 60 uW stretch. The gate-to-bulk row of the
 discharge stack is open: a substrate NMOS whose drain sits at vout cannot
 keep both |Vgd| and |Vgb| within 3.0 V. The hold-mode ripple is taken while
 Vout still settles toward its hold level, so it includes that drift. The
 model, the logic bench and the controller's flow are not built yet; their
 rows stand in `signoff/pending`.
 
-Unjudged figures of the same run: vg2 falls to 1.84, 1.60 and 2.07 V (tt,
-slow, fast); the stage-1 gates rise 0.27, 0.30 and 0.27 V above their wells
-after the plate falls; the largest forward bias of any switch junction is
-0.59, 0.65 and 0.54 V, at the source of a middle stage before its kick.
+Unjudged figures of the same run: vg2 falls to 2.07, 1.84 and 2.29 V (tt,
+slow, fast); the stage-1 gates rise 0.25 V above their wells after the
+plate falls; the largest forward bias of any switch junction is 0.49, 0.55
+and 0.44 V, at the source of a stage-2 switch at the start of its
+transfer.
 
 The crossings that the corners leave out (fast and hot at low supply;
 slow transistors against the largest capacitors and fast against the
-smallest) ran outside CI; `doc/notes/crossings.md` holds their figures and
-the one that ngspice does not finish.
+smallest) ran outside CI; `doc/notes/crossings.md` holds their figures.
 
-That sign-off run took 1440 s wall on eight cores and 127 CPU-min of
-ngspice (hold_load 814 to 852 s a run, fast_load 327 to 357 s, the three
-fault runs 289 to 307 s, no_load 307 to 316 s, ctrl_power 177 s,
-core_load about 130 s), inside the aim of 30 min and 150 CPU-min. Two
-earlier clean-clone runs of the same circuit on the same machine took
-1980 s and 175 CPU-min (65bb781) and 2222 s and 200 CPU-min (1cae1dc),
-with every run slower by the same share, so the margin depends on the
-machine's load (`doc/notes/signoff_time.md`).
+That sign-off run took 1312 s wall on eight cores, with the two
+configurations side by side, and 147 CPU-min of ngspice (hold_load 807 to
+836 s a run, fast_load 305 to 490 s, no_load 297 to 333 s, core_load 381
+to 408 s, ctrl_power 181 s, the kick bench 150 s and the three fault runs
+166 to 175 s), inside the aim of 30 min and 150 CPU-min. The CPU figure sits
+at the aim's edge and has moved by a third with the machine's speed in
+earlier runs (`doc/notes/signoff_time.md`).
 
 ## Ports
 

@@ -87,14 +87,33 @@ no limit at all. A limit above the 1 ns print step was not tried either.
 With stops at 2 and at 3, at different corners, no xtrtol is taken and the
 benches keep ngspice's trtol of 1. Values below 2 were not tried.
 
+## Kick faults on a short bench, configurations side by side
+
+The three planted kick faults each ran fast_load at tt (6 us, 420 s in the
+run of a125012). They now run the bench kick (2.6 us, figures from the end
+of boot), 166 to 175 s each. The short bench saves less than its length
+suggests, because the start-up costs far more steps per ns than the settled
+cycles. `.ci/run` also starts signoff/raise_core.toml beside
+signoff/raise.toml, so the core_load runs, which cost about a third more at
+trtol 1 (doc/notes/crossings.md), fill cores that the spec stage of the whole
+circuit leaves idle while its last runs end.
+
+Clean-clone runs of `.ci/run` on this machine:
+
+| commit | configurations | wall | ngspice CPU |
+|---|---|---|---|
+| a125012 | one after the other, crossed-lines fault on fast_load | 1986 s | 159 CPU-min |
+| ea5781f | side by side, every kick fault on the kick bench | 1312 s | 147 CPU-min |
+
+In the run of ea5781f the spec stage of the whole circuit took 1133 s, its
+fault stage 178 s, and the first wave of runs shared eight cores among
+eleven, so those runs print more time than the later ones (fast_load at tt
+484 s against 305 to 322 s for the last three mismatch samples).
+
 ## Still open
 
-No whole sign-off run (`.ci/run`) has been timed since hold_load lost its
-limit, so the aim is not shown to hold with margin. hold_load is still the
-longest run of the spec stage. Ways still open are a shorter bench for the
-kick faults with the kick rows on it, and a damping setting that holds at
-every corner with a looser trtol. The one stop examined node by node, the
-crossing in doc/notes/crossings.md, came from point-to-point ringing of
-trapezoidal integration in clkgen nodes, and `xmu=0.49`, which damps it,
-stopped core_load at the slow corner instead. The row stands in
-signoff/pending as signoff_time.
+The wall time now holds with margin, the CPU time does not: 147 CPU-min
+against 150, in a run on a machine that has been up to a third slower in
+earlier runs. hold_load is still the longest run of the spec stage. A way
+still open is a damping setting that holds at every corner with a looser
+trtol. The row stands in signoff/pending as signoff_time.

@@ -45,7 +45,13 @@ substrate sees well below 0.1 % of the load current. The ngspice stop that
 was traced node by node (crossings.md) came from trapezoidal ringing in
 clkgen, not from this junction.
 
+Since the vg2 rectifiers draw from peak nodes of their own
+(vg2_rectifier_width.md, attempt 3), a1 and b1 no longer pass vg2's charge
+through stage 2, and the figure fell to 0.49, 0.55 and 0.44 V at tt, slow
+and fast (sign-off run of ea5781f), still highest on sb2. That fall with
+the transferred charge is what Q / C_eff predicts.
+
 Outcome: meeting the review's aim of no forward-biased switch junction
 would take about twice the pump capacitance (V0 halves) or wells switched to
 the higher of input and output. The row source_well_bias stays open with
-0.65 V at the slow corner as its best figure.
+0.55 V at the slow corner as its best figure.
