@@ -45,8 +45,8 @@ First review
        and 4 vdd drop by vdd when the clocks stop and overstress the top
        device.
      - Cascode gates on pump nodes whose rest levels still share vout over
-       the stack when the clocks stop. R13 later made the stack four devices
-       with gates on a4, a2 and a1.
+       the stack when the clocks stop. R13 later made the stack five devices
+       with gates on a4, a3, a2 and a1, the upper four in isolated p-wells.
      - ``no_load`` at every corner (``stress_v`` over pumping and discharge).
    * - R3
      - major
@@ -202,13 +202,17 @@ the README unless a row names another run.
      - At the fast corner the bottom device of the discharge stack saw
        3.15 V across drain and source, above the 3.0 V of the kit's hv model
        cards. Its source followed the 3 vdd peak of a2 while pumping.
-     - Four devices in series with gates on a4, a2 and a1 and the
-       controller's dis, so each cascode source follows a lower peak. The
-       gate-to-bulk pair is measured on its own. A substrate NMOS whose
-       drain sits at vout cannot keep both |Vgd| and |Vgb| within 3.0 V
-       (Vgb = Vd - Vgd is at least 6.3 - 3.0 V at the fast corner), so that
-       row is open. The largest channel stress is now 2.76 V at the fast
-       corner, on a kick level shifter.
+     - First attempt: four devices in series with gates on a4, a2 and a1
+       and the controller's dis, so each cascode source follows a lower
+       peak; the gate-to-bulk pair is measured on its own and stayed above
+       3.0 V, because a substrate NMOS whose drain sits at vout has
+       Vgb = Vd - Vgd of at least vout - 3.0 V. Second attempt: five devices
+       with gates on a4, a3, a2, a1 and dis, the upper four each in an
+       isolated p-well (kit isolbox) with the bulk on its source and the
+       n-ring on its drain, so |Vgb| = |Vgs|. In dev runs of no_load the
+       largest stress of the whole circuit is 2.79 V at the fast corner, on
+       a kick level shifter; the stack's own largest pair is 2.61 V
+       (doc/notes/discharge_stack_stress.md).
      - Project rows ``device_rating`` (3.0 V), ``device_rating_gate_bulk``
        and ``junction_breakdown`` (12 V) on ``no_load`` at every corner.
    * - R14

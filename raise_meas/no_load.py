@@ -10,14 +10,16 @@ from .waveform import Window, value_at
 
 DISCHARGED = 0.2
 
-# figure name, terminal pair; gate to bulk is judged apart, because on a
-# substrate nmos whose drain sits near vout no gate voltage keeps both it and
-# vgd within the rating
+# figure name, terminal pair; gate to bulk is its own figure, because it
+# depends on where the bulk is tied (substrate or an isolated well), not on
+# the channel
 CHANNEL_PAIRS = (("vgs", "g", "s"), ("vgd", "g", "d"), ("vds", "d", "s"))
 BULK_PAIRS = (("vgb", "g", "b"),)
 PAIRS = CHANNEL_PAIRS + BULK_PAIRS
 
-# terminals that form a junction with the p-substrate (nmos n+ diffusion, pmos n-well)
+# terminals that form a junction with the p-substrate (nmos n+ diffusion, pmos n-well);
+# for an nmos in an isolated p-well the n-ring sits on its drain, so the drain
+# voltage is also that ring's junction to the substrate
 JUNCTIONS = {"sg13_hv_nmos": ("d", "s"), "sg13_hv_pmos": ("b",)}
 
 

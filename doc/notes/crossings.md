@@ -30,11 +30,13 @@ and the controller event-driven, as in the sign-off configuration.
 | largest forward bias of a switch junction | 0.45 V (sb2) | not judged |
 | stage-1 gate above its well | 0.22 V | not judged |
 
-`signoff sim signoff/raise.toml no_load --corner fast --at vdd=1.08`: Vout
-5.20 V, ratio 4.82 (at least 4.5), discharge to 0.2 V in 0.45 us (at most
-2 us), largest |Vgs|, |Vgd|, |Vds| 2.30 V (at most 3.0 V), |Vgb| 5.22 V
-(at most 3.0 V, the open gate-to-bulk row), junction to substrate 5.22 V
-(at most 12 V).
+`signoff sim signoff/raise.toml no_load --corner fast --at vdd=1.08`, run
+again on 2026-12-25 with the five-device discharge stack (uncommitted tree
+before the commit that brought it): Vout 5.20 V, ratio 4.81 (at least
+4.5), discharge to 0.2 V in 0.42 us (at most 2 us), largest |Vgs|, |Vgd|,
+|Vds| 2.30 V and largest |Vgb| 2.30 V (at most 3.0 V, both on a kick level
+shifter), junction to substrate 5.21 V (at most 12 V). The run on d5aa944,
+with the four-device stack on the substrate, gave |Vgb| 5.22 V.
 
 ## Passives against transistors (`crossings/raise_core.toml`)
 

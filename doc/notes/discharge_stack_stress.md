@@ -20,7 +20,41 @@ circuit fell to 2.77 V, on a kick level shifter. The clean-clone sign-off
 run of 1cae1dc, with the core extracted, gives 2.76 V there, a discharge of
 0.30 us at the fast corner and 0.65 us at the slow corner.
 
-Not fixed: the gate-to-bulk voltage of the upper stack devices. Their bulk
-is the substrate, so with the drain at vout and |Vgd| within 3.0 V the gate
-must sit at least vout - 3.0 V above the bulk (6.27 V at the fast corner in
-the sign-off run of 1cae1dc). It stays an open row.
+First attempt left open: the gate-to-bulk voltage of the upper stack
+devices. Their bulk was the substrate, so with the drain at vout and |Vgd|
+within 3.0 V the gate had to sit at least vout - 3.0 V above the bulk
+(6.27 V at the fast corner in the sign-off run of 1cae1dc, 6.39 V in the
+run of ea5781f).
+
+## Second attempt: isolated p-wells
+
+Cause: Vgb = Vd - Vgd. A bulk on the substrate cannot follow the drain, so
+no gate choice keeps both pairs within 3.0 V.
+
+Fix: each upper device in its own p-well (the kit's isolbox: n-ring and
+buried layer around the well) with the bulk tied to its source, so that
+|Vgb| = |Vgs|. The n-ring of each well sits on that device's drain, so the
+p-well to n-ring junction holds only its Vds and the ring to the substrate
+at most vout, against the 12 V junction rating.
+
+With the bulk on the source the body effect is gone, and each source rises
+to one Vgs below its gate's peak. Trials in `signoff sim signoff/raise.toml
+no_load --samples 0` on the uncommitted tree, 2026-12-25:
+
+- four devices, gates on a4, a2, a1: at the fast corner the source under
+  a4 rose to 6.0 V over the 2.55 V trough of a2, |Vgd| of the middle
+  device 3.24 V; not kept.
+- four devices, gates on a3, a2, a1: at the fast corner the top device held
+  3.57 V from drain to source at the start of the discharge; not kept.
+- five devices, gates on a4, a3, a2, a1 and dis (kept): the largest stress
+  in the whole circuit is a kick level shifter's |Vgs| (2.79, 2.60 and
+  2.37 V at fast, tt and slow), gate-to-bulk the same; within the stack,
+  over the same window (pumping from t_meas, then discharging), the largest
+  pair is 2.61, 2.33 and 2.07 V, |Vds| of the second device from the top
+  at the start of the discharge. Discharge 0.30, 0.35 and
+  0.57 us (at most 2 us), peak discharge current 0.96 mA at fast, Vout
+  ratio 4.82, 4.81 and 4.78. At the fast transistors with a 1.08 V supply
+  the stress is 2.30 V and the discharge 0.42 us.
+
+The fifth device costs 20 um of gate width and four isolbox wells of
+12 by 10 um beside the discharge stack.
