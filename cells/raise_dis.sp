@@ -1,3 +1,25 @@
+* junctions of an isolated p-well: p-well to n-ring and buried layer, and
+* ring to substrate, as plain diodes with the saturation currents and
+* capacitances of the kit's isolbox (its dpwdnw and ddnwpsub parts), without
+* their high-injection knee, series resistance and breakdown terms. with the
+* kit's isolbox ngspice stopped ("timestep too small" at the top p-well)
+* 115 ns into fast_load at the fast corner, when the rings swing 0.12 V below
+* the substrate at start-up (doc/notes/discharge_stack_stress.md), as the
+* kit's n-well diode did in the core wells (doc/notes/well_junction_model.md).
+* area and perimeter as the kit takes them: the p-well 2.1 um inside the ring
+.subckt isolated_well pwell nring sub w=12u l=10u
+.param aw={(w-2.1u)*(l-2.1u)*1e12} pw={(2*(w+l)-8.4u)*1e6} ab={w*l*1e12} pb={2*(w+l)*1e6}
+* dinner plus dinneredge (area and perimeter) and dincaparea of dpwdnw
+.model pwell_ring d level=1 tnom=27 is=1.5e-19 jsw=1.113e-19 n=1.02 xti=1.9
++ cj0=967.2e-18 mj=0.3436 vj=0.7312 cjsw=436e-18 mjsw=0.3234 php=0.7036
+* douter, douteredge0, doutcaparea and doutcapcorner (14.4 um of corner
+* folded into the edge) of ddnwpsub
+.model ring_sub d level=1 tnom=27 is=4.052e-18 jsw=17.26e-18 n=1.01 xti=2.112
++ cj0=70.13e-18 mj=0.3874 vj=0.3357 cjsw={471.3e-18 + 14.4 * 389.8e-18 / pb} mjsw=0.2843 php=0.6372
+dpw pwell nring pwell_ring area={aw} pj={pw}
+dring sub nring ring_sub area={ab} pj={pb}
+.ends isolated_well
+
 .subckt raise_dis vout dis a1 a2 a3 a4 vss
 * five hv nmos in series from vout to vss, so that no pair of terminals
 * sees more than 3.0 V. the four upper devices sit in isolated p-wells with
@@ -17,14 +39,14 @@ xn5 vout a4 n4 n4 sg13_hv_nmos w=20u l=0.45u ng=4 ad=3.8p as=3.8p pd=22u ps=22u
 xn4 n4 a3 n3 n3 sg13_hv_nmos w=20u l=0.45u ng=4 ad=3.8p as=3.8p pd=22u ps=22u
 xn3 n3 a2 n2 n2 sg13_hv_nmos w=20u l=0.45u ng=4 ad=3.8p as=3.8p pd=22u ps=22u
 xn2 n2 a1 n1 n1 sg13_hv_nmos w=20u l=0.45u ng=4 ad=3.8p as=3.8p pd=22u ps=22u
-* isolation of each upper p-well (kit isolbox, 12 by 10 um around a 4-finger
-* device): the n-ring and buried layer on the device's drain, so the p-well
-* to n-well junction holds only its vds and the n-well to substrate junction
-* at most vout, against the 12 V junction rating
-xi5 n4 vout vss isolbox w=12u l=10u
-xi4 n3 n4 vss isolbox w=12u l=10u
-xi3 n2 n3 vss isolbox w=12u l=10u
-xi2 n1 n2 vss isolbox w=12u l=10u
+* isolation of each upper p-well (12 by 10 um around a 4-finger device):
+* the n-ring and buried layer on the device's drain, so the p-well to n-ring
+* junction holds only its vds and the ring to substrate junction at most
+* vout, against the 12 V junction rating
+xi5 n4 vout vss isolated_well w=12u l=10u
+xi4 n3 n4 vss isolated_well w=12u l=10u
+xi3 n2 n3 vss isolated_well w=12u l=10u
+xi2 n1 n2 vss isolated_well w=12u l=10u
 * bottom switch: 0.44 mA at slow with only vdd on its gate
 * (ron_drivers: hv nmos 22 uA/um at vgs 1.08 V, vds 1 V); the cascodes
 * above hold the peak to 0.96 mA at fast (no_load). its gate swings only to

@@ -17,5 +17,6 @@ xwp1 p1 vss cparasitic c=20f
 xwp2 p2 vss cparasitic c=20f
 xwa1 a1 vss cparasitic c=20f
 xwa2 a2 vss cparasitic c=20f
+xwa3 a3 vss cparasitic c=20f
 xwa4 a4 vss cparasitic c=20f
 .ends raise

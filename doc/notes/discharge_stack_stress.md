@@ -56,5 +56,25 @@ no_load --samples 0` on the uncommitted tree, 2026-12-25:
   ratio 4.82, 4.81 and 4.78. At the fast transistors with a 1.08 V supply
   the stress is 2.30 V and the discharge 0.42 us.
 
-The fifth device costs 20 um of gate width and four isolbox wells of
+The fifth device costs 20 um of gate width and four isolated wells of
 12 by 10 um beside the discharge stack.
+
+## The isolated wells stopped ngspice
+
+Seen in the clean-clone run of .ci/run on 3314066: fast_load and hold_load
+at the fast corner, one mismatch sample of fast_load at tt and two kick
+fault runs at tt stopped 110 to 115 ns after enable with "timestep too
+small", naming the top p-well node. no_load ran through at every corner.
+
+Cause: at start-up the pump nodes swing below ground (a4 to -0.58 V at the
+fast corner) and pull the stack's inner nodes, and with them the n-rings,
+0.12 V below the substrate. The kit's isolbox model puts a high-injection
+knee of about 1 nA per um2, a series resistance and sharp breakdown terms
+on those junctions, the same terms that stopped the core wells' first model
+(doc/notes/well_junction_model.md). With the isolbox taken out the same deck
+ran through.
+
+Fix: the wells as two plain diodes each (p-well to ring, ring to
+substrate) with the kit's saturation currents and capacitances, in
+cells/raise_dis.sp. A dev run of fast_load at the fast corner, and of the
+kick bench at tt, ran through with them.
