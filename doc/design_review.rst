@@ -191,9 +191,11 @@ the README unless a row names another run.
      - CI prints the CPU time of every ngspice run and the wall time of the
        whole sign-off run: 1312 s wall and 147 CPU-min in the run of
        ea5781f, with hold_load free of its step limit, the kick faults on
-       a short bench and both configurations side by side. The wall time
-       holds with margin, the CPU time does not (earlier runs moved by a
-       third with the machine). ngspice lowers trtol to 1 in a deck
+       a short bench and both configurations side by side; 1672 s and
+       190 CPU-min in the run of 17b1bd1, in which core_load, whose
+       circuit had not changed, took half as long again. The wall time
+       holds, the CPU time does not (the runs move by a third and more
+       with the machine); the row stays open. ngspice lowers trtol to 1 in a deck
        with xspice devices, which doubles the cost of the whole-circuit
        runs, and restoring 7, or 2 or 3, left ngspice stuck.
        ``ctrl_power`` at tt (6.9 uW fast, 5.8 uW hold).
@@ -209,10 +211,12 @@ the README unless a row names another run.
        Vgb = Vd - Vgd of at least vout - 3.0 V. Second attempt: five devices
        with gates on a4, a3, a2, a1 and dis, the upper four each in an
        isolated p-well (kit isolbox) with the bulk on its source and the
-       n-ring on its drain, so |Vgb| = |Vgs|. In dev runs of no_load the
-       largest stress of the whole circuit is 2.79 V at the fast corner, on
-       a kick level shifter; the stack's own largest pair is 2.61 V
-       (doc/notes/discharge_stack_stress.md).
+       n-ring on its drain, so |Vgb| = |Vgs|. The wells are two plain
+       diodes each with the kit's values, since the kit's isolbox stopped
+       ngspice at start-up. In the sign-off run of 17b1bd1 the largest
+       stress of the whole circuit, gate to bulk included, is 2.79 V at the
+       fast corner, on a kick level shifter; the stack's own largest pair
+       is 2.74 V (doc/notes/discharge_stack_stress.md).
      - Project rows ``device_rating`` (3.0 V), ``device_rating_gate_bulk``
        and ``junction_breakdown`` (12 V) on ``no_load`` at every corner.
    * - R14
@@ -253,7 +257,8 @@ the README unless a row names another run.
        from the other branch were tried and not kept. Each rectifier now
        draws from a 5 pF peak node of its own on the stage-1 plate phase,
        charged from vdd, whose only load is vg2. vg2 rose to 1.84 V
-       (1.71 vdd) at the slow corner in the sign-off run of ea5781f, still
+       (1.71 vdd) at the slow corner in the sign-off runs of ea5781f and
+       17b1bd1, still
        short of 1.8 vdd, and the kick moves every gate by at least 1.65 V
        there. The row stays open. The documents now give 32 cycles
        (1.6 us).

@@ -42,8 +42,8 @@ simulated from its extracted layout.
 ## Results
 
 Figures from `signoff run signoff/raise.toml` and `signoff/raise_core.toml`
-through `.ci/run` in a clean clone of commit ea5781f (nothing beside the clone, empty HOME), with the core simulated
-from its extracted layout and the controller event-driven; the verdicts
+through `.ci/run` in a clean clone of commit 17b1bd1 (nothing beside the
+clone, empty HOME), with the core simulated from its extracted layout and the controller event-driven; the verdicts
 were SIGNOFF OPEN for both (rows not yet built and open rows listed in
 `signoff/pending`). signoff labels every row "met on the schematic" because
 only the core is drawn. `build/signoff/raise/spec/table.md` holds the full
@@ -52,37 +52,37 @@ ff, 1.32 V, 85 C with cap wcs.
 
 | row | limit | tt | slow | fast |
 |---|---|---|---|---|
-| Vout, fast mode, 50 uA | at least 3.2 V | 4.78 V | 4.07 V | 5.46 V |
+| Vout, fast mode, 50 uA | at least 3.2 V | 4.78 V | 4.07 V | 5.45 V |
 | Vout, drawn core alone (`core_load`) | at least 3.2 V | 4.79 V | 4.08 V | 5.48 V |
-| efficiency, fast mode, 50 uA | at least 25 % | 53.6 % | 53.6 % | 52.4 % |
-| efficiency over 5 mismatch samples (tt) | at least 25 % | 53.62 to 53.64 % | | |
-| ripple, fast mode, 50 uA | at most 120 mV | 31 mV | 37 mV | 29 mV |
+| efficiency, fast mode, 50 uA | at least 25 % | 53.4 % | 53.4 % | 52.1 % |
+| efficiency over 5 mismatch samples (tt) | at least 25 % | 53.35 to 53.37 % | | |
+| ripple, fast mode, 50 uA | at most 120 mV | 32 mV | 38 mV | 30 mV |
 | start-up to 90 %, fast mode, 50 uA | at most 5 us | 1.87 us | 2.35 us | 1.70 us |
-| supply power, fast mode, 50 uA | at most 900 uW (tt) | 448 uW | 382 uW | 523 uW |
-| Vout, hold mode, 5 uA | at least 3.2 V | 4.73 V | 4.04 V | 5.40 V |
-| ripple, hold mode, 5 uA | at most 120 mV | 46 mV | 49 mV | 48 mV |
-| supply power, hold mode, 5 uA | at most 100 uW, stretch 60 uW (tt) | 47.6 uW | 40.6 uW | 56.3 uW |
+| supply power, fast mode, 50 uA | at most 900 uW (tt) | 449 uW | 383 uW | 526 uW |
+| Vout, hold mode, 5 uA | at least 3.2 V | 4.72 V | 4.03 V | 5.38 V |
+| ripple, hold mode, 5 uA | at most 120 mV | 48 mV | 49 mV | 50 mV |
+| supply power, hold mode, 5 uA | at most 100 uW, stretch 60 uW (tt) | 47.9 uW | 40.8 uW | 56.7 uW |
 | controller's own power, fast and hold (`ctrl_power`) | at most 40 and 9 uW (tt) | 6.9 and 5.8 uW | | |
-| Vout, 50 uA 1.5 us after mode rises | at least 3.2 V | 4.79 V | 4.09 V | 5.47 V |
-| no-load Vout over vdd | at least 4.5 | 4.81 | 4.79 | 4.82 |
-| discharge to 0.2 V | at most 2 us | 0.37 us | 0.61 us | 0.31 us |
-| largest \|Vgs\|, \|Vgd\|, \|Vds\| | at most 3.3 V, and 3.0 V (project) | 2.60 V | 2.37 V | 2.79 V |
-| largest \|Vgb\| | at most 3.0 V (project) | 5.79 V | 5.19 V | 6.39 V (open) |
-| junction to substrate | at most 12 V (project) | 5.80 V | 5.20 V | 6.39 V |
+| Vout, 50 uA 1.5 us after mode rises | at least 3.2 V | 4.78 V | 4.08 V | 5.46 V |
+| no-load Vout over vdd | at least 4.5 | 4.80 | 4.78 | 4.81 |
+| discharge to 0.2 V | at most 2 us | 0.35 us | 0.57 us | 0.30 us |
+| largest \|Vgs\|, \|Vgd\|, \|Vds\| | at most 3.3 V, and 3.0 V (project) | 2.60 V | 2.36 V | 2.79 V |
+| largest \|Vgb\| | at most 3.0 V (project) | 2.60 V | 2.36 V | 2.79 V |
+| junction to substrate | at most 12 V (project) | 5.78 V | 5.19 V | 6.37 V |
 | smallest kick step | at least 1.0 V (project) | 1.83 V | 1.65 V | 2.02 V |
-| largest reverse voltage while kicked | at most 0.1 V (project) | 0.003 V | -0.001 V | 0.006 V |
+| largest reverse voltage while kicked | at most 0.1 V (project) | 0.003 V | -0.002 V | 0.006 V |
 | steps ended by the timeout after boot | 0 (project) | 0 | 0 | 0 |
 
 The whole-circuit power figures leave out the controller's own gates,
 which `ctrl_power` measures at transistor level; with them, hold power at
-tt is 53.4 uW, inside the 60 uW stretch. The hold-mode ripple is taken while
+tt is 53.7 uW, inside the 60 uW stretch. The hold-mode ripple is taken while
 Vout still settles toward its hold level, so it includes that drift. The
 model, the logic bench and the controller's flow are not built yet; their
 rows stand in `signoff/pending`.
 
 Unjudged figures of the same run: vg2 falls to 2.07, 1.84 and 2.29 V (tt,
 slow, fast); the stage-1 gates rise 0.25 V above their wells after the
-plate falls; the largest forward bias of any switch junction is 0.49, 0.55
+plate falls; the largest forward bias of any switch junction is 0.49, 0.56
 and 0.44 V, at the source of a stage-2 switch at the start of its
 transfer.
 
@@ -90,13 +90,14 @@ The crossings that the corners leave out (fast and hot at low supply;
 slow transistors against the largest capacitors and fast against the
 smallest) ran outside CI; `doc/notes/crossings.md` holds their figures.
 
-That sign-off run took 1312 s wall on eight cores, with the two
-configurations side by side, and 147 CPU-min of ngspice (hold_load 807 to
-836 s a run, fast_load 305 to 490 s, no_load 297 to 333 s, core_load 381
-to 408 s, ctrl_power 181 s, the kick bench 150 s and the three fault runs
-166 to 175 s), inside the aim of 30 min and 150 CPU-min. The CPU figure sits
-at the aim's edge and has moved by a third with the machine's speed in
-earlier runs (`doc/notes/signoff_time.md`).
+That sign-off run took 1672 s wall on eight cores, with the two
+configurations side by side, inside 30 min, and 190 CPU-min of ngspice
+(hold_load 1015 to 1055 s a run, fast_load 395 to 623 s, no_load 368 to
+440 s, core_load 577 to 591 s, ctrl_power 239 s, the kick bench 201 s and
+the three fault runs 190 to 216 s), above the aim of 150 CPU-min. core_load,
+whose circuit this commit did not change, took half as long again as in the
+run of ea5781f (381 to 408 s), so most of the rise is the machine's speed
+(`doc/notes/signoff_time.md`); the row stands in `signoff/pending`.
 
 ## Ports
 

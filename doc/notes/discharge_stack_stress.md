@@ -46,7 +46,8 @@ no_load --samples 0` on the uncommitted tree, 2026-12-25:
   device 3.24 V; not kept.
 - four devices, gates on a3, a2, a1: at the fast corner the top device held
   3.57 V from drain to source at the start of the discharge; not kept.
-- five devices, gates on a4, a3, a2, a1 and dis (kept): the largest stress
+- five devices, gates on a4, a3, a2, a1 and dis (kept; these runs had the
+  kit's isolbox for the wells, see below): the largest stress
   in the whole circuit is a kick level shifter's |Vgs| (2.79, 2.60 and
   2.37 V at fast, tt and slow), gate-to-bulk the same; within the stack,
   over the same window (pumping from t_meas, then discharging), the largest
@@ -78,3 +79,11 @@ Fix: the wells as two plain diodes each (p-well to ring, ring to
 substrate) with the kit's saturation currents and capacitances, in
 cells/raise_dis.sp. A dev run of fast_load at the fast corner, and of the
 kick bench at tt, ran through with them.
+
+The clean-clone run of .ci/run on 17b1bd1 ran every bench through. no_load
+at tt, slow and fast: discharge 0.35, 0.57 and 0.30 us, largest channel
+stress and largest |Vgb| of the whole circuit 2.60, 2.36 and 2.79 V (a kick
+level shifter), junction to substrate 5.78, 5.19 and 6.37 V. Read from that
+run's waveforms with the same window, the stack's own largest pair is 2.36,
+2.06 and 2.74 V, |Vds| of the bottom switch at tt and fast and of the
+second device from the top at slow.

@@ -104,16 +104,30 @@ Clean-clone runs of `.ci/run` on this machine:
 |---|---|---|---|
 | a125012 | one after the other, crossed-lines fault on fast_load | 1986 s | 159 CPU-min |
 | ea5781f | side by side, every kick fault on the kick bench | 1312 s | 147 CPU-min |
+| 17b1bd1 | side by side, five-device discharge stack | 1672 s | 190 CPU-min |
 
 In the run of ea5781f the spec stage of the whole circuit took 1133 s, its
 fault stage 178 s, and the first wave of runs shared eight cores among
 eleven, so those runs print more time than the later ones (fast_load at tt
 484 s against 305 to 322 s for the last three mismatch samples).
 
+In the run of 17b1bd1 every run printed more time than in the run of
+ea5781f: core_load, whose circuit did not change between the two commits,
+577 to 591 s against 381 to 408 s; hold_load 1015 to 1055 s against 807 to
+836 s; no_load, whose discharge stack gained a fifth device and four
+isolated wells, 368 to 440 s against 297 to 333 s. The unchanged bench rose
+by half, the changed ones by a quarter to a third, so the machine, not the
+stack, carries most of the rise. The spec stage took 1451 s and the fault
+stage 220 s.
+
+The KLU solver (`.options klu`), tried on the first 1.5 us of fast_load at
+the fast corner beside a run without it, both started together: 129 s
+against 128 s. Not kept.
+
 ## Still open
 
-The wall time now holds with margin, the CPU time does not: 147 CPU-min
-against 150, in a run on a machine that has been up to a third slower in
-earlier runs. hold_load is still the longest run of the spec stage. A way
+The wall time holds (1312 and 1672 s in the last two runs, against
+1800 s), the CPU time does not: 147 CPU-min against 150 in the run of
+ea5781f, 190 CPU-min in the run of 17b1bd1 on a slower machine. hold_load is still the longest run of the spec stage. A way
 still open is a damping setting that holds at every corner with a looser
 trtol. The row stands in signoff/pending as signoff_time.
