@@ -193,7 +193,8 @@ the README unless a row names another run.
        ea5781f, with hold_load free of its step limit, the kick faults on
        a short bench and both configurations side by side; 1672 s and
        190 CPU-min in the run of 17b1bd1, in which core_load, whose
-       circuit had not changed, took half as long again. The wall time
+       circuit had not changed, took half as long again, and 1771 s and
+       202 CPU-min in the run of bf53cc9, the same decks. The wall time
        holds, the CPU time does not (the runs move by a third and more
        with the machine); the row stays open. ngspice lowers trtol to 1 in a deck
        with xspice devices, which doubles the cost of the whole-circuit

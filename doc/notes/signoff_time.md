@@ -105,6 +105,7 @@ Clean-clone runs of `.ci/run` on this machine:
 | a125012 | one after the other, crossed-lines fault on fast_load | 1986 s | 159 CPU-min |
 | ea5781f | side by side, every kick fault on the kick bench | 1312 s | 147 CPU-min |
 | 17b1bd1 | side by side, five-device discharge stack | 1672 s | 190 CPU-min |
+| bf53cc9 | the same circuit as 17b1bd1, documents only changed | 1771 s | 202 CPU-min |
 
 In the run of ea5781f the spec stage of the whole circuit took 1133 s, its
 fault stage 178 s, and the first wave of runs shared eight cores among
@@ -120,14 +121,19 @@ by half, the changed ones by a quarter to a third, so the machine, not the
 stack, carries most of the rise. The spec stage took 1451 s and the fault
 stage 220 s.
 
+The run of bf53cc9, the same decks again, printed more still (hold_load
+1097 to 1173 s, no_load 461 to 463 s), while core_load printed 555 to
+571 s; the same decks move by 6 % from one run to the next.
+
 The KLU solver (`.options klu`), tried on the first 1.5 us of fast_load at
 the fast corner beside a run without it, both started together: 129 s
 against 128 s. Not kept.
 
 ## Still open
 
-The wall time holds (1312 and 1672 s in the last two runs, against
-1800 s), the CPU time does not: 147 CPU-min against 150 in the run of
-ea5781f, 190 CPU-min in the run of 17b1bd1 on a slower machine. hold_load is still the longest run of the spec stage. A way
+The wall time holds, at its edge (1312, 1672 and 1771 s in the last three
+runs, against 1800 s), the CPU time does not: 147 CPU-min against 150 in
+the run of ea5781f, 190 and 202 CPU-min in the runs of 17b1bd1 and bf53cc9
+on a slower machine. hold_load is still the longest run of the spec stage. A way
 still open is a damping setting that holds at every corner with a looser
 trtol. The row stands in signoff/pending as signoff_time.
