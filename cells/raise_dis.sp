@@ -13,7 +13,9 @@
 .model pwell_ring d level=1 tnom=27 is=1.5e-19 jsw=1.113e-19 n=1.02 xti=1.9
 + cj0=967.2e-18 mj=0.3436 vj=0.7312 cjsw=436e-18 mjsw=0.3234 php=0.7036
 * douter, douteredge0, doutcaparea and doutcapcorner (14.4 um of corner
-* folded into the edge) of ddnwpsub
+* folded into the edge) of ddnwpsub: the same junction as well_junction in
+* cells/raise_core_wells.sp, written again because signoff takes each cell's
+* schematic on its own and refuses a subcircuit from another cell
 .model ring_sub d level=1 tnom=27 is=4.052e-18 jsw=17.26e-18 n=1.01 xti=2.112
 + cj0=70.13e-18 mj=0.3874 vj=0.3357 cjsw={471.3e-18 + 14.4 * 389.8e-18 / pb} mjsw=0.2843 php=0.6372
 dpw pwell nring pwell_ring area={aw} pj={pw}
@@ -27,10 +29,12 @@ dring sub nring ring_sub area={ab} pj={pb}
 * vout - 3.0 V or more between gate and bulk of the top device.
 * while pumping each cascode source follows the peak of its gate node (a4 to
 * a1 peak at 5, 4, 3 and 2 vdd), so each device holds about one vdd of vout
-* and at most |vgd| = 2.4 V (the trough of its gate under the peak of the
-* gate above). when the clocks stop the gates rest at 4, 3, 2 and 1 vdd and
-* each source sits one vgs at the discharge current below its gate, which
-* still shares vout over the stack (no_load at fast: 2.8 V at most).
+* and each cascode at most |vgd| = 2.4 V (the trough of its gate under the
+* peak of the gate above). when the clocks stop the gates rest at 4, 3, 2
+* and 1 vdd and each source sits one vgs at the discharge current below its
+* gate, which still shares vout over the stack. largest pair in the stack,
+* pumping and discharging: 2.74 V, |vds| and |vgd| of xn1 (no_load at fast,
+* sign-off run of 17b1bd1).
 * gates on every pump node: with three cascodes on a4, a2, a1 and no body
 * effect, the source under a4 rose to 6.0 V over the 2.55 V trough of a2
 * (3.24 V); on a3, a2, a1 the top device held 3.57 V at the start of the
@@ -49,7 +53,7 @@ xi3 n2 n3 vss isolated_well w=12u l=10u
 xi2 n1 n2 vss isolated_well w=12u l=10u
 * bottom switch: 0.44 mA at slow with only vdd on its gate
 * (ron_drivers: hv nmos 22 uA/um at vgs 1.08 V, vds 1 V); the cascodes
-* above hold the peak to 0.96 mA at fast (no_load). its gate swings only to
-* vdd, so a substrate bulk is within the rating
+* above hold the peak to 1.0 mA at fast (no_load, sign-off run of 17b1bd1).
+* its gate swings only to vdd, so a substrate bulk is within the rating
 xn1 n1 dis vss vss sg13_hv_nmos w=20u l=0.45u ng=4 ad=3.8p as=3.8p pd=22u ps=22u
 .ends raise_dis

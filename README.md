@@ -81,7 +81,7 @@ model, the logic bench and the controller's flow are not built yet; their
 rows stand in `signoff/pending`.
 
 Unjudged figures of the same run: vg2 falls to 2.07, 1.84 and 2.29 V (tt,
-slow, fast); the stage-1 gates rise 0.25 V above their wells after the
+slow, fast); the stage-1 gates rise 0.24 to 0.25 V above their wells after the
 plate falls; the largest forward bias of any switch junction is 0.49, 0.56
 and 0.44 V, at the source of a stage-2 switch at the start of its
 transfer.

@@ -39,7 +39,8 @@ at most vout, against the 12 V junction rating.
 
 With the bulk on the source the body effect is gone, and each source rises
 to one Vgs below its gate's peak. Trials in `signoff sim signoff/raise.toml
-no_load --samples 0` on the uncommitted tree, 2026-12-25:
+no_load --samples 0` on the uncommitted tree, 2026-12-25, the core
+extracted and the stack a schematic:
 
 - four devices, gates on a4, a2, a1: at the fast corner the source under
   a4 rose to 6.0 V over the 2.55 V trough of a2, |Vgd| of the middle
@@ -80,7 +81,8 @@ substrate) with the kit's saturation currents and capacitances, in
 cells/raise_dis.sp. A dev run of fast_load at the fast corner, and of the
 kick bench at tt, ran through with them.
 
-The clean-clone run of .ci/run on 17b1bd1 ran every bench through. no_load
+The clean-clone run of .ci/run on 17b1bd1 (core extracted, stack a
+schematic) ran every bench through. no_load
 at tt, slow and fast: discharge 0.35, 0.57 and 0.30 us, largest channel
 stress and largest |Vgb| of the whole circuit 2.60, 2.36 and 2.79 V (a kick
 level shifter), junction to substrate 5.78, 5.19 and 6.37 V. Read from that
