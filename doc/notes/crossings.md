@@ -32,7 +32,8 @@ and the controller event-driven, as in the sign-off configuration.
 
 `signoff sim signoff/raise.toml no_load --corner fast --at vdd=1.08`, run
 again on 2026-12-25 with the five-device discharge stack (uncommitted tree
-before the commit that brought it): Vout 5.20 V, ratio 4.81 (at least
+before 3314066, the core extracted, the wells of the stack still the kit's
+isolbox and no wire load on a3; not run again since 17b1bd1): Vout 5.20 V, ratio 4.81 (at least
 4.5), discharge to 0.2 V in 0.42 us (at most 2 us), largest |Vgs|, |Vgd|,
 |Vds| 2.30 V and largest |Vgb| 2.30 V (at most 3.0 V, both on a kick level
 shifter), junction to substrate 5.21 V (at most 12 V). The run on d5aa944,
