@@ -98,8 +98,8 @@ the three fault runs 190 to 216 s), above the aim of 150 CPU-min. core_load,
 whose circuit this commit did not change, took half as long again as in the
 run of ea5781f (381 to 408 s), so most of the rise is the machine's speed
 (`doc/notes/signoff_time.md`). A second clean-clone run, of bf53cc9 (the
-same circuit, documents changed), took 1771 s and 202 CPU-min, with the
-same figures. The row stands in `signoff/pending`.
+same circuit, documents changed), took 1771 s and 202 CPU-min, and one of
+be97298 (comments changed) 1692 s and 198 CPU-min, with the same figures. The row stands in `signoff/pending`.
 
 ## Ports
 

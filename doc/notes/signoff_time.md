@@ -106,6 +106,7 @@ Clean-clone runs of `.ci/run` on this machine:
 | ea5781f | side by side, every kick fault on the kick bench | 1312 s | 147 CPU-min |
 | 17b1bd1 | side by side, five-device discharge stack | 1672 s | 190 CPU-min |
 | bf53cc9 | the same circuit as 17b1bd1, documents only changed | 1771 s | 202 CPU-min |
+| be97298 | the same circuit, comments in the stack's cell changed | 1692 s | 198 CPU-min |
 
 In the run of ea5781f the spec stage of the whole circuit took 1133 s, its
 fault stage 178 s, and the first wave of runs shared eight cores among
@@ -131,9 +132,9 @@ against 128 s. Not kept.
 
 ## Still open
 
-The wall time holds, at its edge (1312, 1672 and 1771 s in the last three
+The wall time holds, at its edge (1312, 1672, 1771 and 1692 s in the last four
 runs, against 1800 s), the CPU time does not: 147 CPU-min against 150 in
-the run of ea5781f, 190 and 202 CPU-min in the runs of 17b1bd1 and bf53cc9
+the run of ea5781f, 190, 202 and 198 CPU-min in the runs of 17b1bd1, bf53cc9 and be97298
 on a slower machine. hold_load is still the longest run of the spec stage. A way
 still open is a damping setting that holds at every corner with a looser
 trtol. The row stands in signoff/pending as signoff_time.
