@@ -11,7 +11,8 @@ core_load: drawn core with schematic clock generator, drivers and kick block at 
 vsup vdd 0 pwl(0 0 {t_sup} {vdd})
 
 * controller outputs through 50 ohm, 200 ps edges: run after the second clock
-* edge, fast mode throughout, boot for the first 32 cycles of run
+* edge, fast mode throughout, boot for the first 32 cycles of run, dis
+* with the supply until enable
 vclk clk0 0 pulse(0 {vdd} {t_sup+10n} 0.2n 0.2n 24.8n 50n)
 rclk clk0 clk 50
 vrun run0 0 pwl(0 0 {t_run} 0 {t_run+0.2n} {vdd})
@@ -20,6 +21,15 @@ vfull full0 0 pwl(0 0 {t_run} 0 {t_run+0.2n} {vdd})
 rfull full0 full 50
 vboot boot0 0 pwl(0 0 {t_run} 0 {t_run+0.2n} {vdd} {t_run+t_boot} {vdd} {t_run+t_boot+0.2n} 0)
 rboot boot0 boot 50
+vdis dis0 0 pwl(0 0 {t_sup} {vdd} {t_sup+0.2n} 0)
+rdis dis0 dis 50
+
+* schematic blocks around the drawn core
+.include $ROOT/cells/raise_clkgen.sp
+.include $ROOT/cells/raise_drv.sp
+.include $ROOT/cells/raise_kick.sp
+.include $ROOT/cells/raise_core_wells.sp
+.include $ROOT/cells/raise_dis.sp
 
 * blocks as connected in raise_top.sp
 xclkgen clk run boot d1 d2 k1h k2h p1 p2 w1 w2 off_a1 off_b1 vdd 0 raise_clkgen
@@ -27,10 +37,20 @@ xdrv p1 p2 full d1 d2 vdd 0 raise_drv
 xkick w1 w2 boot vg2 k1 k2 k1h k2h vdd 0 raise_kick
 xcore d1 d2 k1 k2 off_a1 off_b1 vg2 vout a1 a2 a3 a4 b1 b2 b3 b4 peak_a peak_b vdd 0 raise_core
 xwells a1 a2 a3 a4 b1 b2 b3 b4 peak_a peak_b vout vg2 0 raise_core_wells
+xdis vout dis a1 a2 a3 a4 0 raise_dis
+
+* estimated wire loads of raise_top.sp on the stack's gate routes
+xwa1 a1 0 cparasitic c=20f
+xwa2 a2 0 cparasitic c=20f
+xwa3 a3 0 cparasitic c=20f
+xwa4 a4 0 cparasitic c=20f
 
 * rail load
 cload vout 0 20p
-iload vout 0 pwl(0 0 {t_run} 0 {t_run+10n} {i_load})
+* the sink folds to zero as vout nears ground, as the antenna switch gate's
+* leakage does, so the bench load never pulls the rail below 0 V
+vset iset 0 pwl(0 0 {t_run} 0 {t_run+10n} {i_load})
+bload vout 0 i = v(iset) * tanh(max(v(vout), 0) / 50m)
 
 * 0.2 ns maximum step: with 0.25 ns ngspice stopped at the slow corner
 * (timestep too small)
