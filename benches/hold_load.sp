@@ -29,7 +29,10 @@ xdut vdd 0 en mode clk_fast clk_hold vout raise
 * 50 uA until the hold clock has taken over, 5 uA in hold, 50 uA again
 * once mode has been high for 1.5 us
 cload vout 0 20p
-iload vout 0 pwl(0 0 {t_en} 0 {t_en+10n} 50u {t_hold} 50u {t_hold+10n} 5u {t_return} 5u {t_return+10n} 50u)
+* the sink folds to zero as vout nears ground, as the antenna switch gate's
+* leakage does, so the bench load never pulls the rail below 0 V
+vset iset 0 pwl(0 0 {t_en} 0 {t_en+10n} 50u {t_hold} 50u {t_hold+10n} 5u {t_return} 5u {t_return+10n} 50u)
+bload vout 0 i = v(iset) * tanh(max(v(vout), 0) / 50m)
 
 * no maximum step, so ngspice holds the step to the 1 ns print step. the
 * 0.2 ns limit that the faster plate edges needed is not kept, since every

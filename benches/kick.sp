@@ -24,7 +24,10 @@ xdut vdd 0 en mode clk_fast clk_hold vout raise
 
 * rail load
 cload vout 0 20p
-iload vout 0 pwl(0 0 {t_en} 0 {t_en+10n} {i_load})
+* the sink folds to zero as vout nears ground, as the antenna switch gate's
+* leakage does, so the bench load never pulls the rail below 0 V
+vset iset 0 pwl(0 0 {t_en} 0 {t_en+10n} {i_load})
+bload vout 0 i = v(iset) * tanh(max(v(vout), 0) / 50m)
 
 * 0.25 ns maximum step: a longer step into a junction turn-on after a plate
 * edge can leave ngspice stuck (timestep too small)
