@@ -25,6 +25,12 @@ rmo mo mode 50
 
 xdut en mode clk_fast clk_hold clk run full dis boot vdd 0 raise_ctrl_cells
 
+* pin routes, as in raise_top.sp
+xwen en 0 cparasitic c=20f
+xwmode mode 0 cparasitic c=20f
+xwcf clk_fast 0 cparasitic c=20f
+xwch clk_hold 0 cparasitic c=20f
+
 * receiver gates from the block netlists, at 2.1 fF per um of lv gate width
 * and 1.9 fF per um of hv gate at 0.45 um (switching charge of an inverter
 * pair at tt, Miller included), plus 10 fF of wire each

@@ -3,6 +3,7 @@ no_load: pump with no load, then power down
 
 .param t_en=0.1u t_meas=4.5u t_off=5u t_stop=7.5u
 .csparam vdd_p={vdd}
+.csparam t_en={t_en}
 .csparam t_meas={t_meas}
 .csparam t_off={t_off}
 .csparam t_stop={t_stop}
@@ -17,7 +18,7 @@ vch ch 0 pulse(0 {vdd} {t_en+10n} 0.2n 0.2n 249.8n 500n)
 rch ch clk_hold 50
 ven en0 0 pwl(0 0 {t_en} 0 {t_en+0.2n} {vdd} {t_off} {vdd} {t_off+0.2n} 0)
 ren en0 en 50
-vmo mo 0 {vdd}
+vmo mo 0 pwl(0 0 {t_en} {vdd})
 rmo mo mode 50
 
 xdut vdd 0 en mode clk_fast clk_hold vout raise
@@ -36,6 +37,7 @@ let idis = @n.xdut.xdis.xn1.nsg13_hv_nmos[ids]
 set filetype=binary
 write no_load.raw
 echo "vdd $&vdd_p" > no_load.par
+echo "t_en $&t_en" >> no_load.par
 echo "t_meas $&t_meas" >> no_load.par
 echo "t_off $&t_off" >> no_load.par
 echo "t_stop $&t_stop" >> no_load.par

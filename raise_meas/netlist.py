@@ -4,7 +4,12 @@ from pathlib import Path
 
 from . import MeasureError
 
-DEVICE_MODELS = ("sg13_hv_pmos", "sg13_hv_nmos")
+HV_MODELS = ("sg13_hv_pmos", "sg13_hv_nmos")
+LV_MODELS = ("sg13_lv_pmos", "sg13_lv_nmos")
+CAP_MODELS = ("cap_cmim",)
+MOS_TERMINALS = ("d", "g", "s", "b")
+TERMINALS = {model: MOS_TERMINALS for model in HV_MODELS + LV_MODELS}
+TERMINALS["cap_cmim"] = ("t", "m")
 
 # kit subcircuits that a deck instantiates without defining them
 KIT_DEVICES = (
@@ -14,7 +19,6 @@ KIT_DEVICES = (
     "npn13g2", "npn13g2_5t", "npn13g2l", "npn13g2l_5t", "npn13g2v", "npn13g2v_5t", "pnpmpa",
 )
 KIT_CELL_PREFIX = "sg13g2_"
-TERMINALS = ("d", "g", "s", "b")
 GROUND_NAMES = ("0", "gnd")
 GROUND = "0"
 MAX_DEPTH = 32
@@ -115,7 +119,7 @@ def is_kit_device(model):
     return model in KIT_DEVICES or model.startswith(KIT_CELL_PREFIX)
 
 
-def read_devices(deck):
+def read_devices(deck, models=HV_MODELS):
     deck = Path(deck)
     subcircuits = {}
     global_nets = set()
@@ -159,10 +163,11 @@ def read_devices(deck):
         for name, nodes, model, where in instances:
             path = prefix + name
             nets = [net(node, prefix, ports) for node in nodes]
-            if model in DEVICE_MODELS:
-                if len(nets) != len(TERMINALS):
-                    raise MeasureError(f"{where}: {model} {path} needs 4 nodes, has {len(nets)}")
-                devices.append(Device(path, model, dict(zip(TERMINALS, nets))))
+            if model in models:
+                terminals = TERMINALS[model]
+                if len(nets) != len(terminals):
+                    raise MeasureError(f"{where}: {model} {path} needs {len(terminals)} nodes, has {len(nets)}")
+                devices.append(Device(path, model, dict(zip(terminals, nets))))
             elif model in subcircuits:
                 inner_ports, body = subcircuits[model]
                 if len(inner_ports) != len(nets):

@@ -5,7 +5,7 @@ import numpy as np
 
 from . import MeasureError
 from .bench import Report, load, main
-from .netlist import GROUND, read_devices
+from .netlist import CAP_MODELS, GROUND, HV_MODELS, LV_MODELS, read_devices
 from .waveform import Window, value_at
 
 DISCHARGED = 0.2
@@ -16,6 +16,9 @@ DISCHARGED = 0.2
 CHANNEL_PAIRS = (("vgs", "g", "s"), ("vgd", "g", "d"), ("vds", "d", "s"))
 BULK_PAIRS = (("vgb", "g", "b"),)
 PAIRS = CHANNEL_PAIRS + BULK_PAIRS
+# the kit's lv model cards bound the junctions to the bulk as well
+LV_PAIRS = PAIRS + (("vdb", "d", "b"), ("vsb", "s", "b"))
+ALL_PAIRS = LV_PAIRS + (("plates", "t", "m"),)
 
 # terminals that form a junction with the p-substrate (nmos n+ diffusion, pmos n-well);
 # for an nmos in an isolated p-well the n-ring sits on its drain, so the drain
@@ -31,7 +34,7 @@ class Stress:
         self.instant = instant
 
     def describe(self):
-        _, first, second = next(entry for entry in PAIRS if entry[0] == self.pair)
+        _, first, second = next(entry for entry in ALL_PAIRS if entry[0] == self.pair)
         nodes = self.device.nodes
         return (
             f"{self.value:.6g} V as |{self.pair}| of {self.device.name} ({self.device.model},"
@@ -53,6 +56,24 @@ class Junction:
         )
 
 
+class Forward:
+    def __init__(self, value, device, anode, cathode, instant):
+        self.value = value
+        self.device = device
+        self.anode = anode
+        self.cathode = cathode
+        self.instant = instant
+
+    def describe(self):
+        def name(terminal):
+            return "substrate" if terminal is None else f"{terminal} = {self.device.nodes[terminal]}"
+
+        return (
+            f"{self.value:.6g} V forward from {name(self.anode)} to {name(self.cathode)} of"
+            f" {self.device.name} ({self.device.model}) at t = {self.instant:.6g} s"
+        )
+
+
 class Nodes:
     def __init__(self, window, waves):
         self.window = window
@@ -60,6 +81,8 @@ class Nodes:
         self.local = {}
 
     def __call__(self, device, terminal):
+        if terminal is None:
+            return np.zeros_like(self.window.time)
         net = device.nodes[terminal]
         if net not in self.local:
             if net == GROUND:
@@ -80,6 +103,28 @@ def worst_stress(window, devices, waves, pairs=CHANNEL_PAIRS):
             index = int(np.argmax(stress))
             if worst is None or stress[index] > worst.value:
                 worst = Stress(float(stress[index]), device, pair, float(window.time[index]))
+    return worst
+
+
+def forward_junctions(device):
+    """(anode, cathode) of every junction of a device, None for the substrate."""
+    if device.model.endswith("_pmos"):
+        return (("d", "b"), ("s", "b"), (None, "b"))
+    if device.nodes["b"] == GROUND:
+        return ((None, "d"), (None, "s"))
+    # an isolated p-well, with its n-ring and buried layer on the drain
+    return (("b", "d"), ("b", "s"), (None, "d"))
+
+
+def worst_forward(window, devices, waves):
+    node = Nodes(window, waves)
+    worst = None
+    for device in devices:
+        for anode, cathode in forward_junctions(device):
+            bias = node(device, anode) - node(device, cathode)
+            index = int(np.argmax(bias))
+            if worst is None or bias[index] > worst.value:
+                worst = Forward(float(bias[index]), device, anode, cathode, float(window.time[index]))
     return worst
 
 
@@ -130,26 +175,38 @@ def measure(folder):
     report.figure("discharge_us", 1e6 * (discharged - released))
     report.figure("peak_discharge_ma", 1e3 * discharge.maximum(waves["idis"]))
 
-    # device stress
-    devices = read_devices(Path(folder) / "run.sp")
+    # device ratings, over the whole record from the end of the supply ramp
+    everything = read_devices(Path(folder) / "run.sp", HV_MODELS + LV_MODELS + CAP_MODELS)
+    devices = [device for device in everything if device.model in HV_MODELS]
+    low_voltage = [device for device in everything if device.model in LV_MODELS]
+    capacitors = [device for device in everything if device.model in CAP_MODELS]
     if not devices:
         raise MeasureError("the netlist holds no sg13_hv_pmos or sg13_hv_nmos device")
+    if not low_voltage:
+        raise MeasureError("the netlist holds no sg13_lv_pmos or sg13_lv_nmos device")
+    if not capacitors:
+        raise MeasureError("the netlist holds no cap_cmim")
+    whole = Window(time, params["t_en"], params["t_stop"], "whole record")
+    startup = Window(time, params["t_en"], params["t_meas"], "start-up window")
+    overall = worst_stress(whole, devices, waves)
     during = worst_stress(pumping, devices, waves)
     after = worst_stress(discharge, devices, waves)
-    overall = max(during, after, key=lambda stress: stress.value)
-    report.figure("stress_v", overall.value)
-    report.figure("stress_pumping_v", during.value)
-    report.figure("stress_discharge_v", after.value)
-    whole = Window(time, params["t_meas"], params["t_stop"], "stress window")
     gate_bulk = worst_stress(whole, devices, waves, BULK_PAIRS)
     junction = worst_junction(whole, devices, waves)
-    report.figure("stress_gb_v", gate_bulk.value)
-    report.figure("junction_v", junction.value)
-    report.note(f"stress_v: {overall.describe()}")
-    report.note(f"stress_pumping_v: {during.describe()}")
-    report.note(f"stress_discharge_v: {after.describe()}")
-    report.note(f"stress_gb_v: {gate_bulk.describe()}")
-    report.note(f"junction_v: {junction.describe()}")
+    low = worst_stress(whole, low_voltage, waves, LV_PAIRS)
+    plates = worst_stress(whole, capacitors, waves, (("plates", "t", "m"),))
+    mos = devices + low_voltage
+    forward_start = worst_forward(startup, mos, waves)
+    forward_off = worst_forward(discharge, mos, waves)
+    entries = (
+        ("stress_v", overall), ("stress_pumping_v", during), ("stress_discharge_v", after),
+        ("stress_gb_v", gate_bulk), ("junction_v", junction), ("lv_stress_v", low),
+        ("cap_v", plates), ("forward_startup_v", forward_start), ("forward_discharge_v", forward_off),
+    )
+    for name, worst in entries:
+        report.figure(name, worst.value)
+    for name, worst in entries:
+        report.note(f"{name}: {worst.describe()}")
     return report
 
 

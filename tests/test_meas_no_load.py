@@ -1,4 +1,5 @@
 import math
+import re
 import shutil
 import subprocess
 import sys
@@ -19,7 +20,7 @@ US = 1e-6
 VDD = 1.2
 TAU = 0.2
 EN_FALL = 2.005
-PARAMS = {"vdd": VDD, "t_meas": 0.5 * US, "t_off": 2.0 * US, "t_stop": 4.0 * US}
+PARAMS = {"vdd": VDD, "t_en": 0.35 * US, "t_meas": 0.5 * US, "t_off": 2.0 * US, "t_stop": 4.0 * US}
 
 
 def device(name, model, d, g, s, b):
@@ -181,6 +182,7 @@ def junction_folder(folder, drain, source, well):
         "xs 0 0 ns 0 sg13_hv_nmos w=1u l=0.45u\n"
         "xp 0 0 0 pw sg13_hv_pmos w=1u l=0.45u\n"
         "xlv nd 0 ns 0 sg13_lv_nmos w=1u l=0.13u\n"
+        "xc nd ns cap_cmim w=10u l=10u\n"
     )
     write_raw(folder / "no_load.raw", vectors)
     (folder / "no_load.par").write_text("".join(f"{key} {value:.12g}\n" for key, value in PARAMS.items()))
@@ -196,10 +198,10 @@ def junction_folder(folder, drain, source, well):
     ],
 )
 def test_junction_takes_the_worst_terminal(tmp_path, drain, source, well, junction, where):
-    # the 9 V drain spike before t_meas and the lv device do not count
+    # the 9 V drain spike before the supply has settled and the lv device do not count
     report = measure(junction_folder(tmp_path, drain, source, well))
     assert report.values()["junction_v"] == pytest.approx(junction, rel=1e-9)
-    assert report.notes[-1].startswith(f"junction_v: {junction:.6g} V from {where} ")
+    assert any(note.startswith(f"junction_v: {junction:.6g} V from {where} ") for note in report.notes)
 
 
 def test_missing_node_fails(tmp_path):
@@ -245,7 +247,48 @@ def test_module_prints_figures_and_the_worst_device(tmp_path):
     assert list(lines) == [
         "vout_v", "vout_ratio", "discharge_us", "peak_discharge_ma",
         "stress_v", "stress_pumping_v", "stress_discharge_v", "stress_gb_v", "junction_v",
+        "lv_stress_v", "cap_v", "forward_startup_v", "forward_discharge_v",
     ]
     assert float(lines["stress_v"]) == pytest.approx(3.5, rel=1e-5)
     assert float(lines["junction_v"]) == pytest.approx(3.0, rel=1e-5)
     assert "xdut.xs1.xn" in result.stderr
+
+
+def test_lv_devices_are_held_to_their_own_pairs(figures):
+    # the lv nmos of the second stage holds vout across drain and source
+    assert figures["lv_stress_v"] == pytest.approx(3.0, rel=1e-9)
+
+
+@pytest.mark.parametrize("drain, source", [(7.0, 5.0), (5.0, 7.5)])
+def test_capacitor_takes_the_larger_plate_voltage(tmp_path, drain, source):
+    report = measure(junction_folder(tmp_path, drain, source, 6.0))
+    assert report.values()["cap_v"] == pytest.approx(max(drain, source), rel=1e-9)
+    assert any(note.startswith(f"cap_v: {max(drain, source):.6g} V as |plates| of xc") for note in report.notes)
+
+
+@pytest.mark.parametrize("source_dip, well_dip", [(0.6, 0.7), (0.7, 0.6)])
+def test_forward_bias_in_start_up_and_discharge(tmp_path, source_dip, well_dip):
+    junction_folder(tmp_path, 7.0, 5.0, 6.0)
+    vectors = no_load_run()
+    time = vectors["time"] / US
+    vectors["v(nd)"] = triangle(time, 1.0, 1.2, 7.0)
+    vectors["v(ns)"] = triangle(time, 2.5, 2.7, 5.0) + triangle(time, 0.38, 0.46, -source_dip)
+    vectors["v(pw)"] = triangle(time, 1.6, 1.8, 6.0) + triangle(time, 3.0, 3.2, -well_dip)
+    write_raw(tmp_path / "no_load.raw", vectors)
+    report = measure(tmp_path)
+    figures = report.values()
+    assert figures["forward_startup_v"] == pytest.approx(source_dip, rel=1e-9)
+    assert figures["forward_discharge_v"] == pytest.approx(well_dip, rel=1e-9)
+    assert any(note.startswith(f"forward_startup_v: {source_dip:.6g} V forward from substrate to s = ns")
+               for note in report.notes)
+    # the drain of xp sits on the substrate potential too, so either junction may be named
+    assert any(re.match(rf"forward_discharge_v: {well_dip:.6g} V forward from .* to b = pw of xp ", note)
+               for note in report.notes)
+
+
+def test_deck_without_capacitors_fails(tmp_path):
+    junction_folder(tmp_path, 7.0, 5.0, 6.0)
+    deck = tmp_path / "run.sp"
+    deck.write_text(deck.read_text().replace("xc nd ns cap_cmim w=10u l=10u\n", ""))
+    with pytest.raises(MeasureError, match="no cap_cmim"):
+        measure(tmp_path)
