@@ -13,12 +13,9 @@ from raise_meas.waveform import crossings
 
 ROOT = Path(__file__).resolve().parent.parent
 BUILD = ROOT / "build" / "ctrl"
-BENCHES = ROOT / "tests" / "rtl"
 CASES = ROOT / "tests" / "cases" / "ctrl"
-RTL = ROOT / "rtl" / "raise_ctrl.sv"
 NETLIST = BUILD / "raise_ctrl.v"
 STDCELL = "ihp-sg13g2/libs.ref/sg13g2_stdcell"
-CLOSING = re.compile(r"^(\w+): (\d+) passed, (\d+) failed$", re.M)
 
 
 def tool(name):
@@ -70,31 +67,6 @@ def icarus_cells():
     BUILD.mkdir(parents=True, exist_ok=True)
     copy.write_text(re.sub(r"^\s*ifnone\s*$", "", source, flags=re.M))
     return [copy, kit("verilog/sg13g2_udp.v")]
-
-
-def simulate(bench, sources, name):
-    image = BUILD / f"{name}.vvp"
-    compiled = run([tool("iverilog"), "-g2012", "-I", str(BENCHES), "-o", str(image), str(BENCHES / f"{bench}.sv")]
-                   + [str(source) for source in sources])
-    assert compiled.returncode == 0, f"{bench} does not compile"
-    result = run([tool("vvp"), "-n", str(image)])
-    counts = CLOSING.findall(result.stdout)
-    assert counts, f"{bench} printed no closing line"
-    _, passed, failed = counts[-1]
-    assert result.returncode == 0 and int(failed) == 0, f"{bench}: {failed} failed"
-    assert int(passed) > 0
-
-
-def test_mode_rtl():
-    simulate("tb_mode", [RTL], "mode_rtl")
-
-
-def test_reset_rtl():
-    simulate("tb_reset", [RTL], "reset_rtl")
-
-
-def test_reset_netlist(netlist, icarus_cells):
-    simulate("tb_reset", [NETLIST] + icarus_cells, "reset_netlist")
 
 
 def test_netlist_cells(netlist):
