@@ -3,7 +3,7 @@ CORNER ?= tt
 STDCELL := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell
 STDCELL_LIB := $(STDCELL)/lib/sg13g2_stdcell_typ_1p20V_25C.lib
 
-.PHONY: all build ctrl ctrl_power layout sizing test fast_load hold_load no_load kick core_load crossings signoff pending clean
+.PHONY: all build ctrl ctrl_power layout sizing test fast_load hold_load no_load kick core_load logic flow crossings signoff pending clean
 
 all: build
 
@@ -50,6 +50,10 @@ test: build
 # one bench at one corner, no mismatch samples: make fast_load CORNER=slow
 fast_load hold_load no_load ctrl_power kick: build
 	signoff sim $(CONFIG) $@ --corner $(CORNER) --samples 0
+
+# the controller around the model and its stock flow, which no corner bears on
+logic flow: build
+	signoff sim $(CONFIG) $@ --corner tt
 
 # the drawn core with the schematic blocks around it: make core_load CORNER=slow
 core_load: build

@@ -8,6 +8,7 @@ from raise_meas import MeasureError
 from raise_meas import logic
 
 ROOT = Path(__file__).resolve().parent.parent
+CASES = ROOT / "tests" / "cases" / "logic"
 FINISH = "/x/benches/logic/tb_logic.sv:299: $finish called at 418395328 (1ps)"
 
 FIGURES = """FIGURE vout_burst_min_v 3.9895
@@ -149,11 +150,12 @@ def test_counter_without_reset(tmp_path):
     assert unknowns > 0
 
 
-def test_weak_pump(tmp_path):
-    model = changed(tmp_path, logic.MODEL, "SLOW ? 21.8e3 : 19.6e3", "SLOW ? 43.6e3 : 39.2e3")
-    failures, _, figures = logic.measure(tmp_path / "run", model=model)
-    assert any("in the burst record" in line for line in failures)
-    assert figures["vout_burst_min_v"] < 3.2
+def test_flat_vout(tmp_path):
+    failures, _, figures = logic.measure(tmp_path / "run", model=CASES / "flat_model.sv")
+    assert figures["vout_burst_min_v"] == 3.1
+    for run, _, _, _ in logic.LOGIC_RUNS:
+        assert any(line.startswith(f"{run}: ") and "vout down to 3.100 V" in line for line in failures)
+        assert any(line.startswith(f"{run}: ") and "vout still 3.100 V" in line for line in failures)
 
 
 def test_missing_model(tmp_path):
