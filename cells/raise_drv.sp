@@ -25,9 +25,15 @@ xpb pg full vdd vdd sg13_lv_pmos w=2u l=0.13u ad=0.68p as=0.68p pd=4.68u ps=4.68
 xna pg p mid vss sg13_lv_nmos w=1u l=1.5u ad=0.34p as=0.34p pd=2.68u ps=2.68u
 xnb mid full vss vss sg13_lv_nmos w=1u l=1.5u ad=0.34p as=0.34p pd=2.68u ps=2.68u
 
-* nor: nmos gates high only when not p and full
-xpc ref p vdd vdd sg13_lv_pmos w=1.5u l=1.5u ad=0.51p as=0.51p pd=3.68u ps=3.68u
-xpd ng fullb ref vdd sg13_lv_pmos w=1.5u l=1.5u ad=0.51p as=0.51p pd=3.68u ps=3.68u
+* nor: nmos gates high only when not p and full. the series node is driven
+* in both modes, to vdd through xpc and to vss through xne while parked,
+* because left floating it was coupled down to -2.63 V (p at the supply
+* end) and -0.42 V (fullb at the supply end) at the fast corner. xpd alone
+* sets the slow turn-on; a long xpc let p's edges through the large gate of
+* xpd lift the node to 1.79 V
+xpc series fullb vdd vdd sg13_lv_pmos w=1.5u l=0.13u ad=0.51p as=0.51p pd=3.68u ps=3.68u
+xpd ng p series vdd sg13_lv_pmos w=1.5u l=1.5u ad=0.51p as=0.51p pd=3.68u ps=3.68u
+xne series fullb vss vss sg13_lv_nmos w=0.3u l=0.13u ad=0.1p as=0.1p pd=1.28u ps=1.28u
 xnc ng p vss vss sg13_lv_nmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u
 xnd ng fullb vss vss sg13_lv_nmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u
 
