@@ -51,6 +51,17 @@ xi5 n4 vout vss isolated_well w=12u l=10u
 xi4 n3 n4 vss isolated_well w=12u l=10u
 xi3 n2 n3 vss isolated_well w=12u l=10u
 xi2 n1 n2 vss isolated_well w=12u l=10u
+* holders: each inner node is clamped to one threshold above its own cascode
+* gate, since with the stack off nothing else holds it and it floated up
+* with the nodes above (n1 at 2.92 V at 2.49 us, no_load at fast). a holder
+* conducts only while its node sits above the gate. its n-well is on the
+* next pump node up, which rests and swings above both terminals; the top
+* one has only vout above it
+xh1 n1 a1 a1 a2 sg13_hv_pmos w=0.6u l=0.45u ad=0.2p as=0.2p pd=1.9u ps=1.9u
+xh2 n2 a2 a2 a3 sg13_hv_pmos w=0.6u l=0.45u ad=0.2p as=0.2p pd=1.9u ps=1.9u
+xh3 n3 a3 a3 a4 sg13_hv_pmos w=0.6u l=0.45u ad=0.2p as=0.2p pd=1.9u ps=1.9u
+xh4 n4 a4 a4 vout sg13_hv_pmos w=0.6u l=0.45u ad=0.2p as=0.2p pd=1.9u ps=1.9u
+
 * bottom switch: 0.44 mA at slow with only vdd on its gate
 * (ron_drivers: hv nmos 22 uA/um at vgs 1.08 V, vds 1 V); the cascodes
 * above hold the peak to 1.0 mA at fast (no_load, sign-off run of 17b1bd1).
