@@ -315,3 +315,164 @@ the README unless a row names another run.
        counted the whole half cycle.
      - Each now fails with its reason.
      - ``tests/test_meas_no_load.py`` and ``tests/test_meas_fast_load.py``.
+
+Fourth review
+-------------
+
+The plan's sections on the model, the logic verification, the flow, the
+datasheet and the CPU budget were read against the specification and the
+landed design before they were built. Each row names the test or run that
+covers its fix.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 10 34 28 22
+
+   * - id
+     - severity
+     - failing case
+     - fix
+     - covered by
+   * - P1
+     - major
+     - In hold mode the output time constant is about 4.4 us. A two-point
+       fit on levels that have run 0.57 time constants gives R_o 60% low
+       and misses the settled 5 uA level by 6.7% at the slow corner.
+     - Each mode is fitted by least squares of C_o dV/dt = (V_oc - V)/R_o
+       - I on clock-period averages of vout, with C_o a fitted parameter,
+       so that no level has to settle.
+     - ``tests/test_model_fit.py`` (a synthetic record with known V_oc,
+       R_o and C_o that never settles); ``model`` at every corner prints
+       the fitted parameters of each mode.
+   * - P2
+     - major
+     - Settled levels in two records a corner take about 56 CPU-min a
+       corner and push the sign-off run past its wall-time budget.
+     - One transistor run a corner with one start-up, the fit part first
+       and a check part that the fit never sees; the hold segments run
+       with a coarser print step.
+     - ``model`` at every corner; CI prints the CPU time of each
+       configuration.
+   * - P3
+     - major
+     - The hand-over stops clk for 0.75 to 1.25 us, in which vout droops
+       about 0.2 V at 5 uA. A model stepped once a clock period, or on a
+       timer, never shows that droop, and with en low it never discharges.
+     - The model pumps charge on each clk edge and integrates the load and
+       the discharge on a fixed 2 ns step. The error is taken over every
+       clock-period average of the check part from the end of the forced
+       window on, hand-overs and load steps included; the error over
+       settled parts is printed unjudged.
+     - ``tests/test_model_rtl.py`` (no pumping with a stopped clock,
+       discharge with dis high); ``model`` (``error_fast_pct``,
+       ``error_hold_pct``) at every corner; the logic bench's discharge
+       check.
+   * - P4
+     - minor
+     - Counting unknown outputs only from one hold period after en falls
+       passes a hold domain with a synchronous reset and a counter without
+       reset.
+     - Every output sample is counted from 1 ps after en falls to the end
+       of the run, through release and start-up, on the RTL and on the
+       Yosys netlist with the kit's cell models.
+     - ``logic`` (``reset_unknowns``).
+   * - P5
+     - minor
+     - Nothing bounds the load when mode falls: a 50 uA load held 0.5 us
+       past mode takes vout to about 3.1 V at the slow corner.
+     - The port table gives both load rules at a mode change: at most 5 uA
+       from the moment mode falls, and mode high 1.5 us before the load
+       rises above 5 uA. The burst records keep both.
+     - ``logic`` (vout at or above 3.2 V through the burst record);
+       ``make bursts`` (2 ms at the tt and slow parameters).
+
+Fifth review
+------------
+
+The design with its core drawn and its controller event-driven was run
+through its sign-off in a clean clone, its waveforms were measured again
+over the whole record and its netlists read.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 10 34 28 22
+
+   * - id
+     - severity
+     - failing case
+     - fix
+     - covered by
+   * - R22
+     - major
+     - ``signoff/raise_core.toml`` listed the clock generator, drivers,
+       kick block and well junctions with no layout, which held the core's
+       row to the schematic, and the pending row blamed the tool.
+     - The drawn core is the only listed cell, and ``core_load`` reaches
+       the schematic blocks around it by ``.include``. The pending row is
+       gone.
+     - ``core_load`` at every corner, judged on the extracted core.
+   * - R23
+     - major
+     - The rating figures started at 4.5 us and covered hv devices only.
+       Over the whole no_load record at the fast corner xn1 of the
+       discharge stack held 2.92 V while n1 floated above its cascode
+       gate, and the series node of the drivers' NOR predriver swung to
+       -2.63 V, 3.95 V across an lv PMOS.
+     - The ratings are taken over the whole record from the end of the
+       supply ramp, lv devices against the 1.6 V of the kit's lv model
+       cards. PMOS holders clamp n1 to n4 of the stack
+       (doc/notes/discharge_stack_stress.md), and the NOR's series node is
+       driven in both modes (doc/notes/drv_series_node.md). Open: plate
+       and series-node undershoots still put up to 1.66 V on lv devices at
+       the fast corner (doc/notes/lv_rating.md). ff, 1.32 V, -40 C is a
+       crossing.
+     - Project rows ``device_rating``, ``device_rating_gate_bulk`` and
+       ``device_rating_lv`` on ``no_load`` at every corner; ``make
+       crossings`` (doc/notes/crossings.md).
+   * - R24
+     - major
+     - Junctions were forward biased outside the judged windows: a4 sat
+       0.9 V above vout through the discharge, a vertical PNP into the
+       substrate, and at start-up the ideal load sink pulled vout below
+       ground.
+     - The bench loads fold to zero at ground. Forward-bias figures over
+       the start-up and the discharge are printed. Open: the pump nodes
+       have no channel path while en is low, and the start-up runs as a
+       diode chain by design (doc/notes/forward_bias_startup_discharge.md).
+     - Unjudged ``forward_startup_v`` and ``forward_discharge_v`` on
+       ``no_load`` at every corner; listed in signoff/pending.
+   * - R25
+     - minor
+     - Power and efficiency left out the controller's own gates, and
+       ``ctrl_power`` ran at tt only.
+     - ``ctrl_power`` runs at every corner, and the datasheet adds its
+       fast-mode power to the power and efficiency of every corner.
+     - Project row ``ctrl_power_fast`` at every corner; the datasheet's
+       power table.
+   * - R26
+     - minor
+     - no_load held mode at vdd while the supply was still 0 V, the load
+       sinks were ideal, and ``core_load`` left the discharge stack's gate
+       load off a1 to a4.
+     - mode ramps with the supply, every bench load folds to zero at
+       ground, and ``core_load`` instantiates the discharge stack with its
+       gate routes.
+     - ``no_load``, ``fast_load``, ``hold_load``, ``kick`` and
+       ``core_load`` decks.
+   * - R27
+     - minor
+     - No figure compared a MIM capacitor's voltage with a rating.
+     - no_load prints the largest voltage across any cap_cmim over the
+       whole record, against the MIM breakdown of at least 15 V in the
+       SG13G2 process specification (section 2.12), which gives no lower
+       working voltage.
+     - Project row ``mim_rating`` on ``no_load`` at every corner.
+   * - R28
+     - minor
+     - The CPU figure summed ngspice's analysis times with sixteen runs on
+       eight cores, which overstated the cost by up to half.
+     - CI runs the two configurations on seven cores and one and takes the
+       CPU time as the user and system time of every process that signoff
+       waited for.
+     - ``.ci/run`` (``signoff cpu time``); the ``signoff_time`` row in
+       signoff/pending.

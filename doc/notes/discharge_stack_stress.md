@@ -89,3 +89,22 @@ level shifter), junction to substrate 5.78, 5.19 and 6.37 V. Read from that
 run's waveforms with the same window, the stack's own largest pair is 2.36,
 2.06 and 2.74 V, |Vds| of the bottom switch at tt and fast and of the
 second device from the top at slow.
+
+## Third attempt: the inner nodes held
+
+Seen when the rating scan was taken over the whole no_load record from the
+end of the supply ramp, not from 4.5 us: at the fast corner xn1 held
+2.92 V from drain to source and from gate to drain at 2.49 us, while the
+pump was still rising. n1 sat above its cascode gate a1, so xn2 was off,
+and with xn1 off nothing discharged it while the junction capacitance to
+the nodes above lifted it.
+
+Fix: an hv PMOS holder from each inner node n1 to n4 to the gate of its own
+cascode, gate on that same pump node, so it conducts only once the node is
+a threshold above the gate. Its n-well sits on the next pump node up (a2,
+a3, a4), which rests and swings above both terminals; the top holder's
+well is on vout. In `signoff sim signoff/raise.toml no_load --corner fast
+--samples 0` on 5fdd6a8's tree, the stack no longer appears among the
+largest pairs: the largest hv stress of the whole record is 2.79 V, |Vgs|
+of a kick level shifter, and the discharge takes 0.30 us with a 0.95 mA
+peak.

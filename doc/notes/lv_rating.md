@@ -1,0 +1,28 @@
+# lv devices above their rating
+
+The kit's lv model cards rate every pair of terminals of an sg13_lv device
+at 1.6 V; the SG13G2 process specification (sections 2.1 and 2.2) gives a
+VGS of at most 1.65 V at 125 C. The project row `device_rating_lv` holds
+the largest pair over the whole no_load record to 1.6 V.
+
+Seen in `signoff sim signoff/raise.toml no_load --samples 0` on 5fdd6a8's
+tree (2026-12-25), after the NOR predriver was mended
+(doc/notes/drv_series_node.md):
+
+| run | largest pair | where |
+|---|---|---|
+| fast corner | 1.66 V | \|Vgs\| of the d1 sense inverter's PMOS, d1 at -0.34 V at 0.21 us |
+| ff, 1.32 V, -40 C | 1.74 V | \|Vds\| of a NAND3 input device in clkgen, its series node below ground as en falls |
+
+Two causes remain, both short undershoots below ground at the fast
+transistors and the high supply:
+
+- At start-up, while the pump still runs as a diode chain, the plates fall
+  below ground when their pump nodes are pulled down past the substrate
+  junctions (d1 to -0.34 V), so the plate driver's PMOS and the sense
+  inverter's PMOS see vdd plus the undershoot.
+- When run falls, the gate of the run device in clkgen's NAND stacks
+  couples the floating series nodes below ground.
+
+The row stays in signoff/pending with the figure of the latest run. One
+attempt is recorded (the NOR predriver).
