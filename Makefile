@@ -59,11 +59,13 @@ logic flow: build
 core_load: build
 	signoff sim signoff/raise_core.toml $@ --corner $(CORNER) --samples 0
 
-# the crossings outside CI: the whole circuit hot and fast at low supply,
-# then the core's bench against the passives' corners
+# the crossings outside CI: the whole circuit hot and fast at low supply and
+# fast at high supply and cold, then the core's bench against the passives'
+# corners
 crossings: build
 	signoff sim $(CONFIG) fast_load --corner fast --at vdd=1.08 --samples 0
 	signoff sim $(CONFIG) no_load --corner fast --at vdd=1.08 --samples 0
+	signoff sim $(CONFIG) no_load --corner fast --at temp=-40 --samples 0
 	signoff sim crossings/raise_core.toml core_load --corner fast_low_cap_bcs --samples 0
 	signoff sim crossings/raise_core.toml core_load --corner slow_cap_wcs --samples 0
 
