@@ -3,7 +3,7 @@ CORNER ?= tt
 STDCELL := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell
 STDCELL_LIB := $(STDCELL)/lib/sg13g2_stdcell_typ_1p20V_25C.lib
 
-.PHONY: all build ctrl ctrl_power layout sizing test fast_load hold_load no_load kick core_load crossings signoff pending clean
+.PHONY: all build ctrl ctrl_power layout sizing test fast_load hold_load no_load kick core_load crossings signoff pending datasheet load_points clean
 
 all: build
 
@@ -68,6 +68,18 @@ signoff: build
 
 pending:
 	cat signoff/pending
+
+# the datasheet's tables and plots from a finished sign-off run of both
+# configurations: make datasheet RUN="clean-clone .ci/run of commit abc1234"
+datasheet:
+	@test -n "$(RUN)" || { echo "datasheet: give RUN, the name of the sign-off run"; exit 1; }
+	python3 doc/datasheet.py "$(RUN)"
+
+# fast_load at tt at other loads, for the Vout against load plot
+LOAD_POINTS := 10u,30u,70u,100u
+load_points: build
+	signoff sim $(CONFIG) fast_load --corner tt --samples 0 --at i_load=$(LOAD_POINTS) -j 2 --out build/load_points
+	python3 doc/load_points.py build/load_points doc/load_points_tt.csv
 
 clean:
 	rm -rf build
