@@ -1,6 +1,7 @@
 #!/usr/bin/env python3
 import argparse
 import csv
+import fnmatch
 import math
 import re
 import sys
@@ -394,9 +395,21 @@ def sample_cell(configuration, row, run, absent):
     return f"{figure_text(low, row.unit)} to {figure_text(high, row.unit)} over {len(values)} samples"
 
 
-def spec_block(configurations, run, absent):
+def pending_keys(path):
+    path = Path(path)
+    if not path.exists():
+        return []
+    keys = []
+    for line in path.read_text(encoding="utf-8").splitlines():
+        if line.strip() and not line.startswith("#"):
+            keys.append(line.split()[0])
+    return keys
+
+
+def spec_block(configurations, run, absent, pending=()):
     corners = configurations[0].corner_names
     rows = []
+    open_rows = []
     for configuration in configurations:
         for row in configuration.rows:
             cells = [f"`{row.name}` (`{row.figure}`)", row.about or "", row.limit_text()]
@@ -407,12 +420,14 @@ def spec_block(configurations, run, absent):
                 cells += [spec_cell(configuration, row, corner, run, absent) for corner in corners]
             cells.append(configuration.source(row))
             rows.append(cells)
-    table = markdown_table(["row", "figure", "limit"] + corners + ["source"], rows)
-    return "\n\n".join([
-        run_line(run),
-        table,
-        "A figure in parentheses was printed at a corner where its row is not judged.",
-    ])
+            if any(fnmatch.fnmatchcase(row.key, key) for key in pending):
+                open_rows.append(f"`{row.name}`")
+    parts = [run_line(run), markdown_table(["row", "figure", "limit"] + corners + ["source"], rows)]
+    if any(cell.startswith("(") for cells in rows for cell in cells[3:-1]):
+        parts.append("A figure in parentheses was printed at a corner where its row is not judged.")
+    if open_rows:
+        parts.append("Rows listed in `signoff/pending` at generation: " + ", ".join(open_rows) + ".")
+    return "\n\n".join(parts)
 
 
 def power_block(configurations, run, absent):
@@ -627,7 +642,7 @@ def generate(arguments):
 
     blocks = {
         "corners": corners_block(configurations, run),
-        "spec": spec_block(configurations, run, absent),
+        "spec": spec_block(configurations, run, absent, pending_keys(root / arguments.pending)),
         "power": power_block(configurations, run, absent),
         "model": model_block(configurations, run, absent),
         "bursts": bursts_block(root / arguments.bursts if arguments.bursts else None, absent),
@@ -647,6 +662,7 @@ def main(argv=None):
     parser.add_argument("--load-points", default="doc/load_points_tt.csv")
     parser.add_argument("--bursts", default="build/model/bursts.csv")
     parser.add_argument("--document", default="doc/datasheet.md")
+    parser.add_argument("--pending", default="signoff/pending")
     parser.add_argument("--root", default=str(ROOT))
     parser.add_argument("--no-plots", dest="plots", action="store_false")
     parser.add_argument("--partial", action="store_true",

@@ -12,6 +12,9 @@ import matplotlib.pyplot as plt  # noqa: E402
 
 CORNER_COLOURS = {"tt": "tab:blue", "slow": "tab:orange", "fast": "tab:red"}
 
+# lowest Vout of the specification's rows, drawn for reference
+VOUT_MIN_V = 3.2
+
 # load ranges of the model lines, uA
 LOAD_RANGE = {"fast": (0.0, 100.0), "hold": (0.0, 10.0)}
 
@@ -63,6 +66,7 @@ def vout_load_plot(configurations, run, absent, load_points):
             currents, vouts = zip(*points)
             axis.plot(currents, vouts, "x", color=corner_colour("tt"), markersize=7, label="load points, tt")
 
+        axis.axhline(VOUT_MIN_V, color="0.5", linestyle="--", linewidth=0.7)
         axis.set_title(f"{mode} mode")
         axis.set_xlabel("load current (uA)")
         axis.set_ylabel("Vout (V)")

@@ -21,7 +21,8 @@ def generate(tmp_path, folder, *extra):
     status = datasheet.main([
         "clean-clone run of test case", "--root", str(ROOT),
         "--config", f"{CASE}/sheet.toml", "--folder", f"sheet={CASE}/{folder}",
-        "--document", str(document), "--bursts", f"{CASE}/bursts.csv", "--no-plots", *extra,
+        "--document", str(document), "--bursts", f"{CASE}/bursts.csv", "--pending", f"{CASE}/pending",
+        "--no-plots", *extra,
     ])
     return status, document.read_text()
 
@@ -51,6 +52,7 @@ def test_good_run_gives_every_row(tmp_path):
     assert table_row(text, "ctrl_fast")[-1] == "schematic"
     assert table_row(text, "logic_bench")[-1] == "RTL and cell netlist in Icarus"
     assert "52.5 % to 53 % over 2 samples" in table_row(text, "efficiency_mismatch")
+    assert "Rows listed in `signoff/pending` at generation: `logic_bench`." in text
 
 
 def test_efficiency_includes_controller(tmp_path):
