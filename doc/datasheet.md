@@ -38,10 +38,6 @@ periods to hand over, and the pump does not run during the hand-over
 - The load must be at most 5 uA from the moment mode falls.
 - Mode must be high for at least 1.5 us before the load rises above 5 uA.
 
-A 50 uA load held 0.5 us past the fall of mode takes vout to about 3.1 V at
-the slow corner, so the first rule holds from the edge itself and not from
-the end of the hand-over.
-
 ## Operating conditions
 
 | condition | range |
@@ -51,7 +47,7 @@ the end of the hand-over.
 | load current, fast mode | 0 to 50 uA |
 | load current, hold mode | 0 to 5 uA |
 | external load capacitance | 20 pF |
-| clocks | 20 MHz (clk_fast) and 2 MHz (clk_hold), both always running |
+| clocks | 20 MHz (clk_fast) and 2 MHz (clk_hold), both running while en is high |
 
 Every figure below is taken at one of the sign-off corners.
 
@@ -70,6 +66,8 @@ netlist that the figure was taken on. The sources are:
 | schematic with the extracted core | every analog block as transistors, the core from its extracted layout and the controller's synthesised netlist event-driven between kit cells |
 | schematic | the controller's 45 cells at transistor level with their real loads |
 | model against the schematic | the real-number model replaying a transistor record that its fit never saw |
+| RTL and cell netlist in Icarus | the controller's RTL and synthesised netlist, event-driven |
+| routed controller, stock flow | the controller through the kit's stock OpenROAD flow |
 
 Power rows hold at tt only, as the specification gives them. A row listed
 in `signoff/pending` is open, and its reason stands there.
@@ -100,7 +98,7 @@ fitted at each corner to one transistor run of the model bench.
 
 The model carries a record of 2 ms of 50 uA transmit bursts between 5 uA
 hold intervals, with mode raised 1.5 us before each burst and lowered as
-its load falls. It runs with the tt and slow parameters.
+or after its load falls. It runs with the tt and slow parameters.
 
 <!-- generated: bursts (doc/datasheet.py), edit the script, not this part -->
 <!-- end generated: bursts -->
