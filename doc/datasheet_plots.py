@@ -4,6 +4,8 @@ import numpy as np
 
 import datasheet
 from datasheet import DatasheetError, GENERATOR
+from raise_meas import MeasureError
+from raise_meas.parfile import read_par
 
 import matplotlib
 
@@ -103,9 +105,6 @@ def run_parameter(run, bench, corner, key):
     for folder in folders:
         path = folder / f"{bench}.par"
         if path.exists():
-            from raise_meas import MeasureError
-            from raise_meas.parfile import read_par
-
             try:
                 values.add(read_par(path)[key])
             except MeasureError as error:
