@@ -461,14 +461,12 @@ def power_block(configurations, run, absent):
         lines.append([f"supply power, {mode} mode, with the controller"]
                      + [text(total[corner], "uW") for corner in corners])
         if mode == "fast":
-            efficiency = {}
-            for corner in corners:
-                vout = lookup("fast_load.vout_v", corner)
-                efficiency[corner] = (
-                    efficiency_pct(vout, FAST_LOAD_UA, total[corner])
-                    if vout is not None and total[corner] is not None else None
-                )
             recorded = {corner: lookup("fast_load.efficiency_pct", corner) for corner in corners}
+            efficiency = {
+                corner: efficiency_with_controller(recorded[corner], analog[corner], control[corner])
+                if None not in (recorded[corner], analog[corner], control[corner]) else None
+                for corner in corners
+            }
             lines.append(["efficiency, fast mode, 50 uA, analog blocks (`fast_load.efficiency_pct`)"]
                          + [text(recorded[corner], "%", f"fast_load.efficiency_pct at {corner}")
                             for corner in corners])
@@ -478,7 +476,10 @@ def power_block(configurations, run, absent):
     parts = [
         run_line(run),
         markdown_table(["figure"] + corners, lines),
-        "Efficiency with the controller is Vout x 50 uA / (`fast_load.power_uw` + `ctrl_power.power_fast_uw`).",
+        "Efficiency with the controller is the mean Vout x 50 uA over the supply power with the controller,"
+        " which is `fast_load.efficiency_pct` x `fast_load.power_uw` / (`fast_load.power_uw` +"
+        " `ctrl_power.power_fast_uw`). The figure `fast_load.vout_v` is the lowest Vout in the window, not"
+        " the mean, and is not used here.",
     ]
     if notes:
         absent.missing.extend(f"{what} (power table)" for what in notes)
@@ -487,10 +488,12 @@ def power_block(configurations, run, absent):
     return "\n\n".join(parts)
 
 
-def efficiency_pct(vout_v, load_ua, power_uw):
-    if power_uw <= 0:
-        raise DatasheetError(f"supply power {power_uw:g} uW is not positive")
-    return 100.0 * vout_v * load_ua / power_uw
+def efficiency_with_controller(efficiency_pct, power_uw, controller_uw):
+    """Rescales the bench's own efficiency (mean Vout x load over its power) to the power with the controller."""
+    total = power_uw + controller_uw
+    if power_uw <= 0 or total <= 0:
+        raise DatasheetError(f"supply power {power_uw:g} uW with {controller_uw:g} uW of controller is not positive")
+    return efficiency_pct * power_uw / total
 
 
 def model_parameters(configurations, run, corner):

@@ -58,7 +58,7 @@ def test_good_run_gives_every_row(tmp_path):
 def test_efficiency_includes_controller(tmp_path):
     _, text = generate(tmp_path, "good")
 
-    # 4.0 V x 50 uA over 400 + 100 uW; 50 % would leave the controller out
+    # 50 % of 400 uW over 400 + 100 uW; 50 % would leave the controller out
     assert power_row(text, "efficiency, fast mode, 50 uA, with the controller")[1] == "40 %"
     assert power_row(text, "supply power, fast mode, with the controller")[1:] == ["500 uW", "absent", "absent"]
     absent = [line for line in text.splitlines() if line.startswith("Absent from this run:")]
@@ -66,10 +66,11 @@ def test_efficiency_includes_controller(tmp_path):
 
 
 def test_efficiency_formula():
-    assert datasheet.efficiency_pct(4.0, 50.0, 500.0) == pytest.approx(40.0)
-    assert datasheet.efficiency_pct(3.2, 50.0, 200.0) == pytest.approx(80.0)
+    assert datasheet.efficiency_with_controller(50.0, 400.0, 100.0) == pytest.approx(40.0)
+    assert datasheet.efficiency_with_controller(53.36, 449.3, 0.0) == pytest.approx(53.36)
+    assert datasheet.efficiency_with_controller(60.0, 100.0, 300.0) == pytest.approx(15.0)
     with pytest.raises(DatasheetError):
-        datasheet.efficiency_pct(4.0, 50.0, 0.0)
+        datasheet.efficiency_with_controller(50.0, 0.0, 7.0)
 
 
 def test_model_line():
