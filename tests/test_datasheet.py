@@ -44,7 +44,8 @@ def power_row(text, start):
 def test_good_run_gives_every_row(tmp_path):
     status, text = generate(tmp_path, "good")
     assert status == 0
-    assert "from clean-clone run of test case" in text
+    assert "from clean-clone run of test case." in text
+    assert "--partial" not in text
     vout = table_row(text, "vout_fast")
     assert vout[2:] == ["at least 3.2 V", "4 V", "3.5 V", "4.5 V", "schematic with the extracted core"]
     power = table_row(text, "power_fast")
@@ -103,6 +104,7 @@ def test_missing_row_partial_says_absent(tmp_path):
     status, text = generate(tmp_path, "missing_row", "--partial")
     assert status == 0
     assert table_row(text, "vout_fast")[3:6] == ["4 V", "absent", "4.5 V"]
+    assert "run with `--partial`" in text
 
 
 def test_garbled_value_fails(tmp_path, capsys):
