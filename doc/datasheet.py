@@ -426,7 +426,7 @@ def spec_block(configurations, run, absent, pending=()):
             rows.append(cells)
             if any(fnmatch.fnmatchcase(row.key, key) for key in pending):
                 open_rows.append(f"`{row.name}`")
-    parts = [run_line(run), markdown_table(["row", "figure", "limit"] + corners + ["source"], rows)]
+    parts = [run_line(run), markdown_table(["row", "about", "limit"] + corners + ["source"], rows)]
     if any(cell.startswith("(") for cells in rows for cell in cells[3:-1]):
         parts.append("A figure in parentheses was printed at a corner where its row is not judged.")
     if open_rows:

@@ -18,7 +18,7 @@ CORNER_COLOURS = {"tt": "tab:blue", "slow": "tab:orange", "fast": "tab:red"}
 VOUT_MIN_V = 3.2
 
 # load ranges of the model lines, uA
-LOAD_RANGE = {"fast": (0.0, 100.0), "hold": (0.0, 10.0)}
+LOAD_RANGE = {"fast": (0.0, 110.0), "hold": (0.0, 10.0)}
 
 # discharge plot from this long before en falls, with the level of the discharge row
 DISCHARGE_LEAD = 0.5e-6
