@@ -380,6 +380,13 @@ def corners_block(configurations, run):
 def spec_cell(configuration, row, corner, run, absent):
     if corner in configuration.row_corners(row):
         value = run.row_value(configuration.name, row.name, corner)
+
+        # a bench without corners runs once, whatever its entry is called
+        if value is None and "no_corners" in configuration.benches.get(row.bench, {}):
+            entries = run.row_entries(configuration.name, row.name)
+            if len(entries) > 1:
+                raise DatasheetError(f"row {row.key} of a bench without corners has {len(entries)} values")
+            value = entries[0][1] if entries else None
         if value is None:
             return absent(f"row {row.key} at {corner}")
         return figure_text(value, row.unit)

@@ -20,7 +20,7 @@ def generate(tmp_path, folder, *extra):
     shutil.copy(CASES / "sheet.md", document)
     status = datasheet.main([
         "clean-clone run of test case", "--root", str(ROOT),
-        "--config", f"{CASE}/sheet.toml", "--folder", f"sheet={CASE}/{folder}",
+        "--config", f"{CASE}/sheet.toml", "--folder", f"sheet={CASES / folder}",
         "--document", str(document), "--bursts", f"{CASE}/bursts.csv", "--pending", f"{CASE}/pending",
         "--no-plots", *extra,
     ])
@@ -126,6 +126,20 @@ def test_garbled_values_fail(tmp_path):
         path.write_text(content)
         with pytest.raises(DatasheetError, match=message):
             datasheet.read_values(path)
+
+
+def test_bench_without_corners(tmp_path):
+    output = tmp_path / "out"
+    shutil.copytree(CASES / "good", output)
+    values = output / "spec/values.csv"
+    values.write_text(values.read_text().replace("logic_bench,tt,0.0", "logic_bench,all,2.0"))
+    status, text = generate(tmp_path, str(output))
+    assert status == 0
+    assert table_row(text, "logic_bench")[3] == "2"
+
+    values.write_text(values.read_text() + "logic_bench,again,3.0,,schematic\n")
+    status, _ = generate(tmp_path, str(output))
+    assert status == 1
 
 
 def test_missing_values_file_fails(tmp_path, capsys):
