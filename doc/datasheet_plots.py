@@ -131,12 +131,10 @@ def plots_block(configurations, run, absent, root, arguments):
     # vout against load
     load_points = []
     load_run = None
-    if arguments.load_points:
-        path = Path(root) / arguments.load_points
-        if path.exists():
-            load_run, load_points = datasheet.read_load_points(path)
-        else:
-            absent(f"the load points {arguments.load_points}")
+    if arguments.load_points and (Path(root) / arguments.load_points).exists():
+        load_run, load_points = datasheet.read_load_points(Path(root) / arguments.load_points)
+    else:
+        absent(f"the load points {arguments.load_points}")
     figure, with_model = vout_load_plot(configurations, run, absent, load_points)
     what = "Vout against load"
     if load_run:

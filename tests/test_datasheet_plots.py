@@ -58,7 +58,7 @@ def test_plots_name_their_run(tmp_path):
 
 def test_missing_waveform_fails(tmp_path):
     configurations, run, arguments = plot_case(tmp_path, corners=("tt",))
-    arguments.load_points = None
+    arguments.load_points = str(CASES / "load_points.csv")
     with pytest.raises(DatasheetError, match="no no_load.raw at fast"):
         datasheet_plots.plots_block(configurations, run, datasheet.Absent(False), tmp_path, arguments)
 
@@ -71,3 +71,10 @@ def test_missing_waveform_partial_says_absent(tmp_path):
     assert "The no-load waveform at the fast corner is absent from this run." in text
     assert not (tmp_path / "doc" / "no_load_fast.png").exists()
     assert any("no_load waveform at fast" in what for what in absent.missing)
+    assert "The fast-mode load points at tt are absent." in text
+
+
+def test_missing_load_points_fail(tmp_path):
+    configurations, run, arguments = plot_case(tmp_path)
+    with pytest.raises(DatasheetError, match="load points"):
+        datasheet_plots.plots_block(configurations, run, datasheet.Absent(False), tmp_path, arguments)
