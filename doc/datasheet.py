@@ -624,7 +624,7 @@ def replace_blocks(text, blocks, path):
         if match.group(1) != match.group(4):
             raise DatasheetError(f"{path}: block {match.group(1)} ends as {match.group(4)}")
     for name in blocks:
-        if name not in found:
+        if name not in found and blocks[name] is not None:
             raise DatasheetError(f"{path}: no generated block '{name}'")
     for name in found:
         if name not in blocks:
@@ -632,6 +632,8 @@ def replace_blocks(text, blocks, path):
 
     def replace(match):
         name = match.group(1)
+        if blocks[name] is None:
+            return match.group(0)
         return f"{BLOCK_START.format(name=name)}\n\n{blocks[name]}\n\n{BLOCK_END.format(name=name)}"
 
     return BLOCK_PATTERN.sub(replace, text)
@@ -662,6 +664,8 @@ def generate(arguments):
         "model": model_block(configurations, run, absent),
         "bursts": bursts_block(root / arguments.bursts if arguments.bursts else None, absent),
     }
+    # without plots the plots block, where there is one, keeps its text
+    blocks["plots"] = None
     if arguments.plots:
         import datasheet_plots
 
