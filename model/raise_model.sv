@@ -1,0 +1,91 @@
+`timescale 1ns / 1ps
+
+// defaults are estimates from the README's tt and slow figures until the
+// model bench has fitted them
+// CORNER is untyped because Icarus 13 stops on a string parameter compared
+// with a literal of another length
+module raise_model #(
+  parameter CORNER = "tt",
+  localparam bit SLOW = CORNER == "slow",
+
+  // fast mode
+  parameter real F_FAST   = 20e6,
+  parameter real VOC_FAST = SLOW ? 5.16 : 5.76,
+  parameter real RO_FAST  = SLOW ? 21.8e3 : 19.6e3,
+  parameter real CO_FAST  = 22e-12,
+  parameter real K_FAST   = 5.5,
+  parameter real IQ_FAST  = SLOW ? 80e-6 : 99e-6,
+
+  // hold mode
+  parameter real F_HOLD   = 2e6,
+  parameter real VOC_HOLD = SLOW ? 5.16 : 5.76,
+  parameter real RO_HOLD  = SLOW ? 226e3 : 208e3,
+  parameter real CO_HOLD  = 22e-12,
+  parameter real K_HOLD   = 5.5,
+  parameter real IQ_HOLD  = SLOW ? 10e-6 : 12.4e-6,
+
+  // discharge stack, against the fast-mode output capacitance
+  parameter real RD = SLOW ? 8e3 : 4.7e3,
+
+  parameter real STEP_NS = 2.0
+) (
+  input  logic clk,
+  input  logic run,
+  input  logic full,
+  input  logic dis,
+  input  real  iload,
+  output real  vout,
+  output real  idd
+);
+
+  initial
+    if (CORNER != "tt" && CORNER != "slow")
+      $fatal(1, "raise_model: no parameter set for corner '%s' (tt or slow)", CORNER);
+
+  // strength that full selects
+  // an unknown full, as in the reset test, takes the fast set
+  logic hold;
+  real  f, voc, ro, co, k, iq;
+
+  assign hold = full === 1'b0;
+
+  assign f   = hold ? F_HOLD : F_FAST;
+  assign voc = hold ? VOC_HOLD : VOC_FAST;
+  assign ro  = hold ? RO_HOLD : RO_FAST;
+  assign co  = hold ? CO_HOLD : CO_FAST;
+  assign k   = hold ? K_HOLD : K_FAST;
+  assign iq  = hold ? IQ_HOLD : IQ_FAST;
+
+  initial begin
+    vout = 0.0;
+    idd = 0.0;
+  end
+
+  // pump: charge (voc - v) / (2 f ro) on each clk edge
+  // the switches block reverse current, so the pump never takes charge
+  // back. idd takes k times the pump's output current, which equals the
+  // load current once vout has settled, so start-up draws from the supply
+  logic clk_last = 1'b0;
+  real  ipump, pumped_at = -1.0e9;
+
+  always @(clk) begin
+    if ((clk === 1'b0 || clk === 1'b1) && clk !== clk_last) begin
+      clk_last = clk;
+      if (run === 1'b1 && dis === 1'b0) begin
+        ipump = vout < voc ? (voc - vout) / ro : 0.0;
+        vout = vout + ipump / (2.0 * f) / co;
+        idd = k * ipump + iq;
+        pumped_at = $realtime;
+      end
+    end
+  end
+
+  // load and discharge on a fixed step
+  // the supply current falls to 0 once no edge has come for a clock period
+  always #(STEP_NS) begin
+    vout = vout - STEP_NS * 1e-9 * (iload + (dis === 1'b1 ? vout / RD : 0.0)) / co;
+    if (vout < 0.0) vout = 0.0;
+    if (($realtime - pumped_at) * 1e-9 > 1.0 / f) idd = 0.0;
+  end
+
+endmodule
