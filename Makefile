@@ -3,7 +3,7 @@ CORNER ?= tt
 STDCELL := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell
 STDCELL_LIB := $(STDCELL)/lib/sg13g2_stdcell_typ_1p20V_25C.lib
 
-.PHONY: all build ctrl ctrl_power layout sizing test fast_load hold_load no_load kick core_load crossings signoff pending clean
+.PHONY: all build ctrl ctrl_power layout sizing test fast_load hold_load no_load kick model core_load crossings bursts signoff pending clean
 
 all: build
 
@@ -48,7 +48,7 @@ test: build
 	python3 -m pytest -q tests
 
 # one bench at one corner, no mismatch samples: make fast_load CORNER=slow
-fast_load hold_load no_load ctrl_power kick: build
+fast_load hold_load no_load ctrl_power kick model: build
 	signoff sim $(CONFIG) $@ --corner $(CORNER) --samples 0
 
 # the drawn core with the schematic blocks around it: make core_load CORNER=slow
@@ -62,6 +62,16 @@ crossings: build
 	signoff sim $(CONFIG) no_load --corner fast --at vdd=1.08 --samples 0
 	signoff sim crossings/raise_core.toml core_load --corner fast_low_cap_bcs --samples 0
 	signoff sim crossings/raise_core.toml core_load --corner slow_cap_wcs --samples 0
+
+# the controller's RTL with the model's tt and slow parameters through 2 ms
+# of duty-cycled bursts, outside CI
+bursts:
+	mkdir -p build/model
+	for corner in tt slow; do \
+	  iverilog -g2012 -P'raise_bursts.CORNER="'$$corner'"' -s raise_bursts -o build/model/bursts_$$corner.vvp \
+	    model/raise_bursts.sv model/raise_model.sv rtl/raise_ctrl.sv && \
+	  vvp -n build/model/bursts_$$corner.vvp || exit 1; \
+	done
 
 signoff: build
 	signoff run $(CONFIG)

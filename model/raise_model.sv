@@ -62,17 +62,20 @@ module raise_model #(
   end
 
   // pump: charge (voc - v) / (2 f ro) on each clk edge
+  // v is the clock period's mean level, as in the fit, which sits a
+  // quarter of the load's charge per period above vout just before an edge.
   // the switches block reverse current, so the pump never takes charge
   // back. idd takes k times the pump's output current, which equals the
   // load current once vout has settled, so start-up draws from the supply
   logic clk_last = 1'b0;
-  real  ipump, pumped_at = -1.0e9;
+  real  level, ipump, pumped_at = -1.0e9;
 
   always @(clk) begin
     if ((clk === 1'b0 || clk === 1'b1) && clk !== clk_last) begin
       clk_last = clk;
       if (run === 1'b1 && dis === 1'b0) begin
-        ipump = vout < voc ? (voc - vout) / ro : 0.0;
+        level = vout + iload / (4.0 * f * co);
+        ipump = level < voc ? (voc - level) / ro : 0.0;
         vout = vout + ipump / (2.0 * f) / co;
         idd = k * ipump + iq;
         pumped_at = $realtime;
