@@ -46,7 +46,7 @@ RECORD = (
     Segment(23.0 * US, 3e-6, 0, "check"),
 )
 T_FIT = 2.5 * US
-T_CHECK = 15.5 * US
+T_CHECK = min(segment.start for segment in RECORD if segment.part == "check")
 T_OFF = 27.0 * US
 T_STOP = 28.0 * US
 

@@ -3,7 +3,7 @@ from dataclasses import dataclass
 import numpy as np
 
 from . import MeasureError
-from .waveform import crossings, trapezoid
+from .waveform import crossings
 
 # a window longer or shorter than this share of the nominal period is a
 # hand-over or a start, and no fit sample
@@ -12,13 +12,23 @@ PERIOD_TOLERANCE = 0.1
 
 @dataclass
 class Windows:
-    """Clock-period averages between successive rising clk edges."""
+    """Clock-period averages between successive rising clk edges.
+
+    The pair arrays hold, for each edge between two periods, means over both
+    periods weighted by a triangle that peaks at that edge. The difference of
+    two successive period means is exactly the triangle-weighted mean of
+    dV/dt times the period, so the fit needs no settled level and takes a
+    load step inside a pair without error.
+    """
     start: np.ndarray
     stop: np.ndarray
     vout: np.ndarray
     idd: np.ndarray
     iload: np.ndarray
     full: np.ndarray
+    pair_vout: np.ndarray
+    pair_idd: np.ndarray
+    pair_iload: np.ndarray
 
     @property
     def middle(self):
@@ -42,12 +52,24 @@ class PumpFit:
     samples: int
 
 
-def window_means(time, values, edges):
-    # running integral, so that each window's mean is a difference
+def running_integral(time, values):
     steps = np.diff(time) * (values[1:] + values[:-1]) / 2
-    integral = np.concatenate(([0.0], np.cumsum(steps)))
-    at_edges = np.interp(edges, time, integral)
+    return np.concatenate(([0.0], np.cumsum(steps)))
+
+
+def window_means(time, values, edges):
+    at_edges = np.interp(edges, time, running_integral(time, values))
     return np.diff(at_edges) / np.diff(edges)
+
+
+def triangle_means(time, values, edges):
+    plain = np.interp(edges, time, running_integral(time, values))
+    moment = np.interp(edges, time, running_integral(time, time * values))
+    before, at, after = edges[:-2], edges[1:-1], edges[2:]
+    rising = (moment[1:-1] - moment[:-2]) - before * (plain[1:-1] - plain[:-2])
+    falling = after * (plain[2:] - plain[1:-1]) - (moment[2:] - moment[1:-1])
+    first, second = at - before, after - at
+    return (rising / first + falling / second) / ((first + second) / 2)
 
 
 def clock_windows(time, clk, threshold, vout, idd, iload, full):
@@ -63,6 +85,9 @@ def clock_windows(time, clk, threshold, vout, idd, iload, full):
         idd=window_means(time, idd, edges),
         iload=window_means(time, iload, edges),
         full=full_at,
+        pair_vout=triangle_means(time, vout, edges),
+        pair_idd=triangle_means(time, idd, edges),
+        pair_iload=triangle_means(time, iload, edges),
     )
 
 
@@ -75,7 +100,7 @@ def fit_mode(windows, chosen, label):
 
     chosen marks the windows of one mode in the fit part. Each pair of
     successive chosen windows gives one sample of the output equation,
-    linear in 1/(Ro C), Voc/(Ro C) and 1/C.
+    linear in 1/(Ro C), Voc/(Ro C) and 1/C, and one of the supply equation.
     """
     chosen = np.asarray(chosen, dtype=bool)
     pair = chosen[:-1] & chosen[1:] & np.isclose(windows.stop[:-1], windows.start[1:])
@@ -85,8 +110,8 @@ def fit_mode(windows, chosen, label):
 
     step = windows.middle[where + 1] - windows.middle[where]
     rise = windows.vout[where + 1] - windows.vout[where]
-    level = (windows.vout[where + 1] + windows.vout[where]) / 2
-    load = (windows.iload[where + 1] + windows.iload[where]) / 2
+    level = windows.pair_vout[where]
+    load = windows.pair_iload[where]
     if np.ptp(load) < 1e-9:
         raise MeasureError(f"{label}: one load current only; R_o and C_o need two")
 
@@ -101,7 +126,7 @@ def fit_mode(windows, chosen, label):
 
     # supply current against the pump's output current, on the same pairs
     pump = load + co * rise / step
-    supply = (windows.idd[where + 1] + windows.idd[where]) / 2
+    supply = windows.pair_idd[where]
     if np.ptp(pump) < 1e-9:
         raise MeasureError(f"{label}: the pump current does not vary; k cannot be fitted")
     (k, iq), *_ = np.linalg.lstsq(np.column_stack((pump, np.ones_like(pump))), supply, rcond=None)
@@ -137,10 +162,3 @@ def largest_error(model, reference, chosen, label):
         raise MeasureError(f"{label}: transistor vout is not positive in every compared period")
     share = np.abs(model[chosen] - reference[chosen]) / reference[chosen]
     return float(100 * np.max(share))
-
-
-def mean_in(time, values, start, stop):
-    inside = (time >= start) & (time <= stop)
-    if np.count_nonzero(inside) < 2:
-        raise MeasureError(f"fewer than two points in [{start:g}, {stop:g}] s")
-    return trapezoid(time[inside], values[inside]) / (time[inside][-1] - time[inside][0])

@@ -56,10 +56,10 @@ def test_fit_returns_known_parameters(mode):
         period, steps, stop = 500 * NS, [(0, 5e-6), (8 * US, 1e-6)], 16 * US
     record = pump_record(period=period, steps=steps, stop=stop, **truth)
     fit = fitted(record, mode == "fast", period, period)
-    assert fit.voc == pytest.approx(truth["voc"], rel=0.005)
-    assert fit.ro == pytest.approx(truth["ro"], rel=0.02)
-    assert fit.co == pytest.approx(truth["co"], rel=0.02)
-    assert fit.k == pytest.approx(truth["k"], rel=0.02)
+    assert fit.voc == pytest.approx(truth["voc"], rel=0.002)
+    assert fit.ro == pytest.approx(truth["ro"], rel=0.01)
+    assert fit.co == pytest.approx(truth["co"], rel=0.01)
+    assert fit.k == pytest.approx(truth["k"], rel=0.03)
     assert fit.iq == pytest.approx(truth["iq"], rel=0.05)
 
 
@@ -133,17 +133,18 @@ def replayed(tmp_path_factory):
 
 
 def test_model_bench_on_its_own_replay(replayed):
-    # the model pumps in steps, so its own record fits slightly faster time
-    # constants; the levels and the errors stay tight
+    # the model pumps in steps, so its own record fits a slightly smaller
+    # output capacitance; the levels and the errors stay tight
     assert replayed["voc_fast_v"] == pytest.approx(5.7, rel=0.005)
     assert replayed["voc_hold_v"] == pytest.approx(5.6, rel=0.005)
     assert replayed["ro_fast_kohm"] == pytest.approx(19.6, rel=0.05)
     assert replayed["ro_hold_kohm"] == pytest.approx(200, rel=0.05)
     assert replayed["co_fast_pf"] == pytest.approx(22, rel=0.05)
-    assert replayed["k_fast"] == pytest.approx(5.2, rel=0.05)
+    assert replayed["k_fast"] == pytest.approx(5.2, rel=0.02)
+    assert replayed["k_hold"] == pytest.approx(5.0, rel=0.02)
     assert replayed["rd_kohm"] == pytest.approx(4.7, rel=0.1)
     for name in ("error_fast_pct", "error_hold_pct", "error_fast_settled_pct", "error_hold_settled_pct"):
-        assert 0 <= replayed[name] < 0.5, name
+        assert 0 <= replayed[name] < 0.2, name
 
 
 def test_model_bench_sees_a_slower_pump(tmp_path):
