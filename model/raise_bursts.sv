@@ -24,12 +24,18 @@ module raise_bursts #(
   // clocks from 10 ns after en, as on the benches
   initial begin
     #(T_EN + 10.0);
-    forever #25 clk_fast = ~clk_fast;
+    forever begin
+      clk_fast = ~clk_fast;
+      #25;
+    end
   end
 
   initial begin
     #(T_EN + 10.0);
-    forever #250 clk_hold = ~clk_hold;
+    forever begin
+      clk_hold = ~clk_hold;
+      #250;
+    end
   end
 
   // bursts: mode rises LEAD_US before the load, and falls with it

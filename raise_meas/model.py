@@ -229,12 +229,18 @@ module raise_replay;
 
   initial begin
     #({clock_start});
-    forever #25 clk_fast = ~clk_fast;
+    forever begin
+      clk_fast = ~clk_fast;
+      #25;
+    end
   end
 
   initial begin
     #({clock_start});
-    forever #250 clk_hold = ~clk_hold;
+    forever begin
+      clk_hold = ~clk_hold;
+      #250;
+    end
   end
 
   initial begin

@@ -132,16 +132,22 @@ def replayed(tmp_path_factory):
     return model.measure(folder).values()
 
 
+@pytest.fixture(scope="module")
+def replayed_run(tmp_path_factory):
+    return model.run_replay(tmp_path_factory.mktemp("clocks"), PARAMETERS)
+
+
 def test_model_bench_on_its_own_replay(replayed):
     # the model pumps in steps, so its own record fits a slightly smaller
-    # output capacitance; the levels and the errors stay tight
+    # output capacitance, and the hold-mode k, fitted on 14 periods that
+    # mostly settle, follows it; the levels and the errors stay tight
     assert replayed["voc_fast_v"] == pytest.approx(5.7, rel=0.005)
     assert replayed["voc_hold_v"] == pytest.approx(5.6, rel=0.005)
     assert replayed["ro_fast_kohm"] == pytest.approx(19.6, rel=0.05)
     assert replayed["ro_hold_kohm"] == pytest.approx(200, rel=0.05)
     assert replayed["co_fast_pf"] == pytest.approx(22, rel=0.05)
     assert replayed["k_fast"] == pytest.approx(5.2, rel=0.02)
-    assert replayed["k_hold"] == pytest.approx(5.0, rel=0.02)
+    assert replayed["k_hold"] == pytest.approx(5.0, rel=0.05)
     assert replayed["rd_kohm"] == pytest.approx(4.7, rel=0.1)
     for name in ("error_fast_pct", "error_hold_pct", "error_fast_settled_pct", "error_hold_settled_pct"):
         assert 0 <= replayed[name] < 0.2, name
@@ -199,3 +205,17 @@ def test_load_rules_of_the_record():
             assert np.interp(segment.start, times, levels) <= 5e-6
         elif segment.load > 5e-6 and segment.start > model.T_EN:
             assert segment.start - rose >= 1.5 * US - 1 * NS
+
+
+def test_replay_clocks_match_the_deck(replayed_run):
+    # clk follows clk_fast, then clk_hold, whose first rising edges the deck
+    # puts 10 ns after en; a half period out would move every hand-over
+    time, clk = replayed_run["time"], replayed_run["clk"]
+    rises = time[1:][(clk[1:] > 0.5) & (clk[:-1] < 0.5)]
+    first = model.T_EN + 10 * NS
+    fast = rises[(rises > 1 * US) & (rises < 6 * US)]
+    hold = rises[(rises > 9 * US) & (rises < 15 * US)]
+    assert len(fast) > 90 and len(hold) > 10
+    for edges, period in ((fast, 50 * NS), (hold, 500 * NS)):
+        phase = np.mod(edges - first + period / 2, period) - period / 2
+        assert np.all(np.abs(phase) < 1.5 * NS)
