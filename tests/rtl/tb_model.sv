@@ -33,7 +33,7 @@ module tb_model;
     iload = 5e-6;
     earlier = vout;
     #1000;
-    check(earlier - vout > 0.5 * 5e-6 * 1e-6 / 22e-12 && earlier - vout < 2.0 * 5e-6 * 1e-6 / 22e-12,
+    check(earlier - vout > 0.5 * 5e-6 * 1e-6 / model.CO_FAST && earlier - vout < 2.0 * 5e-6 * 1e-6 / model.CO_FAST,
           $sformatf("droop %.3f V at 5 uA over 1 us with the clock stopped", earlier - vout));
 
     // en low: run low, dis high, clock stopped, still discharges
