@@ -73,11 +73,18 @@ crossings: build
 # of duty-cycled bursts, outside CI
 bursts:
 	mkdir -p build/model
+	echo "parameters,vout_min_v,power_mean_uw,run" > build/model/bursts.tmp
 	for corner in tt slow; do \
 	  iverilog -g2012 -P'raise_bursts.CORNER="'$$corner'"' -s raise_bursts -o build/model/bursts_$$corner.vvp \
 	    model/raise_bursts.sv model/raise_model.sv rtl/raise_ctrl.sv && \
-	  vvp -n build/model/bursts_$$corner.vvp || exit 1; \
+	  vvp -n build/model/bursts_$$corner.vvp > build/model/bursts_$$corner.log || exit 1; \
+	  cat build/model/bursts_$$corner.log; \
+	  vout=$$(sed -n 's/^lowest_vout_v = //p' build/model/bursts_$$corner.log); \
+	  power=$$(sed -n 's/^power_uw = //p' build/model/bursts_$$corner.log); \
+	  [ -n "$$vout" ] && [ -n "$$power" ] || { echo "bursts: no figures at $$corner"; exit 1; }; \
+	  echo "$$corner,$$vout,$$power,make bursts of $$(git rev-parse --short HEAD)" >> build/model/bursts.tmp; \
 	done
+	mv build/model/bursts.tmp build/model/bursts.csv
 
 signoff: build
 	signoff run $(CONFIG)

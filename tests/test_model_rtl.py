@@ -7,6 +7,7 @@ import pytest
 
 ROOT = Path(__file__).resolve().parent.parent
 BENCHES = ROOT / "tests" / "rtl"
+TALLY = ROOT / "benches" / "logic"
 CLOSING = re.compile(r"^(\w+): (\d+) passed, (\d+) failed$", re.M)
 
 
@@ -19,7 +20,7 @@ def tool(name):
 
 def test_model_pumps_on_edges_only(tmp_path):
     image = tmp_path / "tb_model.vvp"
-    compiled = subprocess.run([tool("iverilog"), "-g2012", "-I", str(BENCHES), "-o", str(image),
+    compiled = subprocess.run([tool("iverilog"), "-g2012", "-I", str(TALLY), "-o", str(image),
                                str(BENCHES / "tb_model.sv"), str(ROOT / "model" / "raise_model.sv")],
                               capture_output=True, text=True)
     assert compiled.returncode == 0, compiled.stderr

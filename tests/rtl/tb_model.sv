@@ -53,7 +53,7 @@ module tb_model;
     clocks(100, 25.0);
     check(vout <= earlier, $sformatf("vout rose from %.4f to %.4f V with run low", earlier, vout));
 
-    $display("tb_model: %0d passed, %0d failed", passed, failed);
+    $display("tb_model: %0d passed, %0d failed", checks - failures, failures);
     $finish;
   end
 
