@@ -3,9 +3,11 @@
 The sign-off corners pair slow transistors with cold, low supply and the
 smallest capacitors, and fast transistors with hot, high supply and the
 largest capacitors. `make crossings` runs the pairings that they leave
-out. The figures below are from `signoff sim` runs of 2026-12-24 on
-d5aa944 (peak nodes for the vg2 rectifiers, core_load at trtol 1), one run
-each, no mismatch samples. They are dev runs, not part of CI.
+out. The figures below are from `signoff sim` runs of 2026-12-25 on the
+circuits of 5fdd6a8 (bench loads that fold to zero at ground, the NOR
+predriver's series node driven, the discharge stack's inner nodes held,
+core_load with the stack on a1 to a4), one run each, no mismatch samples.
+They are dev runs, not part of CI.
 
 Slow and cold is the slow sign-off corner itself (ss, 1.08 V, -40 C), which
 every CI run covers.
@@ -18,26 +20,44 @@ and the controller event-driven, as in the sign-off configuration.
 
 | figure | value | limit |
 |---|---|---|
-| Vout, fast mode, 50 uA | 4.28 V | at least 3.2 V |
-| efficiency | 54.3 % | at least 25 % |
-| ripple | 28 mV | at most 120 mV |
-| start-up to 90 % | 1.92 us | at most 5 us |
+| Vout, fast mode, 50 uA | 4.27 V | at least 3.2 V |
+| efficiency | 54.1 % | at least 25 % |
+| ripple | 29 mV | at most 120 mV |
+| start-up to 90 % | 1.90 us | at most 5 us |
 | supply power | 396 uW | at most 900 uW |
 | smallest kick step | 1.66 V | at least 1.0 V |
-| largest reverse voltage while kicked | -0.002 V | at most 0.1 V |
+| largest reverse voltage while kicked | -0.001 V | at most 0.1 V |
 | steps ended by the timeout after boot | 0 | 0 |
 | vg2 minimum | 1.86 V | not judged |
-| largest forward bias of a switch junction | 0.45 V (sb2) | not judged |
-| stage-1 gate above its well | 0.22 V | not judged |
+| largest forward bias of a switch junction | 0.45 V | not judged |
+| stage-1 gate above its well | 0.26 V | not judged |
 
-`signoff sim signoff/raise.toml no_load --corner fast --at vdd=1.08`, run
-again on 2026-12-25 with the five-device discharge stack (uncommitted tree
-before 3314066, the core extracted, the wells of the stack still the kit's
-isolbox and no wire load on a3; not run again since 17b1bd1): Vout 5.20 V, ratio 4.81 (at least
-4.5), discharge to 0.2 V in 0.42 us (at most 2 us), largest |Vgs|, |Vgd|,
-|Vds| 2.30 V and largest |Vgb| 2.30 V (at most 3.0 V, both on a kick level
-shifter), junction to substrate 5.21 V (at most 12 V). The run on d5aa944,
-with the four-device stack on the substrate, gave |Vgb| 5.22 V.
+`signoff sim signoff/raise.toml no_load --corner fast --at vdd=1.08`, the
+ratings over the whole record from the end of the supply ramp:
+
+| figure | value | limit |
+|---|---|---|
+| Vout over vdd | 4.81 (5.19 V) | at least 4.5 |
+| discharge to 0.2 V | 0.42 us | at most 2 us |
+| largest hv pair, gate to bulk included | 2.31 V | at most 3.0 V |
+| largest lv pair | 1.39 V | at most 1.6 V |
+| largest MIM voltage | 4.17 V | at most 15 V |
+| junction to substrate | 5.21 V | at most 12 V |
+| forward bias, start-up and discharge | 1.12 and 0.79 V | not judged |
+
+## Fast at high supply and cold (ff, 1.32 V, -40 C, cap wcs)
+
+`signoff sim signoff/raise.toml no_load --corner fast --at temp=-40`:
+
+| figure | value | limit |
+|---|---|---|
+| Vout over vdd | 4.82 (6.36 V) | at least 4.5 |
+| discharge to 0.2 V | 0.18 us | at most 2 us |
+| largest hv pair, gate to bulk included | 2.85 V (a kick level shifter) | at most 3.0 V |
+| largest lv pair | 1.74 V (a clkgen NAND3 as en falls) | at most 1.6 V, missed (doc/notes/lv_rating.md) |
+| largest MIM voltage | 5.10 V | at most 15 V |
+| junction to substrate | 6.38 V | at most 12 V |
+| forward bias, start-up and discharge | 1.57 and 1.05 V | not judged |
 
 ## Passives against transistors (`crossings/raise_core.toml`)
 
@@ -46,8 +66,8 @@ as schematics:
 
 | corner | Vout | ripple | start-up | efficiency | vg2 minimum |
 |---|---|---|---|---|---|
-| fast_low_cap_bcs (ff, 1.08 V, 85 C, res wcs, cap bcs) | 4.09 V | 32 mV | 1.83 us | 53.5 % | 1.84 V |
-| slow_cap_wcs (ss, 1.08 V, -40 C, res bcs, cap wcs) | 4.27 V | 32 mV | 2.29 us | 55.6 % | 1.85 V |
+| fast_low_cap_bcs (ff, 1.08 V, 85 C, res wcs, cap bcs) | 4.07 V | 33 mV | 1.83 us | 53.0 % | 1.84 V |
+| slow_cap_wcs (ss, 1.08 V, -40 C, res bcs, cap wcs) | 4.25 V | 33 mV | 2.29 us | 55.0 % | 1.85 V |
 
 Both meet the core's row (Vout at least 3.2 V).
 
