@@ -9,7 +9,8 @@ import xml.etree.ElementTree as ElementTree
 from pathlib import Path
 
 from . import MeasureError
-from .logic import RTL, SYNTHESIS, current_netlist, existing, tool
+from .logic import RTL, SYNTHESIS, current_netlist
+from .tools import existing, tool
 
 ROOT = Path(__file__).resolve().parent.parent
 FLOW = ROOT / "flow"

@@ -1,12 +1,12 @@
 import argparse
 import os
 import re
-import shutil
 import subprocess
 import sys
 from pathlib import Path
 
 from . import MeasureError
+from .tools import existing, tool
 
 ROOT = Path(__file__).resolve().parent.parent
 BENCHES = ROOT / "benches" / "logic"
@@ -96,20 +96,6 @@ def combine(runs):
     if not runs:
         raise MeasureError("no logic runs")
     return {key: pick(run[key] for run in runs) for key, pick in LOGIC_FIGURES.items()}
-
-
-def tool(name):
-    path = shutil.which(name)
-    if not path:
-        raise MeasureError(f"{name} is not on PATH")
-    return path
-
-
-def existing(path, what):
-    path = Path(path)
-    if not path.is_file():
-        raise MeasureError(f"missing {what} {path}")
-    return path
 
 
 def kit_file(relative):

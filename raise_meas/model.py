@@ -1,6 +1,5 @@
 import os
 import resource
-import shutil
 import subprocess
 import sys
 from dataclasses import dataclass
@@ -12,6 +11,7 @@ from . import MeasureError
 from .bench import Report
 from .pumpfit import clock_windows, discharge_resistance, fit_mode, largest_error, regular, window_means
 from .rawfile import read_raw
+from .tools import tool
 
 ROOT = Path(__file__).resolve().parent.parent
 US = 1e-6
@@ -184,13 +184,6 @@ def environment(name):
     if not value:
         raise MeasureError(f"{name} is not set; run the bench through signoff")
     return value
-
-
-def tool(name):
-    path = shutil.which(name)
-    if not path:
-        raise MeasureError(f"{name} is not on PATH")
-    return path
 
 
 def run_ngspice(folder, deck):
