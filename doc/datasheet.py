@@ -246,9 +246,9 @@ def read_values(path):
 
 
 def read_printed(folder):
-    """Figures that a run printed as 'name = value' in its post and run logs."""
+    """Figures that a run printed as 'name = value' in its post, run or command log."""
     figures = {}
-    for log in ("post.log", "run.log"):
+    for log in ("post.log", "run.log", "command.log"):
         path = Path(folder) / log
         if not path.exists():
             continue

@@ -1,7 +1,7 @@
 `timescale 1ns / 1ps
 
-// defaults are the model bench's tt and slow fits in the run
-// "signoff sim signoff/raise.toml model --corner tt,slow" of commit 5c690e5
+// defaults are the model bench's tt and slow fits in the clean-clone
+// sign-off run (.ci/run) of commit 1313648
 // CORNER is untyped because Icarus 13 stops on a string parameter compared
 // with a literal of another length
 module raise_model #(
@@ -10,22 +10,22 @@ module raise_model #(
 
   // fast mode
   parameter real F_FAST   = 20e6,
-  parameter real VOC_FAST = SLOW ? 5.1731 : 5.7635,
-  parameter real RO_FAST  = SLOW ? 21.746e3 : 19.423e3,
-  parameter real CO_FAST  = SLOW ? 31.198e-12 : 32.645e-12,
-  parameter real K_FAST   = SLOW ? 4.8085 : 4.7982,
-  parameter real IQ_FAST  = SLOW ? 113.85e-6 : 134.2e-6,
+  parameter real VOC_FAST = SLOW ? 5.1709 : 5.7599,
+  parameter real RO_FAST  = SLOW ? 21.720e3 : 19.389e3,
+  parameter real CO_FAST  = SLOW ? 31.196e-12 : 32.645e-12,
+  parameter real K_FAST   = SLOW ? 4.8068 : 4.7961,
+  parameter real IQ_FAST  = SLOW ? 113.69e-6 : 133.75e-6,
 
   // hold mode
   parameter real F_HOLD   = 2e6,
-  parameter real VOC_HOLD = SLOW ? 5.0145 : 5.6078,
-  parameter real RO_HOLD  = SLOW ? 167.91e3 : 152.61e3,
-  parameter real CO_HOLD  = SLOW ? 34.321e-12 : 36.028e-12,
-  parameter real K_HOLD   = SLOW ? 2.7712 : 2.7327,
-  parameter real IQ_HOLD  = SLOW ? 18.392e-6 : 20.748e-6,
+  parameter real VOC_HOLD = SLOW ? 5.0049 : 5.5972,
+  parameter real RO_HOLD  = SLOW ? 168.23e3 : 152.73e3,
+  parameter real CO_HOLD  = SLOW ? 34.330e-12 : 36.037e-12,
+  parameter real K_HOLD   = SLOW ? 2.7673 : 2.7221,
+  parameter real IQ_HOLD  = SLOW ? 18.567e-6 : 20.950e-6,
 
   // discharge stack, against the fast-mode output capacitance
-  parameter real RD = SLOW ? 8.5542e3 : 4.5828e3,
+  parameter real RD = SLOW ? 8.5553e3 : 4.5822e3,
 
   parameter real STEP_NS = 2.0
 ) (
