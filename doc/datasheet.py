@@ -582,11 +582,13 @@ def read_bursts(path):
     return bursts
 
 
-def bursts_block(path, absent):
-    if path is None or not Path(path).exists():
+def bursts_block(path, absent, root=ROOT):
+    """The burst table; path is named as given, and read under root when relative."""
+    source = None if path is None else Path(root) / path
+    if source is None or not source.exists():
         absent(f"the burst record {path}")
         return "The long-burst record is absent from this datasheet."
-    bursts = read_bursts(path)
+    bursts = read_bursts(source)
     rows = [
         [key, figure_text(bursts[key]["vout_min_v"], "V"), figure_text(bursts[key]["power_mean_uw"], "uW"),
          bursts[key]["run"]]
@@ -662,7 +664,7 @@ def generate(arguments):
         "spec": spec_block(configurations, run, absent, pending_keys(root / arguments.pending)),
         "power": power_block(configurations, run, absent),
         "model": model_block(configurations, run, absent),
-        "bursts": bursts_block(root / arguments.bursts if arguments.bursts else None, absent),
+        "bursts": bursts_block(Path(arguments.bursts) if arguments.bursts else None, absent, root),
     }
     # without plots the plots block, where there is one, keeps its text
     blocks["plots"] = None
