@@ -43,65 +43,88 @@ simulated from its extracted layout.
 
 ## Results
 
-Figures from `signoff run signoff/raise.toml` and `signoff/raise_core.toml`
-through `.ci/run` in a clean clone of commit 17b1bd1 (nothing beside the
-clone, empty HOME), with the core simulated from its extracted layout and the controller event-driven; the verdicts
-were SIGNOFF OPEN for both (rows not yet built and open rows listed in
-`signoff/pending`). signoff labels every row "met on the schematic" because
-only the core is drawn. `build/signoff/raise/spec/table.md` holds the full
-table. The slow corner is ss, 1.08 V, -40 C with cap bcs; the fast corner is
-ff, 1.32 V, 85 C with cap wcs.
+Figures from `signoff run` of `signoff/raise.toml` and
+`signoff/raise_core.toml` through `.ci/run` in a clean clone of commit
+1313648 (a copy of the locked limits beside the clone, empty HOME). The
+verdicts were SIGNOFF PASS for raise_core and SIGNOFF OPEN for raise, whose
+one failing row, `device_rating_lv`, stands in `signoff/pending`; 36 of its
+37 spec items passed and every planted fault was caught. The source column
+says what each figure was taken on: the whole circuit with the core from
+its extracted layout, the other analog blocks as schematics and the
+controller event-driven (schematic, extracted core); the drawn core alone
+in `core_load` (extracted); the controller at transistor level
+(schematic); the real-number model against the transistors (model); and
+the controller's RTL, netlist and routed layout (logic, flow). signoff
+labels the whole-circuit rows "met on the schematic", since only the core
+is drawn. The slow corner is ss, 1.08 V, -40 C with cap bcs; the fast corner
+is ff, 1.32 V, 85 C with cap wcs. `doc/datasheet.md` carries every row with
+its limit and about text.
 
-| row | limit | tt | slow | fast |
-|---|---|---|---|---|
-| Vout, fast mode, 50 uA | at least 3.2 V | 4.78 V | 4.07 V | 5.45 V |
-| Vout, drawn core alone (`core_load`) | at least 3.2 V | 4.79 V | 4.08 V | 5.48 V |
-| efficiency, fast mode, 50 uA | at least 25 % | 53.4 % | 53.4 % | 52.1 % |
-| efficiency over 5 mismatch samples (tt) | at least 25 % | 53.35 to 53.37 % | | |
-| ripple, fast mode, 50 uA | at most 120 mV | 32 mV | 38 mV | 30 mV |
-| start-up to 90 %, fast mode, 50 uA | at most 5 us | 1.87 us | 2.35 us | 1.70 us |
-| supply power, fast mode, 50 uA | at most 900 uW (tt) | 449 uW | 383 uW | 526 uW |
-| Vout, hold mode, 5 uA | at least 3.2 V | 4.72 V | 4.03 V | 5.38 V |
-| ripple, hold mode, 5 uA | at most 120 mV | 48 mV | 49 mV | 50 mV |
-| supply power, hold mode, 5 uA | at most 100 uW, stretch 60 uW (tt) | 47.9 uW | 40.8 uW | 56.7 uW |
-| controller's own power, fast and hold (`ctrl_power`) | at most 40 and 9 uW (tt) | 6.9 and 5.8 uW | | |
-| Vout, 50 uA 1.5 us after mode rises | at least 3.2 V | 4.78 V | 4.08 V | 5.46 V |
-| no-load Vout over vdd | at least 4.5 | 4.80 | 4.78 | 4.81 |
-| discharge to 0.2 V | at most 2 us | 0.35 us | 0.57 us | 0.30 us |
-| largest \|Vgs\|, \|Vgd\|, \|Vds\| | at most 3.3 V, and 3.0 V (project) | 2.60 V | 2.36 V | 2.79 V |
-| largest \|Vgb\| | at most 3.0 V (project) | 2.60 V | 2.36 V | 2.79 V |
-| junction to substrate | at most 12 V (project) | 5.78 V | 5.19 V | 6.37 V |
-| smallest kick step | at least 1.0 V (project) | 1.83 V | 1.65 V | 2.02 V |
-| largest reverse voltage while kicked | at most 0.1 V (project) | 0.003 V | -0.002 V | 0.006 V |
-| steps ended by the timeout after boot | 0 (project) | 0 | 0 | 0 |
+| row | limit | tt | slow | fast | source |
+|---|---|---|---|---|---|
+| Vout, fast mode, 50 uA | at least 3.2 V | 4.77 V | 4.06 V | 5.45 V | schematic, extracted core |
+| Vout, drawn core alone (`core_load`) | at least 3.2 V | 4.77 V | 4.07 V | 5.45 V | extracted |
+| efficiency, fast mode, 50 uA | at least 25 % | 53.4 % | 53.4 % | 52.1 % | schematic, extracted core |
+| the same with the controller's own power | | 52.6 % | 52.7 % | 51.1 % | schematic, extracted core, and ctrl_power |
+| efficiency over 5 mismatch samples (tt) | at least 25 % | 53.42 to 53.43 % | | | schematic, extracted core |
+| ripple, fast mode, 50 uA | at most 120 mV | 32 mV | 38 mV | 30 mV | schematic, extracted core |
+| start-up to 90 %, fast mode, 50 uA | at most 5 us | 1.87 us | 2.35 us | 1.69 us | schematic, extracted core |
+| supply power, fast mode, 50 uA | at most 900 uW (tt) | 449 uW | 383 uW | 525 uW | schematic, extracted core |
+| the same with the controller | | 455 uW | 388 uW | 535 uW | schematic, extracted core, and ctrl_power |
+| Vout, hold mode, 5 uA | at least 3.2 V | 4.71 V | 4.02 V | 5.38 V | schematic, extracted core |
+| ripple, hold mode, 5 uA | at most 120 mV | 50 mV | 48 mV | 51 mV | schematic, extracted core |
+| supply power, hold mode, 5 uA | at most 100 uW, stretch 60 uW (tt) | 48.0 uW | 40.9 uW | 56.9 uW | schematic, extracted core |
+| the same with the controller | | 53.8 uW | 45.5 uW | 65.9 uW | schematic, extracted core, and ctrl_power |
+| controller's own power, fast mode (`ctrl_power`) | at most 40 uW (project) | 6.8 uW | 5.5 uW | 10.7 uW | schematic |
+| controller's own power, hold mode (`ctrl_power`) | at most 9 uW (project, tt) | 5.78 uW | 4.55 uW | 8.96 uW | schematic |
+| Vout, 50 uA 1.5 us after mode rises | at least 3.2 V (project) | 4.78 V | 4.08 V | 5.45 V | schematic, extracted core |
+| no-load Vout over vdd | at least 4.5 | 4.80 | 4.78 | 4.81 | schematic, extracted core |
+| discharge to 0.2 V | at most 2 us | 0.35 us | 0.57 us | 0.30 us | schematic, extracted core |
+| largest hv \|Vgs\|, \|Vgd\|, \|Vds\|, whole record | at most 3.3 V, and 3.0 V (project) | 2.61 V | 2.38 V | 2.79 V | schematic, extracted core |
+| largest hv \|Vgb\|, whole record | at most 3.0 V (project) | 2.61 V | 2.38 V | 2.79 V | schematic, extracted core |
+| largest lv pair, whole record | at most 1.6 V (project) | 1.60 V, missed | 1.52 V | 1.66 V, missed | schematic, extracted core |
+| largest MIM voltage, whole record | at most 15 V (project) | 4.62 V | 4.14 V | 5.10 V | schematic, extracted core |
+| junction to substrate | at most 12 V (project) | 5.78 V | 5.19 V | 6.37 V | schematic, extracted core |
+| smallest kick step | at least 1.0 V (project) | 1.83 V | 1.65 V | 2.02 V | schematic, extracted core |
+| largest reverse voltage while kicked | at most 0.1 V (project) | 0.004 V | -0.001 V | 0.006 V | schematic, extracted core |
+| steps ended by the timeout after boot | 0 (project) | 0 | 0 | 0 | schematic, extracted core |
+| model Vout error, fast mode | at most 5 % | 0.50 % | 0.59 % | 0.44 % | model |
+| model Vout error, hold mode | at most 5 % | 0.39 % | 0.43 % | 0.34 % | model |
+| fitted fast-mode R_o | at most 22 kOhm (project, tt) | 19.4 kOhm | 21.7 kOhm | 17.6 kOhm | model |
+| logic bench failures, reset unknowns | 0 and 0 | 0 and 0 | | | logic |
+| route and DRC violations (density rules left out) | 0 and 0 | 0 and 0 | | | flow |
+| setup and hold slack, slow (kit's 1.08 V, 125 C Liberty) | at least 0 ns | 24.1 and 0.30 ns | | | flow |
+| setup and hold slack, fast (kit's 1.32 V, -40 C Liberty) | at least 0 ns | 24.6 and 0.13 ns | | | flow |
 
-The whole-circuit power figures leave out the controller's own gates,
-which `ctrl_power` measures at transistor level; with them, hold power at
-tt is 53.7 uW, inside the 60 uW stretch. The hold-mode ripple is taken while
-Vout still settles toward its hold level, so it includes that drift. The
-model, the logic bench and the controller's flow are not built yet; their
-rows stand in `signoff/pending`.
+The planted faults gave a kick step of 0.13 V (kick_line_swap) and 0.19 V
+(output_kick_swap), a reverse voltage of 1.10 V (kick_lines_crossed), a
+fitted R_o of 24.4 kOhm (small_pump_cap), 341 logic failures
+(handover_slip), and an LVS mismatch (core_kick_line). The model's error
+over settled parts alone, unjudged, is 0.19 to 0.28 % in fast mode and 0.33
+to 0.42 % in hold mode. The hold-mode ripple is taken while Vout still
+settles toward its hold level, so it includes that drift.
 
 Unjudged figures of the same run: vg2 falls to 2.07, 1.84 and 2.29 V (tt,
-slow, fast); the stage-1 gates rise 0.24 to 0.25 V above their wells after the
-plate falls; the largest forward bias of any switch junction is 0.49, 0.56
-and 0.44 V, at the source of a stage-2 switch at the start of its
-transfer.
+slow, fast); the stage-1 gates rise 0.29 to 0.30 V above their wells after the
+plate falls; the largest forward bias of any switch junction while pumping
+is 0.49, 0.56 and 0.44 V, at the source of a stage-2 switch at the start of
+its transfer; the largest forward bias at start-up is 1.27, 1.23 and
+1.30 V and in the discharge 0.90, 0.94 and 0.84 V
+(`doc/notes/forward_bias_startup_discharge.md`).
 
-The crossings that the corners leave out (fast and hot at low supply;
-slow transistors against the largest capacitors and fast against the
-smallest) ran outside CI; `doc/notes/crossings.md` holds their figures.
+The crossings that the corners leave out (fast and hot at low supply, fast
+and cold at high supply, slow transistors against the largest capacitors
+and fast against the smallest) ran outside CI; `doc/notes/crossings.md`
+holds their figures.
 
-That sign-off run took 1672 s wall on eight cores, with the two
-configurations side by side, inside 30 min, and 190 CPU-min of ngspice
-(hold_load 1015 to 1055 s a run, fast_load 395 to 623 s, no_load 368 to
-440 s, core_load 577 to 591 s, ctrl_power 239 s, the kick bench 201 s and
-the three fault runs 190 to 216 s), above the aim of 150 CPU-min. core_load,
-whose circuit this commit did not change, took half as long again as in the
-run of ea5781f (381 to 408 s), so most of the rise is the machine's speed
-(`doc/notes/signoff_time.md`). A second clean-clone run, of bf53cc9 (the
-same circuit, documents changed), took 1771 s and 202 CPU-min, and one of
-be97298 (comments changed) 1692 s and 198 CPU-min, with the same figures. The row stands in `signoff/pending`.
+That sign-off run took 2280 s wall on eight cores, raise on seven and
+raise_core on one, and 198 CPU-min as the user and system time of every
+process that signoff waited for (raise 180.5, raise_core 17.2). ngspice's
+own analysis times were 775 to 801 s a hold_load run, 380 to 412 s a
+fast_load run, 350 to 368 s a no_load run, 328 to 346 s a core_load run,
+180 to 204 s a ctrl_power run and 141 to 158 s a kick run; the model bench
+took 730 to 793 CPU-s a corner. The 30 min and 150 CPU-min aim is not met
+and stands in `signoff/pending` (`doc/notes/signoff_time.md`).
 
 ## Ports
 
