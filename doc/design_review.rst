@@ -84,9 +84,9 @@ First review
      - A gated fast-clock domain never sees a request to return to fast mode.
      - Both synchronizers keep their clocks in every mode; only the start-up
        counter stops.
-     - The controller mode test (``tests/rtl/tb_mode.sv``) runs hold, fast,
-       hold, fast and checks the resume time; ``hold_load`` returns to fast
-       mode on transistors.
+     - The logic bench (``benches/logic/tb_logic.sv``) runs hand-overs both
+       ways around the model and checks each against two clk_hold and three
+       clk_fast periods; ``hold_load`` returns to fast mode on transistors.
    * - R8
      - major
      - The whole-circuit transients are long enough to push the sign-off run
@@ -100,8 +100,11 @@ First review
      - major
      - A static model misses the settling of the output after load and mode
        steps.
-     - The model carries an output capacitance.
-     - Pending: the model is not built yet.
+     - The model carries an output capacitance, fitted with V_oc and R_o on
+       clock-period averages (P1).
+     - ``model`` at every corner: largest error 0.50, 0.59 and 0.44 % in
+       fast mode and 0.39, 0.43 and 0.34 % in hold mode (tt, slow, fast) in
+       the clean-clone sign-off run of 1313648.
    * - R10
      - minor
      - A stage-1 off auxiliary gated from the lv window alone turns on before
@@ -157,9 +160,9 @@ Second review
      - major
      - A model fitted to two load levels and checked on the same steps shows
        almost no error whatever the transistors do in between.
-     - The model's error is to be taken on a transistor record not used in
-       the fit, with an intermediate load and a mode change each way.
-     - Pending: the model is not built yet.
+     - The model's error is taken on a transistor record not used in the
+       fit, with an intermediate load and a mode change each way.
+     - ``model`` at every corner (``error_fast_pct``, ``error_hold_pct``).
 
 Third review
 ------------
@@ -188,8 +191,8 @@ the README unless a row names another run.
        every pin still sees a real cell. Its own supply power is measured at
        transistor level in ``ctrl_power`` and is not part of the
        whole-circuit power figures.
-     - CI prints the CPU time of every ngspice run and the wall time of the
-       whole sign-off run: 1312 s wall and 147 CPU-min in the run of
+     - CI prints the CPU time and the wall time of the whole sign-off run
+       (R28): 1312 s wall and 147 CPU-min in the run of
        ea5781f, with hold_load free of its step limit, the kick faults on
        a short bench and both configurations side by side; 1672 s and
        190 CPU-min in the run of 17b1bd1, in which core_load, whose
@@ -351,7 +354,8 @@ covers its fix.
      - One transistor run a corner with one start-up, the fit part first
        and a check part that the fit never sees; the hold segments run
        with a coarser print step.
-     - ``model`` at every corner; CI prints the CPU time of each
+     - ``model`` at every corner, 730 to 793 CPU-s a corner in the
+       clean-clone sign-off run of 1313648; CI prints the CPU time of each
        configuration.
    * - P3
      - major
@@ -365,8 +369,8 @@ covers its fix.
        settled parts is printed unjudged.
      - ``tests/test_model_rtl.py`` (no pumping with a stopped clock,
        discharge with dis high); ``model`` (``error_fast_pct``,
-       ``error_hold_pct``) at every corner; the logic bench's discharge
-       check.
+       ``error_hold_pct``, at most 0.59 %) at every corner; the logic
+       bench's discharge check.
    * - P4
      - minor
      - Counting unknown outputs only from one hold period after en falls
@@ -384,7 +388,8 @@ covers its fix.
        from the moment mode falls, and mode high 1.5 us before the load
        rises above 5 uA. The burst records keep both.
      - ``logic`` (vout at or above 3.2 V through the burst record);
-       ``make bursts`` (2 ms at the tt and slow parameters).
+       ``make bursts`` (2 ms at the tt and slow parameters, lowest Vout
+       4.77 and 4.06 V on 8625474).
 
 Fifth review
 ------------
@@ -410,7 +415,9 @@ over the whole record and its netlists read.
      - The drawn core is the only listed cell, and ``core_load`` reaches
        the schematic blocks around it by ``.include``. The pending row is
        gone.
-     - ``core_load`` at every corner, judged on the extracted core.
+     - ``core_load`` at every corner, judged on the extracted core: 4.77,
+       4.07 and 5.45 V in the clean-clone sign-off run of 1313648, which
+       ended SIGNOFF PASS.
    * - R23
      - major
      - The rating figures started at 4.5 us and covered hv devices only.
@@ -426,9 +433,10 @@ over the whole record and its netlists read.
        and series-node undershoots still put up to 1.66 V on lv devices at
        the fast corner (doc/notes/lv_rating.md). ff, 1.32 V, -40 C is a
        crossing.
-     - Project rows ``device_rating``, ``device_rating_gate_bulk`` and
-       ``device_rating_lv`` on ``no_load`` at every corner; ``make
-       crossings`` (doc/notes/crossings.md).
+     - Project rows ``device_rating``, ``device_rating_gate_bulk`` (2.61,
+       2.38 and 2.79 V) and ``device_rating_lv`` (1.60, 1.52 and 1.66 V,
+       missed at tt and fast, listed in signoff/pending) on ``no_load`` in
+       the run of 1313648; ``make crossings`` (doc/notes/crossings.md).
    * - R24
      - major
      - Junctions were forward biased outside the judged windows: a4 sat
@@ -447,8 +455,9 @@ over the whole record and its netlists read.
        ``ctrl_power`` ran at tt only.
      - ``ctrl_power`` runs at every corner, and the datasheet adds its
        fast-mode power to the power and efficiency of every corner.
-     - Project row ``ctrl_power_fast`` at every corner; the datasheet's
-       power table.
+     - Project row ``ctrl_power_fast`` at every corner (6.8, 5.5 and
+       10.7 uW); the datasheet's power table, in which the efficiency with
+       the controller is 52.6, 52.7 and 51.1 % in the run of 1313648.
    * - R26
      - minor
      - no_load held mode at vdd while the supply was still 0 V, the load
@@ -466,7 +475,10 @@ over the whole record and its netlists read.
        whole record, against the MIM breakdown of at least 15 V in the
        SG13G2 process specification (section 2.12), which gives no lower
        working voltage.
-     - Project row ``mim_rating`` on ``no_load`` at every corner.
+     - Project row ``mim_rating`` on ``no_load`` at every corner (4.62,
+       4.14 and 5.10 V in the run of 1313648, a pump capacitor at the
+       fast corner). No capacitor, kick capacitors included, reached the
+       5.3 to 6.4 V that the finding gives.
    * - R28
      - minor
      - The CPU figure summed ngspice's analysis times with sixteen runs on
@@ -474,5 +486,5 @@ over the whole record and its netlists read.
      - CI runs the two configurations on seven cores and one and takes the
        CPU time as the user and system time of every process that signoff
        waited for.
-     - ``.ci/run`` (``signoff cpu time``); the ``signoff_time`` row in
-       signoff/pending.
+     - ``.ci/run`` (``signoff cpu time``): 2280 s wall and 198 CPU-min in
+       the run of 1313648; the ``signoff_time`` row in signoff/pending.

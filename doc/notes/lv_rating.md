@@ -5,13 +5,16 @@ at 1.6 V; the SG13G2 process specification (sections 2.1 and 2.2) gives a
 VGS of at most 1.65 V at 125 C. The project row `device_rating_lv` holds
 the largest pair over the whole no_load record to 1.6 V.
 
-Seen in `signoff sim signoff/raise.toml no_load --samples 0` on 5fdd6a8's
-tree (2026-12-25), after the NOR predriver was mended
-(doc/notes/drv_series_node.md):
+Seen after the NOR predriver was mended (doc/notes/drv_series_node.md), in
+the clean-clone sign-off run of 1313648 and in a dev run of the crossing
+(`signoff sim signoff/raise.toml no_load --corner fast --at temp=-40`, the
+circuits of 5fdd6a8):
 
 | run | largest pair | where |
 |---|---|---|
-| fast corner | 1.66 V | \|Vgs\| of the d1 sense inverter's PMOS, d1 at -0.34 V at 0.21 us |
+| tt | 1.601 V | \|Vds\| of a clkgen NAND3 input device as en falls |
+| slow | 1.523 V | the same device |
+| fast | 1.659 V | \|Vgs\| of the d1 sense inverter's PMOS, d1 at -0.34 V at 0.21 us |
 | ff, 1.32 V, -40 C | 1.74 V | \|Vds\| of a NAND3 input device in clkgen, its series node below ground as en falls |
 
 Two causes remain, both short undershoots below ground at the fast

@@ -130,11 +130,29 @@ The KLU solver (`.options klu`), tried on the first 1.5 us of fast_load at
 the fast corner beside a run without it, both started together: 129 s
 against 128 s. Not kept.
 
+## Process CPU time and the model bench
+
+The figures above sum ngspice's "Total analysis time", which with sixteen
+runs on eight cores counted waiting as well (design review R28). `.ci/run`
+now starts signoff/raise.toml on seven cores and signoff/raise_core.toml on
+one, so no more runs than cores are started, and takes the CPU time as the
+user and system time of every process that signoff waited for.
+
+The run of 1313648 added the model bench at three corners (730 to 793 CPU-s
+each), its fault rerun at tt, ctrl_power at three corners, the logic bench
+and the flow. It took 2280 s wall and 198 CPU-min (raise 180.5, raise_core
+17.2). The spec stage of raise took 1594 s and its fault stage 685 s. The
+model bench started after fast_load, hold_load and no_load and ended the
+spec stage alone on three cores; its fault rerun at tt ended the fault
+stage alone. signoff/raise.toml now lists the model bench and hold_load
+first. A 10 ns print step in the model bench's hold segments, against 1 ns
+throughout, saved 2 % of its run time in a dev run at tt with the same
+figures to three digits.
+
 ## Still open
 
-The wall time holds, at its edge (1312, 1672, 1771 and 1692 s in the last four
-runs, against 1800 s), the CPU time does not: 147 CPU-min against 150 in
-the run of ea5781f, 190, 202 and 198 CPU-min in the runs of 17b1bd1, bf53cc9 and be97298
-on a slower machine. hold_load is still the longest run of the spec stage. A way
-still open is a damping setting that holds at every corner with a looser
-trtol. The row stands in signoff/pending as signoff_time.
+The wall time of 2280 s is inside the 50 min that the sign-off must keep
+and above the 30 min aim; the CPU time of 198 CPU-min is above 150. The
+row stands in signoff/pending as signoff_time. hold_load and the model bench
+are the longest runs. A way still open is a damping setting that holds at
+every corner with a looser trtol.
