@@ -32,3 +32,13 @@ The device that ngspice names need not be the cause. The crossing stop in
 doc/notes/crossings.md also named the a1 well diode, but the saved nodes
 showed the well reverse biased and trapezoidal ringing in clkgen nodes. The
 stops above were not examined that way.
+
+## The kit's diode through .include
+
+Tried on 2026-12-25 in a scratch clone of 3709616: the drawn core listed
+alone in signoff/raise_core.toml, its neighbours and the well junctions
+reached by `.include` in core_load, and the well junction written as the
+kit's ddnwpsub. signoff accepted the kit subcircuit there (it refuses it in
+the schematic of a listed cell), but ngspice stopped at 0.21 us at tt
+("timestep too small", naming dis). The plain diode stays, and the
+`tool:` row in signoff/pending says what was tried.
