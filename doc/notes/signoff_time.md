@@ -144,8 +144,10 @@ and the flow. It took 2280 s wall and 198 CPU-min (raise 180.5, raise_core
 17.2). The spec stage of raise took 1594 s and its fault stage 685 s. The
 model bench started after fast_load, hold_load and no_load and ended the
 spec stage alone on three cores; its fault rerun at tt ended the fault
-stage alone. signoff/raise.toml now lists the model bench and hold_load
-first. A 10 ns print step in the model bench's hold segments, against 1 ns
+stage alone. Listing the model bench and hold_load first in
+signoff/raise.toml did not change that order in the next run (58957d3),
+which again started fast_load and hold_load before the model bench, so the
+listing was put back. A 10 ns print step in the model bench's hold segments, against 1 ns
 throughout, saved 2 % of its run time in a dev run at tt with the same
 figures to three digits.
 
