@@ -123,8 +123,10 @@ process that signoff waited for (raise 180.5, raise_core 17.2). ngspice's
 own analysis times were 775 to 801 s a hold_load run, 380 to 412 s a
 fast_load run, 350 to 368 s a no_load run, 328 to 346 s a core_load run,
 180 to 204 s a ctrl_power run and 141 to 158 s a kick run; the model bench
-took 730 to 793 CPU-s a corner. The 30 min and 150 CPU-min aim is not met
-and stands in `signoff/pending` (`doc/notes/signoff_time.md`).
+took 730 to 793 CPU-s a corner. A second clean-clone run, of 58957d3
+(documents changed and the benches listed in another order), gave the same
+figures in 2218 s and 186 CPU-min. The 30 min and 150 CPU-min aim is not
+met and stands in `signoff/pending` (`doc/notes/signoff_time.md`).
 
 ## Ports
 

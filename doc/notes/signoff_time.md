@@ -147,14 +147,17 @@ spec stage alone on three cores; its fault rerun at tt ended the fault
 stage alone. Listing the model bench and hold_load first in
 signoff/raise.toml did not change that order in the next run (58957d3),
 which again started fast_load and hold_load before the model bench, so the
-listing was put back. A 10 ns print step in the model bench's hold segments, against 1 ns
+listing was put back. That run gave the same figures in 2218 s wall and
+186 CPU-min (raise 170.9, raise_core 15.1); its spec stage took 1484 s and
+its fault stage 734 s. A 10 ns print step in the model bench's hold segments, against 1 ns
 throughout, saved 2 % of its run time in a dev run at tt with the same
 figures to three digits.
 
 ## Still open
 
-The wall time of 2280 s is inside the 50 min that the sign-off must keep
-and above the 30 min aim; the CPU time of 198 CPU-min is above 150. The
+The wall times of 2280 and 2218 s are inside the 50 min that the sign-off
+must keep and above the 30 min aim; the CPU times of 198 and 186 CPU-min
+are above 150. The
 row stands in signoff/pending as signoff_time. hold_load and the model bench
 are the longest runs. A way still open is a damping setting that holds at
 every corner with a looser trtol.
