@@ -20,10 +20,15 @@ circuits of 5fdd6a8):
 Two causes remain, both short undershoots below ground at the fast
 transistors and the high supply:
 
-- At start-up, while the pump still runs as a diode chain, the plates fall
-  below ground when their pump nodes are pulled down past the substrate
-  junctions (d1 to -0.34 V), so the plate driver's PMOS and the sense
-  inverter's PMOS see vdd plus the undershoot.
+- At start-up, while the pump still runs as a diode chain, the nodes on one
+  plate follow the other plate down through the switch junctions. In the
+  run of 1313648 at the fast corner, d2 fell at 213 ns and a1, a3, b2 and
+  b4 fell with it by about 0.5 V in 1.5 ns, so their capacitors drew
+  current out of d1, which only its NMOS held. When p1 rose at 214.5 ns
+  the NMOS turned off fast and the PMOS on slowly, and d1 went to -0.34 V,
+  so the plate driver's PMOS and the sense inverter's PMOS saw vdd plus the
+  undershoot. After boot the switches are off in the dead time and the
+  plates do not undershoot.
 - When run falls, the gate of the run device in clkgen's NAND stacks
   couples the floating series nodes below ground.
 
