@@ -27,8 +27,9 @@ transistors and the high supply:
   current out of d1, which only its NMOS held. When p1 rose at 214.5 ns
   the NMOS turned off fast and the PMOS on slowly, and d1 went to -0.34 V,
   so the plate driver's PMOS and the sense inverter's PMOS saw vdd plus the
-  undershoot. After boot the switches are off in the dead time and the
-  plates do not undershoot.
+  undershoot. After boot the switches are off in the dead time, and from
+  1.8 us on neither plate went more than 17 mV below ground at any corner
+  of that run.
 - When run falls, the gate of the run device in clkgen's NAND stacks
   couples the floating series nodes below ground.
 
