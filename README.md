@@ -140,10 +140,11 @@ met and stands in `signoff/pending` (`doc/notes/signoff_time.md`).
 | clk_hold | input | vdd logic | 2 MHz |
 | vout | output | up to 5 vdd | the rail, 20 pF external load |
 
-Mode must be high for at least 1.5 us before the load rises above the
-hold-mode 5 uA. The clock switch needs up to two clk_hold periods and three
-clk_fast periods to hand over, and hold mode supplies only the hold load
-until then.
+The clock switch needs up to two clk_hold periods and three clk_fast
+periods to hand over, and the pump does not run during the hand-over
+(0.75 to 1.25 us). Two rules on the load follow. The load must be at most
+5 uA from the moment mode falls, and mode must be high for at least 1.5 us
+before the load rises above 5 uA.
 
 ## Layout
 
