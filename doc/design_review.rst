@@ -94,8 +94,9 @@ First review
      - Runs are timed and windows kept short, never the design. The
        controller's 45 cells at transistor level tripled the cost of every
        Newton iteration; R12 moved them into an event-driven simulation.
-     - CI prints the CPU time of every ngspice run and the wall time of the
-       whole sign-off run.
+     - CI prints the CPU time of each configuration (R28), ngspice's
+       analysis time of every run and the wall time of the whole sign-off
+       run.
    * - R9
      - major
      - A static model misses the settling of the output after load and mode
