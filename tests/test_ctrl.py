@@ -9,6 +9,7 @@ import numpy as np
 import pytest
 
 from raise_meas.rawfile import read_raw
+from raise_meas.tools import tool
 from raise_meas.waveform import crossings
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -16,13 +17,6 @@ BUILD = ROOT / "build" / "ctrl"
 CASES = ROOT / "tests" / "cases" / "ctrl"
 NETLIST = BUILD / "raise_ctrl.v"
 STDCELL = "ihp-sg13g2/libs.ref/sg13g2_stdcell"
-
-
-def tool(name):
-    path = shutil.which(name)
-    if not path:
-        pytest.fail(f"{name} is not on PATH")
-    return path
 
 
 def kit(relative):

@@ -1,21 +1,13 @@
 import re
-import shutil
 import subprocess
 from pathlib import Path
 
-import pytest
+from raise_meas.tools import tool
 
 ROOT = Path(__file__).resolve().parent.parent
 BENCHES = ROOT / "tests" / "rtl"
 TALLY = ROOT / "benches" / "logic"
 CLOSING = re.compile(r"^(\w+): (\d+) passed, (\d+) failed$", re.M)
-
-
-def tool(name):
-    path = shutil.which(name)
-    if not path:
-        pytest.fail(f"{name} is not on PATH")
-    return path
 
 
 def test_model_pumps_on_edges_only(tmp_path):
