@@ -125,7 +125,8 @@ fast_load run, 350 to 368 s a no_load run, 328 to 346 s a core_load run,
 180 to 204 s a ctrl_power run and 141 to 158 s a kick run; the model bench
 took 730 to 793 CPU-s a corner. A second clean-clone run, of 58957d3
 (documents changed and the benches listed in another order), gave the same
-figures in 2218 s and 186 CPU-min. The 30 min and 150 CPU-min aim is not
+figures in 2218 s and 186 CPU-min, and a third, of d78cf1b (test helpers
+changed), the same figures in 2470 s and 211 CPU-min. The 30 min and 150 CPU-min aim is not
 met and stands in `signoff/pending` (`doc/notes/signoff_time.md`).
 
 ## Ports

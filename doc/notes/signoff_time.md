@@ -149,14 +149,15 @@ signoff/raise.toml did not change that order in the next run (58957d3),
 which again started fast_load and hold_load before the model bench, so the
 listing was put back. That run gave the same figures in 2218 s wall and
 186 CPU-min (raise 170.9, raise_core 15.1); its spec stage took 1484 s and
-its fault stage 734 s. A 10 ns print step in the model bench's hold segments, against 1 ns
+its fault stage 734 s. A third run, of d78cf1b, gave the same figures in
+2470 s and 211 CPU-min (spec stage 1655 s, fault stage 815 s). A 10 ns print step in the model bench's hold segments, against 1 ns
 throughout, saved 2 % of its run time in a dev run at tt with the same
 figures to three digits.
 
 ## Still open
 
-The wall times of 2280 and 2218 s are inside the 50 min that the sign-off
-must keep and above the 30 min aim; the CPU times of 198 and 186 CPU-min
+The wall times of 2218 to 2470 s are inside the 50 min that the sign-off
+must keep and above the 30 min aim; the CPU times of 186 to 211 CPU-min
 are above 150. The
 row stands in signoff/pending as signoff_time. hold_load and the model bench
 are the longest runs. A way still open is a damping setting that holds at
