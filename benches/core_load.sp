@@ -34,10 +34,13 @@ rdis dis0 dis 50
 * blocks as connected in raise_top.sp
 xclkgen clk run boot d1 d2 k1h k2h p1 p2 w1 w2 off_a1 off_b1 vdd 0 raise_clkgen
 xdrv p1 p2 full d1 d2 vdd 0 raise_drv
-xkick w1 w2 boot vg2 k1 k2 k1h k2h vdd 0 raise_kick
+xkick w1 w2 boot vg2 k1 k2 k1h k2h vdd 0 sub raise_kick
 xcore d1 d2 k1 k2 off_a1 off_b1 vg2 vout a1 a2 a3 a4 b1 b2 b3 b4 peak_a peak_b vdd 0 raise_core
-xwells a1 a2 a3 a4 b1 b2 b3 b4 peak_a peak_b vout vg2 0 raise_core_wells
-xdis vout dis a1 a2 a3 a4 0 raise_dis
+xwells a1 a2 a3 a4 b1 b2 b3 b4 peak_a peak_b vout vg2 0 sub raise_core_wells
+xdis vout dis a1 a2 a3 a4 b3 b4 0 sub raise_dis
+
+* substrate pin: the collectors of the vertical pnp stand-ins
+vsub sub 0 0
 
 * estimated wire loads of raise_top.sp on the stack's gate routes
 xwa1 a1 0 cparasitic c=20f

@@ -21,7 +21,9 @@ ren en0 en 50
 vmo mo 0 pwl(0 0 {t_en} 0 {t_en+0.2n} {vdd})
 rmo mo mode 50
 
-xdut vdd 0 en mode clk_fast clk_hold vout raise
+* substrate pin: the collectors of the vertical pnp stand-ins
+xdut vdd 0 en mode clk_fast clk_hold vout sub raise
+vsub sub 0 0
 
 * rail load
 cload vout 0 20p

@@ -22,7 +22,7 @@ dpw pwell nring pwell_ring area={aw} pj={pw}
 dring sub nring ring_sub area={ab} pj={pb}
 .ends isolated_well
 
-.subckt raise_dis vout dis a1 a2 a3 a4 vss
+.subckt raise_dis vout dis a1 a2 a3 a4 b3 b4 vss sub
 * five hv nmos in series from vout to vss, so that no pair of terminals
 * sees more than 3.0 V. the four upper devices sit in isolated p-wells with
 * the bulk on their own source, so |vgb| = |vgs|; a substrate bulk would put

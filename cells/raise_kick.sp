@@ -28,7 +28,7 @@ xnh kh ks vss vss sg13_lv_nmos w=0.5u l=0.13u ad=0.17p as=0.17p pd=1.68u ps=1.68
 xwk k vss cparasitic c=50f
 .ends kick_line
 
-.subckt raise_kick w1 w2 boot vg2 k1 k2 k1h k2h vdd vss
+.subckt raise_kick w1 w2 boot vg2 k1 k2 k1h k2h vdd vss sub
 x1 w1 k1 k1h vg2 vdd vss kick_line
 x2 w2 k2 k2h vg2 vdd vss kick_line
 

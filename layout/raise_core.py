@@ -602,7 +602,7 @@ def write_wells(wells, path):
         "* magic extracts no well junction, so the kit's n-well diode stands in with the drawn area and perimeter",
         "",
         JUNCTION,
-        ".subckt raise_core_wells a1 a2 a3 a4 b1 b2 b3 b4 peak_a peak_b vout vg2 vss",
+        ".subckt raise_core_wells a1 a2 a3 a4 b1 b2 b3 b4 peak_a peak_b vout vg2 vss sub",
     ]
     for net in order:
         well = wells[net]
