@@ -37,17 +37,16 @@ bload vout 0 i = v(iset) * tanh(max(v(vout), 0) / 50m)
 .tran 1n {t_stop} 0 0.25n
 
 .control
-save v(vdd) i(vsup) v(vout) v(en) v(xdut.vg2) v(xdut.k1) v(xdut.k2)
-save v(xdut.a1) v(xdut.a2) v(xdut.a3) v(xdut.a4) v(xdut.b1) v(xdut.b2) v(xdut.b3) v(xdut.b4)
-save v(xdut.xcore.g_sa1) v(xdut.xcore.g_sa2) v(xdut.xcore.g_sa3) v(xdut.xcore.g_sa4) v(xdut.xcore.g_sao)
-save v(xdut.xcore.g_sb1) v(xdut.xcore.g_sb2) v(xdut.xcore.g_sb3) v(xdut.xcore.g_sb4) v(xdut.xcore.g_sbo)
-save v(xdut.d1) v(xdut.d2) v(xdut.w1) v(xdut.w2) v(xdut.k1h) v(xdut.k2h)
-save v(xdut.xclkgen.to1) v(xdut.xclkgen.to2) v(xdut.peak_a) v(xdut.peak_b)
+* every node, because the forward-bias figure reads the bulk net of every
+* device and the switched wells are nets of their own
+save all
 run
 rusage time
 
 * named vectors for the post script
 let idd = -i(vsup)
+let isub = i(vsub)
+let boot = v(xdut.boot)
 let vg2 = v(xdut.vg2)
 let k1 = v(xdut.k1)
 let k2 = v(xdut.k2)
@@ -81,7 +80,7 @@ let peak_a = v(xdut.peak_a)
 let peak_b = v(xdut.peak_b)
 
 set filetype=binary
-write fast_load.raw v(vdd) idd v(vout) v(en) vg2 k1 k2 a1 a2 a3 a4 b1 b2 b3 b4 g_sa1 g_sa2 g_sa3 g_sa4 g_sao g_sb1 g_sb2 g_sb3 g_sb4 g_sbo d1 d2 w1 w2 k1h k2h to1 to2 peak_a peak_b
+write fast_load.raw
 echo "vdd $&vdd_p" > fast_load.par
 echo "i_load $&i_load" >> fast_load.par
 echo "t_en $&t_en" >> fast_load.par

@@ -35,6 +35,7 @@ save all @n.xdut.xdis.xn1.nsg13_hv_nmos[ids]
 run
 rusage time
 let idd = -i(vsup)
+let isub = i(vsub)
 let idis = @n.xdut.xdis.xn1.nsg13_hv_nmos[ids]
 set filetype=binary
 write no_load.raw

@@ -1,10 +1,14 @@
 import sys
+from pathlib import Path
 
 import numpy as np
 
 from . import MeasureError
 from .bench import Report, load, main
+from .netlist import HV_MODELS, LV_MODELS, read_devices
+from .no_load import worst_forward
 from .output import output_figures
+from .substrate import Substrate, substrate_figures
 from .waveform import Window, value_at
 
 # switch: kick line, input node, output node
@@ -108,6 +112,18 @@ def sense_margins(time, window, waves, threshold):
     return np.array(margins)
 
 
+def boot_window(time, boot, t_en, threshold):
+    """From enable to the fall of the controller's boot output."""
+    after = Window(time, t_en, time[-1], "record after enable")
+    rise = after.first_reach(boot, threshold, "rise")
+    if rise is None:
+        raise MeasureError("boot never rises after enable")
+    fall = Window(time, rise, time[-1], "boot").first_reach(boot, threshold, "fall")
+    if fall is None or fall <= rise:
+        raise MeasureError("boot never falls after it rises, so the boot window has no end")
+    return Window(time, t_en, fall, "boot window")
+
+
 def measure(folder):
     waves, params = load(folder, "fast_load")
     time = waves.time
@@ -124,31 +140,17 @@ def measure(folder):
 
     # switches
     lines = {name: KickLine(waves, window, name) for name in STEPS}
-    steps, reverses, forwards = [], [], []
+    steps, reverses = [], []
     for switch, (line_name, node_in, node_out) in SWITCHES.items():
         line = lines[line_name]
-        gate = waves[f"g_{switch}"]
         v_in, v_out = waves[node_in], waves[node_out]
-        steps.append(kick_step(time, line, gate))
+        steps.append(kick_step(time, line, waves[f"g_{switch}"]))
         reverses.append(reverse_kicked(time, line, v_out - v_in))
-
-        # the main source and the off auxiliary drain are p+ in the well on the output node
-        forwards.append(window.maximum(np.maximum(v_in - v_out, gate - v_out)))
         report.figure(f"kick_step_v_{switch}", steps[-1])
         report.figure(f"reverse_kicked_v_{switch}", reverses[-1])
         report.figure(f"release_to_fall_ns_{switch}", 1e9 * release_to_fall(time, line, v_in - v_out, switch))
-        report.figure(f"forward_v_{switch}", forwards[-1])
     report.figure("kick_step_min_v", min(steps))
     report.figure("reverse_kicked_max_v", max(reverses))
-
-    # rectifier sources and kick line drains in the vg2 well
-    for rectifier, node in RECTIFIERS.items():
-        forwards.append(window.maximum(waves[node] - vg2))
-        report.figure(f"forward_v_{rectifier}", forwards[-1])
-    for line_name, line in lines.items():
-        forwards.append(window.maximum(line.values - vg2))
-        report.figure(f"forward_v_{line_name}", forwards[-1])
-    report.figure("forward_max_v", max(forwards))
 
     # stage-1 gates above their output outside the kick
     for branch in ("a", "b"):
@@ -161,6 +163,35 @@ def measure(folder):
     margins = sense_margins(time, window, waves, vdd / 2)
     report.figure("timeout_steps", np.count_nonzero(margins <= 0))
     report.figure("sense_margin_ns", 1e9 * margins.min())
+
+    # start-up with the boot kicks alone
+    boot = boot_window(time, waves["boot"], params["t_en"], vdd / 2)
+    boot_lines = {name: KickLine(waves, boot, name) for name in STEPS}
+    first_kick = min(line.kicks[0][0] for line in boot_lines.values())
+    boot_steps = [
+        kick_step(time, boot_lines[line_name], waves[f"g_{switch}"])
+        for switch, (line_name, _, _) in SWITCHES.items()
+    ]
+    report.figure("boot_us", 1e6 * (boot.stop - params["t_en"]))
+    report.figure("vg2_boot_min_v", Window(time, first_kick, boot.stop, "boot kicks").minimum(vg2))
+    report.figure("vg2_boot_end_v", value_at(time, vg2, boot.stop))
+    report.figure("kick_step_boot_min_v", min(boot_steps))
+
+    # junctions, on each device's own bulk net
+    deck = Path(folder) / "run.sp"
+    devices = read_devices(deck, HV_MODELS + LV_MODELS)
+    if not devices:
+        raise MeasureError("the netlist holds no sg13_hv or sg13_lv device")
+    forward = worst_forward(window, devices, waves)
+    report.figure("forward_max_v", forward.value)
+    report.note(f"forward_max_v: {forward.describe()}")
+
+    # substrate current
+    record = Window(time, params["t_en"], params["t_stop"], "whole record")
+    pmos = [device for device in devices if device.model.endswith("_pmos")]
+    bias = worst_forward(record, pmos, waves).value
+    windows = {"startup": (params["t_en"], params["t_meas"]), "pumping": (params["t_meas"], params["t_stop"])}
+    substrate_figures(report, Substrate(deck, waves), windows, bias)
     return report
 
 

@@ -1,5 +1,5 @@
 import re
-from dataclasses import dataclass
+from dataclasses import dataclass, field
 from pathlib import Path
 
 from . import MeasureError
@@ -10,6 +10,7 @@ CAP_MODELS = ("cap_cmim",)
 MOS_TERMINALS = ("d", "g", "s", "b")
 TERMINALS = {model: MOS_TERMINALS for model in HV_MODELS + LV_MODELS}
 TERMINALS["cap_cmim"] = ("t", "m")
+TERMINALS["pnpmpa"] = ("c", "b", "e")
 
 # kit subcircuits that a deck instantiates without defining them
 KIT_DEVICES = (
@@ -32,6 +33,7 @@ class Device:
     name: str
     model: str
     nodes: dict
+    params: dict = field(default_factory=dict, compare=False)
 
 
 def _logical_lines(path, top):
@@ -112,7 +114,8 @@ def _instance(tokens, where):
     words = _positional(tokens)
     if len(words) < 2:
         raise MeasureError(f"{where}: instance {tokens[0]} has no subcircuit name")
-    return words[0], words[1:-1], words[-1]
+    params = dict(token.split("=", 1) for token in tokens[len(words):] if "=" in token)
+    return words[0], words[1:-1], words[-1], params
 
 
 def is_kit_device(model):
@@ -160,14 +163,14 @@ def read_devices(deck, models=HV_MODELS):
     def expand(instances, prefix, ports, depth):
         if depth > MAX_DEPTH:
             raise MeasureError(f"subcircuits nested too deep under {prefix.rstrip('.')}")
-        for name, nodes, model, where in instances:
+        for name, nodes, model, params, where in instances:
             path = prefix + name
             nets = [net(node, prefix, ports) for node in nodes]
             if model in models:
                 terminals = TERMINALS[model]
                 if len(nets) != len(terminals):
                     raise MeasureError(f"{where}: {model} {path} needs {len(terminals)} nodes, has {len(nets)}")
-                devices.append(Device(path, model, dict(zip(terminals, nets))))
+                devices.append(Device(path, model, dict(zip(terminals, nets)), params))
             elif model in subcircuits:
                 inner_ports, body = subcircuits[model]
                 if len(inner_ports) != len(nets):

@@ -6,6 +6,7 @@ import numpy as np
 from . import MeasureError
 from .bench import Report, load, main
 from .netlist import CAP_MODELS, GROUND, HV_MODELS, LV_MODELS, read_devices
+from .substrate import Substrate, substrate_figures
 from .waveform import Window, value_at
 
 DISCHARGED = 0.2
@@ -207,7 +208,19 @@ def measure(folder):
         report.figure(name, worst.value)
     for name, worst in entries:
         report.note(f"{name}: {worst.describe()}")
+    substrate_current(report, folder, waves, params, whole, mos)
     return report
+
+
+def substrate_current(report, folder, waves, params, whole, devices):
+    pmos = [device for device in devices if device.model.endswith("_pmos")]
+    bias = worst_forward(whole, pmos, waves).value
+    windows = {
+        "startup": (params["t_en"], params["t_meas"]),
+        "pumping": (params["t_meas"], params["t_off"]),
+        "discharge": (params["t_off"], params["t_stop"]),
+    }
+    substrate_figures(report, Substrate(Path(folder) / "run.sp", waves), windows, bias)
 
 
 if __name__ == "__main__":

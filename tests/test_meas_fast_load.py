@@ -7,6 +7,7 @@ import pytest
 from raise_meas import MeasureError
 from raise_meas.fast_load import RELEASE_DROP, SWITCHES, measure
 from raise_meas.rawfile import write_raw
+from raise_meas.substrate import collector_junction, depletion_charge, junction_ratio
 
 NS = 1e-9
 PERIOD = 100.0
@@ -48,6 +49,30 @@ TIMEOUT = 8.0
 SENSE_DELAY = 1.5
 
 ORDER = list(SWITCHES)
+
+# boot output in ns, and vg2 held near vdd until just after it falls
+BOOT = (300.0, 1250.0)
+VG2_BOOT = 1.1
+
+# two p+ regions over wells of their own: forward bias while pumping, and a
+# larger one in start-up that only sets the junction ratio
+WELL = 3.0
+FORWARD = {"1": (3010.0, 0.31), "2": (3460.0, 0.27)}
+STARTUP_FORWARD = 0.62
+
+# stand-in collector current in A: start-up level, pumping level, a 50 ns pulse
+STARTUP_CURRENT = 1.5e-6
+PUMPING_CURRENT = 0.3e-6
+PULSE = (3100.0, 2.0e-6)
+COLLECTOR_AREA = 100.0
+
+DECK = """* fast_load case
+.temp 27
+xp1 0 0 pj1 wj1 sg13_hv_pmos w=1u l=0.45u
+xp2 0 0 pj2 wj2 sg13_hv_pmos w=1u l=0.45u
+xq1 sub wj1 pj1 pnpMPA a=3.4p p=21.4u ac=100p pc=40u
+.end
+"""
 
 
 def grid():
@@ -134,7 +159,32 @@ def bump_height(switch):
     return 0.7 + 0.02 * ORDER.index(switch)
 
 
-def fast_run(step_scale=None, bumps=None, moved_capacitor=None, timeouts=None, sensed_late=None):
+def wells(time, forward):
+    """Well and p+ vectors, with the forward bias of each region as a bump."""
+    ramp = WELL * 0.5 * (1 - np.cos(np.pi * np.clip((time - T_EN) / 500.0, 0.0, 1.0)))
+    vectors = {}
+    for name, (start, height) in forward.items():
+        well = ramp + 0.4 * np.sin(2 * np.pi * time / PERIOD + float(name))
+        vectors[f"wj{name}"] = well
+        vectors[f"pj{name}"] = well - 0.5 + bump(time, start, start + 10, 0.5 + height)
+    vectors["pj1"] = vectors["pj1"] + bump(time, 800.0, 810.0, 0.5 + STARTUP_FORWARD)
+    return vectors
+
+
+def collector_current(time, startup=STARTUP_CURRENT):
+    current = np.where((time >= T_EN) & (time <= T_MEAS), startup, 0.0)
+    current = np.where(time > T_MEAS, PUMPING_CURRENT, current)
+    return current + np.where((time >= PULSE[0]) & (time <= PULSE[0] + 50), PULSE[1], 0.0)
+
+
+def substrate_current(time, well, startup=STARTUP_CURRENT):
+    capacitance, built_in = collector_junction(27.0)
+    stored = depletion_charge(-well, capacitance * COLLECTOR_AREA, built_in)
+    return collector_current(time, startup) - np.gradient(stored, time * NS)
+
+
+def fast_run(step_scale=None, bumps=None, moved_capacitor=None, timeouts=None, sensed_late=None,
+             boot=BOOT, forward=None, startup_current=STARTUP_CURRENT):
     step_scale = step_scale or {}
     bumps = bumps or {}
     timeouts = timeouts or {}
@@ -149,8 +199,16 @@ def fast_run(step_scale=None, bumps=None, moved_capacitor=None, timeouts=None, s
     vectors["i(idd)"] = 200e-6 + triangle(time, 0, 20, 100e-6)
     vectors["v(vout)"] = VOUT * settling + triangle(time, 72, 88, -0.04)
     vectors["v(en)"] = np.where(time >= T_EN, VDD, 0.0)
-    vectors["vg2"] = VG2 + triangle(time, 25, 35, -0.1) + triangle(time, 75, 85, -0.25)
+    vectors["vg2"] = (
+        np.interp(time, [boot[1] + 10, boot[1] + 210], [VG2_BOOT, VG2])
+        + triangle(time, 25, 35, -0.1) + triangle(time, 75, 85, -0.25)
+    )
+    vectors["boot"] = pulses(time, [boot])
     vectors.update(lines)
+
+    # junctions and substrate current
+    vectors.update(wells(time, forward or FORWARD))
+    vectors["isub"] = substrate_current(time, vectors["wj1"], startup_current)
 
     # pump nodes: a low level from the chain of drops, one plate swing above it
     nodes = {"vdd": vectors["v(vdd)"]}
@@ -209,8 +267,9 @@ def line_one_timeouts(changes=None):
 PARAMS = {"vdd": VDD, "i_load": I_LOAD, "t_en": T_EN * NS, "t_meas": T_MEAS * NS, "t_stop": T_STOP * NS}
 
 
-def write_run(folder, vectors, params=PARAMS):
+def write_run(folder, vectors, params=PARAMS, deck=DECK):
     write_raw(folder / "fast_load.raw", vectors)
+    (folder / "run.sp").write_text(deck)
     (folder / "fast_load.par").write_text("".join(f"{key} {value:.12g}\n" for key, value in params.items()))
     return folder
 
@@ -351,29 +410,26 @@ def test_release_without_a_fall_fails(tmp_path):
 
 # forward bias
 
-@pytest.mark.parametrize("switch", ORDER)
-def test_forward_per_switch(figures, switch):
-    if switch in SPIKE_START:
-        expected = SPIKE - 0.75 * nominal_step(switch)
-    else:
-        expected = bump_height(switch)
-    assert figures[f"forward_v_{switch}"] == pytest.approx(expected, rel=1e-9)
+def test_forward_max_on_each_device_bulk(figures):
+    assert figures["forward_max_v"] == pytest.approx(FORWARD["1"][1], rel=1e-9)
 
 
-def test_forward_of_rectifiers_and_kick_lines(figures):
-    assert figures["forward_v_ra"] == pytest.approx(2 * VDD - PEAK_DROPS["a"] - (VG2 - 0.1), rel=1e-9)
-    assert figures["forward_v_rb"] == pytest.approx(2 * VDD - PEAK_DROPS["b"] - (VG2 - 0.25), rel=1e-9)
-    assert figures["forward_v_k1"] == pytest.approx(LINE_HIGH - (VG2 - 0.25), rel=1e-9)
-    assert figures["forward_v_k2"] == pytest.approx(LINE_HIGH - (VG2 - 0.1), abs=1e-12)
-    assert figures["forward_max_v"] == pytest.approx(SPIKE - 0.75 * nominal_step("sa1"), rel=1e-9)
+@pytest.mark.parametrize("first, second", [(0.31, 0.27), (0.22, 0.35)])
+def test_forward_max_takes_the_worst(tmp_path, first, second):
+    forward = {"1": (FORWARD["1"][0], first), "2": (FORWARD["2"][0], second)}
+    figures = run(tmp_path, forward=forward)
+    assert figures["forward_max_v"] == pytest.approx(max(first, second), rel=1e-9)
 
 
-@pytest.mark.parametrize("bumps, worst", [({"sa2": 1.6, "sb4": 1.4}, 1.6), ({"sa2": 1.4, "sb4": 1.7}, 1.7)])
-def test_forward_max_takes_the_worst(tmp_path, bumps, worst):
-    figures = run(tmp_path, bumps=bumps)
-    assert figures["forward_v_sa2"] == pytest.approx(bumps["sa2"], rel=1e-9)
-    assert figures["forward_v_sb4"] == pytest.approx(bumps["sb4"], rel=1e-9)
-    assert figures["forward_max_v"] == pytest.approx(worst, rel=1e-9)
+def test_forward_names_the_device(vectors, tmp_path):
+    report = measure(write_run(tmp_path, vectors))
+    assert any(note.startswith("forward_max_v: 0.31 V forward from s = pj1 to b = wj1 of xp1 ")
+               for note in report.notes)
+
+
+def test_bulk_without_a_vector_fails(vectors, tmp_path):
+    with pytest.raises(MeasureError, match=r"no vector for node wj9 \(b of xp2\)"):
+        measure(write_run(tmp_path, vectors, deck=DECK.replace("pj2 wj2", "pj2 wj9")))
 
 
 def test_g1_overshoot(figures):
@@ -413,13 +469,63 @@ def test_step_that_the_sensed_line_never_ends_is_counted(tmp_path):
     assert figures["sense_margin_ns"] == pytest.approx(0.0, abs=1e-9)
 
 
+# start-up with the boot kicks
+
+def test_boot_window(figures):
+    assert figures["boot_us"] == pytest.approx((BOOT[1] + LOGIC_EDGE / 2 - T_EN) * 1e-3, rel=1e-9)
+    assert figures["vg2_boot_min_v"] == pytest.approx(VG2_BOOT - 0.25, rel=1e-9)
+    assert figures["vg2_boot_end_v"] == pytest.approx(VG2_BOOT, rel=1e-9)
+
+    # cycle 5, outside the measurement window, holds the weakest kick of every switch; the output
+    # switch gates still follow the rising vout there
+    assert figures["kick_step_boot_min_v"] == pytest.approx(0.05, abs=1e-3)
+
+
+@pytest.mark.parametrize("scale, weakest", [({}, "sa1"), ({"sb3": 0.2}, "sb3")])
+def test_boot_kick_step_ends_with_boot(tmp_path, scale, weakest):
+    # boot falls before cycle 5, so the weakest switch of cycles 1 to 4 decides
+    figures = run(tmp_path, step_scale=scale, boot=(300.0, 450.0))
+    assert figures["kick_step_boot_min_v"] == pytest.approx(nominal_step(weakest) * scale.get(weakest, 1.0), rel=1e-9)
+
+
+@pytest.mark.parametrize("boot, message", [((5000.0, 6000.0), "boot never rises"), ((300.0, 5000.0), "boot never falls")])
+def test_boot_without_an_edge_fails(tmp_path, boot, message):
+    with pytest.raises(MeasureError, match=message):
+        run(tmp_path, boot=boot)
+
+
+# substrate current
+
+def test_substrate_current(figures):
+    scale = 1 + junction_ratio(27.0, STARTUP_FORWARD)
+    assert figures["substrate_ratio"] == pytest.approx(scale - 1, rel=1e-9)
+    assert figures["substrate_startup_ua"] == pytest.approx(1e6 * STARTUP_CURRENT * scale, rel=1e-4)
+    assert figures["substrate_pumping_ua"] == pytest.approx(1e6 * (PUMPING_CURRENT + PULSE[1]) * scale, rel=1e-4)
+    assert figures["substrate_peak_ua"] == figures["substrate_pumping_ua"]
+    charge = STARTUP_CURRENT * (T_MEAS - T_EN) * NS
+    assert figures["substrate_startup_pc"] == pytest.approx(1e12 * charge * scale, rel=1e-4)
+    charge = (PUMPING_CURRENT * (T_STOP - T_MEAS) + PULSE[1] * 50) * NS
+    assert figures["substrate_pumping_pc"] == pytest.approx(1e12 * charge * scale, rel=2e-3)
+
+
+def test_substrate_peak_in_start_up(tmp_path):
+    figures = run(tmp_path, startup_current=4e-6)
+    assert figures["substrate_peak_ua"] == pytest.approx(4.0 * (1 + junction_ratio(27.0, STARTUP_FORWARD)), rel=1e-4)
+
+
+def test_deck_without_stand_ins_fails(vectors, tmp_path):
+    deck = DECK.replace("xq1 sub wj1 pj1 pnpMPA a=3.4p p=21.4u ac=100p pc=40u\n", "")
+    with pytest.raises(MeasureError, match="no pnpMPA stand-in"):
+        measure(write_run(tmp_path, vectors, deck=deck))
+
+
 def test_all_figures_are_printed(figures):
-    assert len(figures) == 7 + 4 * len(SWITCHES) + 2 + 5 + 2 + 2
+    assert len(figures) == 7 + 3 * len(SWITCHES) + 2 + 2 + 2 + 4 + 1 + 6
 
 
 # bad input
 
-@pytest.mark.parametrize("name", ["g_sb3", "to2", "k1h", "w2"])
+@pytest.mark.parametrize("name", ["g_sb3", "to2", "k1h", "w2", "boot", "isub"])
 def test_missing_vector_fails(vectors, tmp_path, name):
     partial = {key: value for key, value in vectors.items() if key != name}
     with pytest.raises(MeasureError, match=f"no vector {name}"):

@@ -5,7 +5,7 @@ from raise_meas import MeasureError
 from raise_meas import fast_load
 from raise_meas.kick import measure
 from raise_meas.rawfile import write_raw
-from test_meas_fast_load import NS, ORDER, T_MEAS, T_STOP, fast_run, line_one_timeouts, nominal_step
+from test_meas_fast_load import DECK, NS, ORDER, T_MEAS, T_STOP, fast_run, line_one_timeouts, nominal_step
 
 PARAMS = {"t_meas": T_MEAS * NS, "t_stop": T_STOP * NS}
 
@@ -31,6 +31,7 @@ def test_same_figures_as_fast_load(vectors, tmp_path_factory):
     write_raw(folder / "fast_load.raw", vectors)
     params = dict(PARAMS, vdd=1.2, i_load=50e-6, t_en=100 * NS)
     (folder / "fast_load.par").write_text("".join(f"{key} {value:.12g}\n" for key, value in params.items()))
+    (folder / "run.sp").write_text(DECK)
     reference = fast_load.measure(folder).values()
     for switch in ORDER:
         assert figures[f"kick_step_v_{switch}"] == reference[f"kick_step_v_{switch}"]

@@ -12,6 +12,7 @@ from raise_meas import MeasureError
 from raise_meas.netlist import Device, read_devices
 from raise_meas.no_load import measure
 from raise_meas.rawfile import write_raw
+from raise_meas.substrate import collector_junction, depletion_charge, junction_ratio
 
 ROOT = Path(__file__).resolve().parents[1]
 CASES = Path(__file__).resolve().parent / "cases"
@@ -21,6 +22,13 @@ VDD = 1.2
 TAU = 0.2
 EN_FALL = 2.005
 PARAMS = {"vdd": VDD, "t_en": 0.35 * US, "t_meas": 0.5 * US, "t_off": 2.0 * US, "t_stop": 4.0 * US}
+
+# stand-in collector current in A: start-up level to 0.45 us and the level after it, a 100 ns
+# pulse in the discharge
+STARTUP_CURRENT = 1e-6
+LATER_CURRENT = 0.2e-6
+PULSE = (2.5, 3e-6)
+STAND_IN = "xqs sub nw vdd pnpMPA a=3.4p p=21.4u ac=50p pc=30u\n"
 
 
 def device(name, model, d, g, s, b):
@@ -40,13 +48,22 @@ def triangle(time, start, stop, height):
     return np.interp(time, [start, (start + stop) / 2, stop], [0.0, height, 0.0])
 
 
-def no_load_run(gate1_dip=1.7, gate2_peak=2.9, discharged=True, pumped=3.0):
+def collector_current(time, startup):
+    current = np.where((time >= 0.35) & (time <= 0.45), startup, 0.0)
+    current = np.where(time > 0.45, LATER_CURRENT, current)
+    return current + np.where((time >= PULSE[0]) & (time <= PULSE[0] + 0.1), PULSE[1], 0.0)
+
+
+def no_load_run(gate1_dip=1.7, gate2_peak=2.9, discharged=True, pumped=3.0, startup_current=STARTUP_CURRENT):
     time = np.sort(np.concatenate([np.arange(0, 4001) * 1e-3, 0.9 + np.arange(1, 4000) * 1e-4]))
     time = np.unique(np.round(time, 9))
     decay = np.exp(-np.maximum(time - EN_FALL, 0.0) / TAU)
     floor = 0.0 if discharged else 0.5
     vout = np.interp(time, [0.0, 0.4], [0.0, pumped]) + triangle(time, 1.0, 1.2, -0.3)
     vout = np.where(time < EN_FALL, vout, floor + (pumped - floor) * decay)
+    well = 2.0 + 0.5 * np.sin(2 * np.pi * time / 0.05)
+    capacitance, built_in = collector_junction(27.0)
+    stored = depletion_charge(-well, capacitance * 50.0, built_in)
     return {
         "time": time * US,
         "v(vdd)": np.full_like(time, VDD),
@@ -57,6 +74,8 @@ def no_load_run(gate1_dip=1.7, gate2_peak=2.9, discharged=True, pumped=3.0):
         "v(xdut.mid)": 2.0 * decay,
         "v(xdut.xs1.gate)": 0.2 + triangle(time, 1.5, 1.6, -gate1_dip) + triangle(time, 0.2, 0.3, -5.0),
         "v(xdut.xs2.gate)": 0.4 + triangle(time, 2.5, 2.6, gate2_peak),
+        "v(nw)": well,
+        "isub": collector_current(time, startup_current) - np.gradient(stored, time * US),
     }
 
 
@@ -178,6 +197,8 @@ def junction_folder(folder, drain, source, well):
     vectors["v(pw)"] = triangle(time, 1.6, 1.8, well)
     (folder / "run.sp").write_text(
         "junction case\n"
+        ".temp 27\n"
+        + STAND_IN +
         "xn nd 0 0 0 sg13_hv_nmos w=1u l=0.45u\n"
         "xs 0 0 ns 0 sg13_hv_nmos w=1u l=0.45u\n"
         "xp 0 0 0 pw sg13_hv_pmos w=1u l=0.45u\n"
@@ -248,6 +269,8 @@ def test_module_prints_figures_and_the_worst_device(tmp_path):
         "vout_v", "vout_ratio", "discharge_us", "peak_discharge_ma",
         "stress_v", "stress_pumping_v", "stress_discharge_v", "stress_gb_v", "junction_v",
         "lv_stress_v", "cap_v", "forward_startup_v", "forward_discharge_v",
+        "substrate_startup_ua", "substrate_startup_pc", "substrate_pumping_ua", "substrate_pumping_pc",
+        "substrate_discharge_ua", "substrate_discharge_pc", "substrate_peak_ua", "substrate_ratio",
     ]
     assert float(lines["stress_v"]) == pytest.approx(3.5, rel=1e-5)
     assert float(lines["junction_v"]) == pytest.approx(3.0, rel=1e-5)
@@ -292,3 +315,50 @@ def test_deck_without_capacitors_fails(tmp_path):
     deck.write_text(deck.read_text().replace("xc nd ns cap_cmim w=10u l=10u\n", ""))
     with pytest.raises(MeasureError, match="no cap_cmim"):
         measure(tmp_path)
+
+
+# substrate current
+
+def largest_source_bias(vectors):
+    time = vectors["time"] / US
+    return float(np.max((VDD - vectors["v(xdut.mid)"])[time >= 0.35]))
+
+
+def test_substrate_current(figures):
+    ratio = junction_ratio(27.0, largest_source_bias(no_load_run()))
+    scale = 1 + ratio
+    assert figures["substrate_ratio"] == pytest.approx(ratio, rel=1e-9)
+    assert figures["substrate_startup_ua"] == pytest.approx(1.0 * scale, rel=1e-3)
+    # the dense samples around 1 us leave a few nA of the junction's displacement current
+    assert figures["substrate_pumping_ua"] == pytest.approx(0.2 * scale, rel=1e-2)
+    assert figures["substrate_discharge_ua"] == pytest.approx(3.2 * scale, rel=1e-3)
+    assert figures["substrate_peak_ua"] == figures["substrate_discharge_ua"]
+    # the step at 0.45 us falls over one 1 ns sample
+    startup = 1.0 * 0.1 + 0.2 * 0.05 + 0.8 * 0.0005
+    assert figures["substrate_startup_pc"] == pytest.approx(startup * scale, rel=1e-3)
+    assert figures["substrate_pumping_pc"] == pytest.approx(0.3 * scale, rel=1e-3)
+    discharge = 0.2 * 2.0 + 3.0 * 0.1 + 2 * 3.0 * 0.0005
+    assert figures["substrate_discharge_pc"] == pytest.approx(discharge * scale, rel=1e-3)
+
+
+def test_substrate_peak_in_start_up(tmp_path):
+    vectors = no_load_run(startup_current=5e-6)
+    figures = measure(run_folder(tmp_path, vectors)).values()
+    scale = 1 + junction_ratio(27.0, largest_source_bias(vectors))
+    assert figures["substrate_peak_ua"] == pytest.approx(5.0 * scale, rel=1e-3)
+
+
+def test_stand_in_on_the_wrong_collector_fails(tmp_path):
+    run_folder(tmp_path, no_load_run())
+    deck = tmp_path / "run.sp"
+    deck.write_text(deck.read_text().replace("xqs sub nw", "xqs 0 nw"))
+    with pytest.raises(MeasureError, match="stand-in xqs is on 0, not on sub"):
+        measure(tmp_path)
+
+
+@pytest.mark.parametrize("name, message", [("isub", "no vector isub"), ("v(nw)", "base of xqs")])
+def test_missing_substrate_vector_fails(tmp_path, name, message):
+    vectors = no_load_run()
+    del vectors[name]
+    with pytest.raises(MeasureError, match=message):
+        measure(run_folder(tmp_path, vectors))
