@@ -115,13 +115,17 @@ def sense_margins(time, window, waves, threshold):
 def boot_window(time, boot, t_en, threshold):
     """From enable to the fall of the controller's boot output."""
     after = Window(time, t_en, time[-1], "record after enable")
-    rise = after.first_reach(boot, threshold, "rise")
-    if rise is None:
+    times, rising = after.crossings(boot, threshold)
+    if after.take(boot)[0] >= threshold:
+        rise = t_en
+    elif rising.any():
+        rise = float(times[rising][0])
+    else:
         raise MeasureError("boot never rises after enable")
-    fall = Window(time, rise, time[-1], "boot").first_reach(boot, threshold, "fall")
-    if fall is None or fall <= rise:
+    falls = times[~rising & (times > rise)]
+    if not falls.size:
         raise MeasureError("boot never falls after it rises, so the boot window has no end")
-    return Window(time, t_en, fall, "boot window")
+    return Window(time, t_en, float(falls[0]), "boot window")
 
 
 def measure(folder):

@@ -86,20 +86,22 @@ def junction_ratio(temperature, bias):
     )
 
 
+def built_in_shift(kelvin):
+    thermal = thermal_voltage(kelvin)
+    argument = -(1.16 + gap_shift(kelvin)) / (2 * thermal) + 1.1150877 / (2 * thermal_voltage(REFERENCE))
+    return -2 * thermal * (1.5 * math.log(kelvin / REFERENCE) + argument)
+
+
 def collector_junction(temperature):
     """Zero-bias capacitance per um2 and built-in voltage of the stand-in collector junction, as ngspice scales them."""
     nominal = PNP["tnom"] + KELVIN
     kelvin = temperature + KELVIN
-    thermal = thermal_voltage(kelvin)
-    gap = 1.16 + gap_shift(kelvin)
-    argument = -gap / (2 * thermal) + 1.1150877 / (2 * thermal_voltage(REFERENCE))
-    shift = -2 * thermal * (1.5 * math.log(kelvin / REFERENCE) + argument)
-    built_in_nominal = (PNP["vjc"] - shift) / (nominal / REFERENCE)
     grading = PNP["mjc"]
-    old = (PNP["vjc"] - built_in_nominal) / built_in_nominal
+    built_in_reference = (PNP["vjc"] - built_in_shift(nominal)) / (nominal / REFERENCE)
+    old = (PNP["vjc"] - built_in_reference) / built_in_reference
     capacitance = PNP["ccb0"] / (1 + grading * (4e-4 * (nominal - REFERENCE) - old))
-    built_in = kelvin / REFERENCE * built_in_nominal + shift
-    new = (built_in - built_in_nominal) / built_in_nominal
+    built_in = kelvin / REFERENCE * built_in_reference + built_in_shift(kelvin)
+    new = (built_in - built_in_reference) / built_in_reference
     capacitance *= 1 + grading * (4e-4 * (kelvin - REFERENCE) - new)
     return capacitance, built_in
 

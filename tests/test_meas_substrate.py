@@ -76,6 +76,30 @@ def test_saturation_currents_at_their_reference_temperatures():
     assert pnp_saturation(27.0) == pytest.approx(1.66e-19, rel=1e-12)
 
 
+# ngspice 45 with the kit's models (mos_tt, hbt_typ): a pnpMPA with a 10 um2 emitter at
+# 0.5 V forward, the charge into a 20 um2 collector as its base rises from 0 to 3 V, and an
+# hv PMOS with a 10 um2 source forward biased at 0.7 V, where its ideal term dominates at 85 C
+NGSPICE = {
+    -40.0: {"collector_a": 8.767177e-14, "charge_c": 3.9453128e-14},
+    27.0: {"collector_a": 3.090456e-10, "charge_c": 4.1420559e-14},
+    85.0: {"collector_a": 3.363718e-08, "charge_c": 4.2385473e-14},
+}
+
+
+@pytest.mark.parametrize("temperature", sorted(NGSPICE))
+def test_stand_in_against_ngspice(temperature):
+    thermal = thermal_voltage(temperature + 273.15)
+    collector = 10 * pnp_saturation(temperature) * math.exp(0.5 / (1.015 * thermal))
+    assert collector == pytest.approx(NGSPICE[temperature]["collector_a"], rel=1e-2)
+    capacitance, built_in = collector_junction(temperature)
+    charge = depletion_charge(0.0, 20 * capacitance, built_in) - depletion_charge(-3.0, 20 * capacitance, built_in)
+    assert charge == pytest.approx(NGSPICE[temperature]["charge_c"], rel=2e-3)
+
+
+def test_ratio_against_ngspice():
+    assert junction_ratio(85.0, 0.7) == pytest.approx(9.382558e-06 / 1.926315e-05, rel=0.05)
+
+
 def test_ratio_grows_with_bias_by_the_stand_in_ideality():
     thermal = thermal_voltage(300.15)
     growth = junction_ratio(27.0, 0.7) / junction_ratio(27.0, 0.0)
