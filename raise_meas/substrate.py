@@ -18,9 +18,11 @@ CHARGE = 1.602176634e-19
 # value after every period while the pump runs
 CLOCK_PERIOD = 50e-9
 
-# bottom p+ junction of sg13g2_hv_pmos_psp (juncap2) in the kit's
-# sg13g2_moshv_parm.lib: idsatrbot (A/m2), phigbot (V), trj (C)
-HV_PMOS_JUNCTION = {"idsatrbot": 3.0606e-08, "phigbot": 1.0641, "trj": 21.0}
+# p+ junction of sg13g2_hv_pmos_psp (juncap2) in the kit's sg13g2_moshv_parm.lib:
+# idsatrbot (A/m2) and phigbot (V) of the bottom, idsatrsti (A/m) and phigsti
+# (V) of the edge, trj (C). only these ideal terms inject into the well; the
+# srh and trap-assisted terms recombine in the junction
+HV_PMOS_JUNCTION = {"idsatrbot": 3.0606e-08, "phigbot": 1.0641, "idsatrsti": 3.6127e-15, "phigsti": 1.3946, "trj": 21.0}
 
 # pnpMPA_mod in the kit's sg13g2_hbt_mod.lib: is per um2 of emitter (dev_a),
 # tnom, xti, eg, nf and bf; ccb0 (F per um2 of collector), vjc and mjc for the
@@ -55,17 +57,23 @@ def gap_shift(kelvin):
     return -7.02e-4 * kelvin**2 / (1108.0 + kelvin)
 
 
-def mos_saturation(temperature):
-    """Saturation current per um2 of the hv PMOS bottom junction at a temperature in C."""
-    card = HV_PMOS_JUNCTION
-    reference = card["trj"] + KELVIN
+def juncap_scale(gap, temperature):
+    reference = HV_PMOS_JUNCTION["trj"] + KELVIN
     kelvin = temperature + KELVIN
-    gap_reference = card["phigbot"] + gap_shift(reference)
-    gap = card["phigbot"] + gap_shift(kelvin)
+    gap_reference = gap + gap_shift(reference)
+    gap_device = gap + gap_shift(kelvin)
     scale = (kelvin / reference) ** 1.5 * math.exp(
-        0.5 * (gap_reference / thermal_voltage(reference) - gap / thermal_voltage(kelvin))
+        0.5 * (gap_reference / thermal_voltage(reference) - gap_device / thermal_voltage(kelvin))
     )
-    return card["idsatrbot"] * scale**2 * 1e-12
+    return scale**2
+
+
+def mos_saturation(temperature, area, perimeter):
+    """Saturation current of an hv PMOS p+ region of a given area (um2) and perimeter (um) at a temperature in C."""
+    card = HV_PMOS_JUNCTION
+    bottom = card["idsatrbot"] * 1e-12 * juncap_scale(card["phigbot"], temperature)
+    edge = card["idsatrsti"] * 1e-6 * juncap_scale(card["phigsti"], temperature)
+    return bottom * area + edge * perimeter
 
 
 def pnp_saturation(temperature):
@@ -76,13 +84,13 @@ def pnp_saturation(temperature):
     return PNP["is"] * math.exp(exponent)
 
 
-def junction_ratio(temperature, bias):
-    """MOS junction current over stand-in collector current, per um2, at the same forward bias."""
+def junction_ratio(temperature, bias, area, perimeter):
+    """MOS junction current over stand-in collector current for one p+ region, at the same forward bias."""
     thermal = thermal_voltage(temperature + KELVIN)
     bias = max(bias, 0.0)
     return (
-        mos_saturation(temperature) * math.exp(bias / thermal)
-        / (pnp_saturation(temperature) * math.exp(bias / (PNP["nf"] * thermal)))
+        mos_saturation(temperature, area, perimeter) * math.exp(bias / thermal)
+        / (area * pnp_saturation(temperature) * math.exp(bias / (PNP["nf"] * thermal)))
     )
 
 
@@ -121,8 +129,9 @@ def depletion_charge(bias, capacitance, built_in):
 @dataclass
 class StandIn:
     name: str
-    emitter: str
     base: str
+    area: float
+    perimeter: float
     collector_area: float
 
 
@@ -137,9 +146,15 @@ def read_stand_ins(deck):
             )
         if "m" in device.params:
             raise MeasureError(f"the pnpMPA stand-in {device.name} carries m=, which ngspice can drop on a subcircuit")
-        text = device.params.get("ac")
-        area = STAND_IN_DEFAULTS["ac"] if text is None else spice_number(text, device.name)
-        stand_ins.append(StandIn(device.name, device.nodes["e"], device.nodes["b"], area * 1e12))
+        sizes = {
+            key: spice_number(device.params[key], device.name) if key in device.params else default
+            for key, default in STAND_IN_DEFAULTS.items()
+        }
+        if sizes["a"] <= 0:
+            raise MeasureError(f"the pnpMPA stand-in {device.name} has no emitter area")
+        stand_ins.append(
+            StandIn(device.name, device.nodes["b"], sizes["a"] * 1e12, sizes["p"] * 1e6, sizes["ac"] * 1e12)
+        )
     if not stand_ins:
         raise MeasureError(f"{deck} holds no pnpMPA stand-in, so i(vsub) carries no substrate current")
     return stand_ins
@@ -174,7 +189,11 @@ class Substrate:
         self.charge = np.concatenate(([0.0], np.cumsum(steps))) + (stored - stored[0])
 
     def ratio(self, bias):
-        return junction_ratio(self.temperature, bias)
+        """The largest r of any stand-in, and that stand-in."""
+        return max(
+            (junction_ratio(self.temperature, bias, stand_in.area, stand_in.perimeter), stand_in.name)
+            for stand_in in self.stand_ins
+        )
 
     def window(self, start, stop, label):
         """Largest clock-period mean and the charge in a window, both of the collector current alone."""
@@ -190,7 +209,7 @@ class Substrate:
 
 def substrate_figures(report, substrate, windows, bias):
     """Figures of the substrate current estimate: each window's peak and charge, the largest peak and r."""
-    ratio = substrate.ratio(bias)
+    ratio, largest = substrate.ratio(bias)
     scale = 1 + ratio
     peaks = []
     for name, (start, stop) in windows.items():
@@ -203,6 +222,6 @@ def substrate_figures(report, substrate, windows, bias):
     report.note(
         f"substrate current: estimate from i(vsub) of {len(substrate.stand_ins)} pnpMPA stand-ins, as"
         f" {CLOCK_PERIOD * 1e9:g} ns means with the collector junction charge taken out, times 1 + r"
-        f" = {scale:.4g}, r being the hv PMOS p+ junction over the stand-in at {substrate.temperature:g} C"
-        f" and {max(bias, 0.0):.3g} V forward"
+        f" = {scale:.4g}, r being the largest ratio of hv PMOS p+ junction to stand-in current (at"
+        f" {largest}) at {substrate.temperature:g} C and {max(bias, 0.0):.3g} V forward"
     )

@@ -325,7 +325,7 @@ def largest_source_bias(vectors):
 
 
 def test_substrate_current(figures):
-    ratio = junction_ratio(27.0, largest_source_bias(no_load_run()))
+    ratio = junction_ratio(27.0, largest_source_bias(no_load_run()), 3.4, 21.4)
     scale = 1 + ratio
     assert figures["substrate_ratio"] == pytest.approx(ratio, rel=1e-9)
     assert figures["substrate_startup_ua"] == pytest.approx(1.0 * scale, rel=1e-3)
@@ -344,7 +344,7 @@ def test_substrate_current(figures):
 def test_substrate_peak_in_start_up(tmp_path):
     vectors = no_load_run(startup_current=5e-6)
     figures = measure(run_folder(tmp_path, vectors)).values()
-    scale = 1 + junction_ratio(27.0, largest_source_bias(vectors))
+    scale = 1 + junction_ratio(27.0, largest_source_bias(vectors), 3.4, 21.4)
     assert figures["substrate_peak_ua"] == pytest.approx(5.0 * scale, rel=1e-3)
 
 

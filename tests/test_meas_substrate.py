@@ -13,10 +13,11 @@ from raise_meas.substrate import (
 
 NS = 1e-9
 BIAS = 0.6
+RATIO = junction_ratio(27.0, BIAS, 1.36, 8.68)
 WINDOWS = {"startup": (100 * NS, 600 * NS), "pumping": (600 * NS, 2000 * NS)}
 
-# stand-in collector areas in um2: the first one's charge over the start-up
-# ramp is about as large as the collector charge itself
+# stand-in collector areas in um2: the first one's junction takes up 2.4 pC over
+# the start-up ramp, against 1 pC of collector current in that window
 AREAS = {"w1": 1600.0, "w2": 60.0}
 
 DECK = """* substrate case
@@ -72,7 +73,8 @@ def figures(folder, **changes):
 # model cards
 
 def test_saturation_currents_at_their_reference_temperatures():
-    assert mos_saturation(21.0) == pytest.approx(3.0606e-20, rel=1e-12)
+    assert mos_saturation(21.0, 1.0, 0.0) == pytest.approx(3.0606e-20, rel=1e-12)
+    assert mos_saturation(21.0, 0.0, 1.0) == pytest.approx(3.6127e-21, rel=1e-12)
     assert pnp_saturation(27.0) == pytest.approx(1.66e-19, rel=1e-12)
 
 
@@ -97,20 +99,30 @@ def test_stand_in_against_ngspice(temperature):
 
 
 def test_ratio_against_ngspice():
-    assert junction_ratio(85.0, 0.7) == pytest.approx(9.382558e-06 / 1.926315e-05, rel=0.05)
+    assert junction_ratio(85.0, 0.7, 10.0, 0.0) == pytest.approx(9.382558e-06 / 1.926315e-05, rel=0.05)
 
 
 def test_ratio_grows_with_bias_by_the_stand_in_ideality():
     thermal = thermal_voltage(300.15)
-    growth = junction_ratio(27.0, 0.7) / junction_ratio(27.0, 0.0)
+    growth = junction_ratio(27.0, 0.7, 3.4, 21.4) / junction_ratio(27.0, 0.0, 3.4, 21.4)
     assert growth == pytest.approx(math.exp(0.7 / thermal * (1 - 1 / 1.015)), rel=1e-9)
-    assert junction_ratio(27.0, -0.3) == junction_ratio(27.0, 0.0)
+    assert junction_ratio(27.0, -0.3, 3.4, 21.4) == junction_ratio(27.0, 0.0, 3.4, 21.4)
+
+
+def test_ratio_is_the_largest_of_the_stand_ins(tmp_path):
+    # the rectifier's region has the larger perimeter for its area
+    ratio = figures(tmp_path).values()["substrate_ratio"]
+    assert ratio == pytest.approx(junction_ratio(27.0, BIAS, 1.36, 8.68), rel=1e-12)
+    assert ratio > junction_ratio(27.0, BIAS, 3.4, 21.4)
+    swapped = DECK.replace("a=1.36p p=8.68u", "a=1.36p p=4u")
+    ratio = figures(tmp_path, deck=swapped).values()["substrate_ratio"]
+    assert ratio == pytest.approx(junction_ratio(27.0, BIAS, 3.4, 21.4), rel=1e-12)
 
 
 # estimate
 
 def test_peak_and_charge_of_the_collector_current(tmp_path):
-    scale = 1 + junction_ratio(27.0, BIAS)
+    scale = 1 + RATIO
     report = figures(tmp_path)
     values = report.values()
     assert values["substrate_startup_ua"] == pytest.approx(2.0 * scale, rel=1e-4)
@@ -130,18 +142,18 @@ def test_displacement_dominates_the_raw_current(tmp_path):
 @pytest.mark.parametrize("startup, peak", [(2e-6, 4.5), (6e-6, 6.0)])
 def test_peak_takes_the_larger_window(tmp_path, startup, peak):
     values = figures(tmp_path, startup=startup).values()
-    assert values["substrate_peak_ua"] == pytest.approx(peak * (1 + junction_ratio(27.0, BIAS)), rel=1e-4)
+    assert values["substrate_peak_ua"] == pytest.approx(peak * (1 + RATIO), rel=1e-4)
 
 
 def test_collector_area_is_read_from_the_netlist(tmp_path):
     # with half the collector area the start-up ramp's junction charge is no longer taken out
     values = figures(tmp_path, deck=DECK.replace("ac=1600p", "ac=800p")).values()
-    assert values["substrate_startup_pc"] / (1 + junction_ratio(27.0, BIAS)) > 1.3
+    assert values["substrate_startup_pc"] / (1 + RATIO) > 1.3
 
 
 def test_temperature_comes_from_the_deck(tmp_path):
     report = figures(tmp_path, deck=DECK.replace(".temp 27", ".temp 85"))
-    assert report.values()["substrate_ratio"] == pytest.approx(junction_ratio(85.0, BIAS), rel=1e-12)
+    assert report.values()["substrate_ratio"] == pytest.approx(junction_ratio(85.0, BIAS, 1.36, 8.68), rel=1e-12)
 
 
 # bad input
@@ -151,6 +163,7 @@ def test_temperature_comes_from_the_deck(tmp_path):
     [
         ("xq1 sub well1", "xq1 0 well1", "collector of the pnpMPA stand-in xdut.xq1 is on 0"),
         ("ac=60p", "ac=sixty", "cannot read 'sixty'"),
+        ("a=1.36p", "a=0", "has no emitter area"),
         ("pc=31u", "pc=31u m=2", "carries m="),
         (".temp 27\n", "", "no .temp line"),
     ],
