@@ -488,6 +488,10 @@ def test_boot_kick_step_ends_with_boot(tmp_path, scale, weakest):
     assert figures["kick_step_boot_min_v"] == pytest.approx(nominal_step(weakest) * scale.get(weakest, 1.0), rel=1e-9)
 
 
+def test_boot_already_high_at_enable(tmp_path, figures):
+    assert run(tmp_path, boot=(0.0, BOOT[1]))["boot_us"] == figures["boot_us"]
+
+
 @pytest.mark.parametrize("boot, message", [((5000.0, 6000.0), "boot never rises"), ((300.0, 5000.0), "boot never falls")])
 def test_boot_without_an_edge_fails(tmp_path, boot, message):
     with pytest.raises(MeasureError, match=message):

@@ -98,6 +98,14 @@ def test_stand_in_against_ngspice(temperature):
     assert charge == pytest.approx(NGSPICE[temperature]["charge_c"], rel=2e-3)
 
 
+@pytest.mark.parametrize("temperature, bias, current", [(27.0, 0.7, 1.991299e-07), (85.0, 0.5, 5.243913e-08)])
+def test_edge_term_against_ngspice(temperature, bias, current):
+    # ngspice: an hv PMOS source of ps = 40 um less one of ps = 0, both w = 10 um; the kit's
+    # card gives the 10 um gate edge no ideal current, so 30 um of edge remain
+    thermal = thermal_voltage(temperature + 273.15)
+    assert mos_saturation(temperature, 0.0, 30.0) * math.exp(bias / thermal) == pytest.approx(current, rel=2e-2)
+
+
 def test_ratio_against_ngspice():
     assert junction_ratio(85.0, 0.7, 10.0, 0.0) == pytest.approx(9.382558e-06 / 1.926315e-05, rel=0.05)
 
