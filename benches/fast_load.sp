@@ -76,8 +76,6 @@ let k1h = v(xdut.k1h)
 let k2h = v(xdut.k2h)
 let to1 = v(xdut.xclkgen.to1)
 let to2 = v(xdut.xclkgen.to2)
-let peak_a = v(xdut.peak_a)
-let peak_b = v(xdut.peak_b)
 
 set filetype=binary
 write fast_load.raw

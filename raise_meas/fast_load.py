@@ -25,9 +25,6 @@ SWITCHES = {
     "sbo": ("k1", "b4", "vout"),
 }
 
-# vg2 rectifier: source node
-RECTIFIERS = {"ra": "peak_a", "rb": "peak_b"}
-
 # kick line: window, sensed line, timeout
 STEPS = {
     "k1": ("w1", "k1h", "to1"),

@@ -25,16 +25,16 @@ CLOCK_PERIOD = 50e-9
 HV_PMOS_JUNCTION = {"idsatrbot": 3.0606e-08, "phigbot": 1.0641, "idsatrsti": 3.6127e-15, "phigsti": 1.3946, "trj": 21.0}
 
 # pnpMPA_mod in the kit's sg13g2_hbt_mod.lib: is per um2 of emitter (dev_a),
-# tnom, xti, eg, nf and bf; ccb0 (F per um2 of collector), vjc and mjc for the
+# tnom, xti, eg and nf; ccb0 (F per um2 of collector), vjc and mjc for the
 # well-to-substrate junction. fc is not given, so ngspice's 0.5 applies. the
 # corner factors sgp_mpa_is and sgp_mpa_cjc are taken as 1 (hbt_typ)
 PNP = {
-    "is": 1.66e-19, "tnom": 27.0, "xti": 2.54, "eg": 1.17, "nf": 1.015, "bf": 1.10,
+    "is": 1.66e-19, "tnom": 27.0, "xti": 2.54, "eg": 1.17, "nf": 1.015,
     "ccb0": 970e-18, "vjc": 0.58, "mjc": 0.3, "fc": 0.5,
 }
 
 # pnpMPA subcircuit defaults
-STAND_IN_DEFAULTS = {"a": 2e-12, "p": 6e-6, "ac": 13.33e-12, "pc": 14.64e-6}
+STAND_IN_DEFAULTS = {"a": 2e-12, "p": 6e-6, "ac": 13.33e-12}
 
 SUBSTRATE = "sub"
 
@@ -171,8 +171,8 @@ def deck_temperature(deck):
 class Substrate:
     """Clock-period means of the stand-ins' collector current, with their collector junction charge taken out."""
 
-    def __init__(self, deck, waves, temperature=None):
-        self.temperature = deck_temperature(deck) if temperature is None else temperature
+    def __init__(self, deck, waves):
+        self.temperature = deck_temperature(deck)
         self.stand_ins = read_stand_ins(deck)
         self.time = waves.time
         current = waves["isub"]

@@ -36,9 +36,6 @@ DROPS = {
     "sb1": 0.44, "sb2": 0.48, "sb3": 0.51, "sb4": 0.55, "sbo": 0.52,
 }
 
-# droop of the peak nodes that feed the vg2 rectifiers
-PEAK_DROPS = {"a": 0.12, "b": 0.15}
-
 # gate bumps outside the kick, and larger spikes inside the stage-1 kicks
 BUMP_START = {"k1": 60.0, "k2": 45.0}
 SPIKE = 1.5
@@ -220,7 +217,6 @@ def fast_run(step_scale=None, bumps=None, moved_capacitor=None, timeouts=None, s
             level += (VDD if SWITCHES[switch][1] != "vdd" else 0.0) - DROPS[switch]
             nodes[node] = level + VDD * plate_of(time, node)
             vectors[node] = nodes[node]
-        vectors[f"peak_{branch}"] = VDD - PEAK_DROPS[branch] + VDD * plate_of(time, f"{branch}1")
 
     # gates follow the output node and drop by the kick step; the output switch gates
     # float through their kick, so the vout ripple inside it does not reach them
@@ -492,7 +488,9 @@ def test_boot_already_high_at_enable(tmp_path, figures):
     assert run(tmp_path, boot=(0.0, BOOT[1]))["boot_us"] == figures["boot_us"]
 
 
-@pytest.mark.parametrize("boot, message", [((5000.0, 6000.0), "boot never rises"), ((300.0, 5000.0), "boot never falls")])
+@pytest.mark.parametrize(
+    "boot, message", [((5000.0, 6000.0), "boot never rises"), ((300.0, 5000.0), "boot never falls")]
+)
 def test_boot_without_an_edge_fails(tmp_path, boot, message):
     with pytest.raises(MeasureError, match=message):
         run(tmp_path, boot=boot)
@@ -514,7 +512,8 @@ def test_substrate_current(figures):
 
 def test_substrate_peak_in_start_up(tmp_path):
     figures = run(tmp_path, startup_current=4e-6)
-    assert figures["substrate_peak_ua"] == pytest.approx(4.0 * (1 + junction_ratio(27.0, STARTUP_FORWARD, 3.4, 21.4)), rel=1e-4)
+    scale = 1 + junction_ratio(27.0, STARTUP_FORWARD, 3.4, 21.4)
+    assert figures["substrate_peak_ua"] == pytest.approx(4.0 * scale, rel=1e-4)
 
 
 def test_deck_without_stand_ins_fails(vectors, tmp_path):

@@ -362,3 +362,13 @@ def test_missing_substrate_vector_fails(tmp_path, name, message):
     del vectors[name]
     with pytest.raises(MeasureError, match=message):
         measure(run_folder(tmp_path, vectors))
+
+
+def test_bulk_without_a_vector_fails(tmp_path):
+    junction_folder(tmp_path, 7.0, 5.0, 6.0)
+    vectors = no_load_run()
+    vectors["v(nd)"] = np.zeros_like(vectors["v(vdd)"])
+    vectors["v(ns)"] = np.zeros_like(vectors["v(vdd)"])
+    write_raw(tmp_path / "no_load.raw", vectors)
+    with pytest.raises(MeasureError, match=r"no vector for node pw \(b of xp\)"):
+        measure(tmp_path)

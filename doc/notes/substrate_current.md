@@ -89,7 +89,7 @@ figures.
 | bottom junction current of a 10 um2 source over the stand-in's, 0.7 V, 85 C | 0.487 | 0.469 |
 
 In these runs an hv PMOS of w = 10 um with ps = 40 um carries the edge
-current of 30 um, because PSP takes the gate edge out of ps. At 0.7 V and
+current of 30 um, which fits PSP taking the gate edge (w) out of ps. At 0.7 V and
 85 C the edge current runs a third below the ideal term, because the source's
 series resistance limits it.
 
