@@ -215,9 +215,9 @@ def substrate_figures(report, substrate, windows, bias):
     for name, (start, stop) in windows.items():
         peak, charge = substrate.window(start, stop, f"{name} window")
         peaks.append(scale * peak)
-        report.figure(f"substrate_{name}_ua", 1e6 * peaks[-1])
+        report.figure(f"substrate_{name}_mean_ua", 1e6 * peaks[-1])
         report.figure(f"substrate_{name}_pc", 1e12 * scale * charge)
-    report.figure("substrate_peak_ua", 1e6 * max(peaks))
+    report.figure("substrate_mean_peak_ua", 1e6 * max(peaks))
     report.figure("substrate_ratio", ratio)
     report.note(
         f"substrate current: estimate from i(vsub) of {len(substrate.stand_ins)} pnpMPA stand-ins, as"

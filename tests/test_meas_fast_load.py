@@ -501,9 +501,9 @@ def test_boot_without_an_edge_fails(tmp_path, boot, message):
 def test_substrate_current(figures):
     scale = 1 + junction_ratio(27.0, STARTUP_FORWARD, 3.4, 21.4)
     assert figures["substrate_ratio"] == pytest.approx(scale - 1, rel=1e-9)
-    assert figures["substrate_startup_ua"] == pytest.approx(1e6 * STARTUP_CURRENT * scale, rel=1e-4)
-    assert figures["substrate_pumping_ua"] == pytest.approx(1e6 * (PUMPING_CURRENT + PULSE[1]) * scale, rel=1e-4)
-    assert figures["substrate_peak_ua"] == figures["substrate_pumping_ua"]
+    assert figures["substrate_startup_mean_ua"] == pytest.approx(1e6 * STARTUP_CURRENT * scale, rel=1e-4)
+    assert figures["substrate_pumping_mean_ua"] == pytest.approx(1e6 * (PUMPING_CURRENT + PULSE[1]) * scale, rel=1e-4)
+    assert figures["substrate_mean_peak_ua"] == figures["substrate_pumping_mean_ua"]
     charge = STARTUP_CURRENT * (T_MEAS - T_EN) * NS
     assert figures["substrate_startup_pc"] == pytest.approx(1e12 * charge * scale, rel=1e-4)
     charge = (PUMPING_CURRENT * (T_STOP - T_MEAS) + PULSE[1] * 50) * NS
@@ -513,7 +513,7 @@ def test_substrate_current(figures):
 def test_substrate_peak_in_start_up(tmp_path):
     figures = run(tmp_path, startup_current=4e-6)
     scale = 1 + junction_ratio(27.0, STARTUP_FORWARD, 3.4, 21.4)
-    assert figures["substrate_peak_ua"] == pytest.approx(4.0 * scale, rel=1e-4)
+    assert figures["substrate_mean_peak_ua"] == pytest.approx(4.0 * scale, rel=1e-4)
 
 
 def test_deck_without_stand_ins_fails(vectors, tmp_path):

@@ -269,8 +269,8 @@ def test_module_prints_figures_and_the_worst_device(tmp_path):
         "vout_v", "vout_ratio", "discharge_us", "peak_discharge_ma",
         "stress_v", "stress_pumping_v", "stress_discharge_v", "stress_gb_v", "junction_v",
         "lv_stress_v", "cap_v", "forward_startup_v", "forward_discharge_v",
-        "substrate_startup_ua", "substrate_startup_pc", "substrate_pumping_ua", "substrate_pumping_pc",
-        "substrate_discharge_ua", "substrate_discharge_pc", "substrate_peak_ua", "substrate_ratio",
+        "substrate_startup_mean_ua", "substrate_startup_pc", "substrate_pumping_mean_ua", "substrate_pumping_pc",
+        "substrate_discharge_mean_ua", "substrate_discharge_pc", "substrate_mean_peak_ua", "substrate_ratio",
     ]
     assert float(lines["stress_v"]) == pytest.approx(3.5, rel=1e-5)
     assert float(lines["junction_v"]) == pytest.approx(3.0, rel=1e-5)
@@ -328,11 +328,11 @@ def test_substrate_current(figures):
     ratio = junction_ratio(27.0, largest_source_bias(no_load_run()), 3.4, 21.4)
     scale = 1 + ratio
     assert figures["substrate_ratio"] == pytest.approx(ratio, rel=1e-9)
-    assert figures["substrate_startup_ua"] == pytest.approx(1.0 * scale, rel=1e-3)
+    assert figures["substrate_startup_mean_ua"] == pytest.approx(1.0 * scale, rel=1e-3)
     # the dense samples around 1 us leave a few nA of the junction's displacement current
-    assert figures["substrate_pumping_ua"] == pytest.approx(0.2 * scale, rel=1e-2)
-    assert figures["substrate_discharge_ua"] == pytest.approx(3.2 * scale, rel=1e-3)
-    assert figures["substrate_peak_ua"] == figures["substrate_discharge_ua"]
+    assert figures["substrate_pumping_mean_ua"] == pytest.approx(0.2 * scale, rel=1e-2)
+    assert figures["substrate_discharge_mean_ua"] == pytest.approx(3.2 * scale, rel=1e-3)
+    assert figures["substrate_mean_peak_ua"] == figures["substrate_discharge_mean_ua"]
     # the step at 0.45 us falls over one 1 ns sample
     startup = 1.0 * 0.1 + 0.2 * 0.05 + 0.8 * 0.0005
     assert figures["substrate_startup_pc"] == pytest.approx(startup * scale, rel=1e-3)
@@ -345,7 +345,7 @@ def test_substrate_peak_in_start_up(tmp_path):
     vectors = no_load_run(startup_current=5e-6)
     figures = measure(run_folder(tmp_path, vectors)).values()
     scale = 1 + junction_ratio(27.0, largest_source_bias(vectors), 3.4, 21.4)
-    assert figures["substrate_peak_ua"] == pytest.approx(5.0 * scale, rel=1e-3)
+    assert figures["substrate_mean_peak_ua"] == pytest.approx(5.0 * scale, rel=1e-3)
 
 
 def test_stand_in_on_the_wrong_collector_fails(tmp_path):

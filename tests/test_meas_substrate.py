@@ -133,9 +133,9 @@ def test_peak_and_charge_of_the_collector_current(tmp_path):
     scale = 1 + RATIO
     report = figures(tmp_path)
     values = report.values()
-    assert values["substrate_startup_ua"] == pytest.approx(2.0 * scale, rel=1e-4)
-    assert values["substrate_pumping_ua"] == pytest.approx(4.5 * scale, rel=1e-4)
-    assert values["substrate_peak_ua"] == pytest.approx(4.5 * scale, rel=1e-4)
+    assert values["substrate_startup_mean_ua"] == pytest.approx(2.0 * scale, rel=1e-4)
+    assert values["substrate_pumping_mean_ua"] == pytest.approx(4.5 * scale, rel=1e-4)
+    assert values["substrate_mean_peak_ua"] == pytest.approx(4.5 * scale, rel=1e-4)
     assert values["substrate_startup_pc"] == pytest.approx(1.0 * scale, rel=1e-4)
     assert values["substrate_pumping_pc"] == pytest.approx(0.9 * scale, rel=2e-3)
     assert values["substrate_ratio"] == pytest.approx(scale - 1, rel=1e-12)
@@ -150,7 +150,7 @@ def test_displacement_dominates_the_raw_current(tmp_path):
 @pytest.mark.parametrize("startup, peak", [(2e-6, 4.5), (6e-6, 6.0)])
 def test_peak_takes_the_larger_window(tmp_path, startup, peak):
     values = figures(tmp_path, startup=startup).values()
-    assert values["substrate_peak_ua"] == pytest.approx(peak * (1 + RATIO), rel=1e-4)
+    assert values["substrate_mean_peak_ua"] == pytest.approx(peak * (1 + RATIO), rel=1e-4)
 
 
 def test_collector_area_is_read_from_the_netlist(tmp_path):

@@ -25,9 +25,9 @@ current in four steps.
 
 | figure | fast_load | no_load |
 |---|---|---|
-| largest 50 ns mean in each window (uA) | `substrate_startup_ua`, `substrate_pumping_ua` | the same and `substrate_discharge_ua` |
+| largest 50 ns mean in each window (uA) | `substrate_startup_mean_ua`, `substrate_pumping_mean_ua` | the same and `substrate_discharge_mean_ua` |
 | charge in each window (pC) | `substrate_startup_pc`, `substrate_pumping_pc` | the same and `substrate_discharge_pc` |
-| largest of the windows (uA), for the 10 uA row | `substrate_peak_ua` | `substrate_peak_ua` |
+| largest of the windows (uA), for the 10 uA row | `substrate_mean_peak_ua` | `substrate_mean_peak_ua` |
 | r used | `substrate_ratio` | `substrate_ratio` |
 
 The windows are start-up (enable to `t_meas`), pumping (`t_meas` to the
