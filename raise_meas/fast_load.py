@@ -52,12 +52,16 @@ class KickLine:
             raise MeasureError(f"kick line {name} has no full cycle in the measurement window")
 
 
-def kick_step(time, line, gate):
+def kick_steps(time, line, gate):
     steps = []
     for fall, rise in line.kicks:
         before = value_at(time, gate, fall - GATE_LEAD)
         steps.append(before - Window(time, fall, rise, "kick").minimum(gate))
-    return min(steps)
+    return steps
+
+
+def kick_step(time, line, gate):
+    return min(kick_steps(time, line, gate))
 
 
 def reverse_kicked(time, line, reverse):
@@ -170,13 +174,16 @@ def measure(folder):
     boot_lines = {name: KickLine(waves, boot, name) for name in STEPS}
     first_kick = min(line.kicks[0][0] for line in boot_lines.values())
     boot_steps = [
-        kick_step(time, boot_lines[line_name], waves[f"g_{switch}"])
+        kick_steps(time, boot_lines[line_name], waves[f"g_{switch}"])
         for switch, (line_name, _, _) in SWITCHES.items()
     ]
     report.figure("boot_us", 1e6 * (boot.stop - params["t_en"]))
     report.figure("vg2_boot_min_v", Window(time, first_kick, boot.stop, "boot kicks").minimum(vg2))
     report.figure("vg2_boot_end_v", value_at(time, vg2, boot.stop))
-    report.figure("kick_step_boot_min_v", min(boot_steps))
+    report.figure("kick_step_boot_min_v", min(min(steps) for steps in boot_steps))
+
+    # the first kicks come while vg2 still charges, so the median shows what the boot kicks give
+    report.figure("kick_step_boot_median_v", min(np.median(steps) for steps in boot_steps))
 
     # junctions, on each device's own bulk net
     deck = Path(folder) / "run.sp"

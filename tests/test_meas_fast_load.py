@@ -475,13 +475,16 @@ def test_boot_window(figures):
     # cycle 5, outside the measurement window, holds the weakest kick of every switch; the output
     # switch gates still follow the rising vout there
     assert figures["kick_step_boot_min_v"] == pytest.approx(0.05, abs=1e-3)
+    assert figures["kick_step_boot_median_v"] == pytest.approx(nominal_step("sa1"), rel=1e-9)
 
 
 @pytest.mark.parametrize("scale, weakest", [({}, "sa1"), ({"sb3": 0.2}, "sb3")])
 def test_boot_kick_step_ends_with_boot(tmp_path, scale, weakest):
     # boot falls before cycle 5, so the weakest switch of cycles 1 to 4 decides
     figures = run(tmp_path, step_scale=scale, boot=(300.0, 450.0))
-    assert figures["kick_step_boot_min_v"] == pytest.approx(nominal_step(weakest) * scale.get(weakest, 1.0), rel=1e-9)
+    expected = nominal_step(weakest) * scale.get(weakest, 1.0)
+    assert figures["kick_step_boot_min_v"] == pytest.approx(expected, rel=1e-9)
+    assert figures["kick_step_boot_median_v"] == pytest.approx(expected, rel=1e-9)
 
 
 def test_boot_already_high_at_enable(tmp_path, figures):
@@ -523,7 +526,7 @@ def test_deck_without_stand_ins_fails(vectors, tmp_path):
 
 
 def test_all_figures_are_printed(figures):
-    assert len(figures) == 7 + 3 * len(SWITCHES) + 2 + 2 + 2 + 4 + 1 + 6
+    assert len(figures) == 7 + 3 * len(SWITCHES) + 2 + 2 + 2 + 5 + 1 + 6
 
 
 # bad input
