@@ -119,6 +119,14 @@ switched wells and the discharge channels are meant to remove. The same
 stand-ins slowed the start-up at 50 uA from 1.87 to 2.12 us, because the
 current their collectors take to the substrate is lost to the pump.
 
+The same stand-ins at the other corners, where r rises with the cold
+forward bias and with the edge term when hot:
+
+| run | start-up | pumping | discharge | r |
+|---|---|---|---|---|
+| fast_load, slow | 264 uA, 157 pC | 0.0019 uA | | 2.32 at 1.14 V |
+| no_load, fast | 2170 uA, 856 pC | 0.0095 uA | 1673 uA, 249 pC | 5.62 at 1.36 V |
+
 fast_load now saves every node, since the forward-bias figure reads the
 bulk net of every device. Its raw file has 1417 vectors and 675 MB at tt,
 the size of no_load's, and its analysis took 383 s at tt.
