@@ -119,8 +119,9 @@ switched wells and the discharge channels are meant to remove. The same
 stand-ins slowed the start-up at 50 uA from 1.87 to 2.12 us, because the
 current their collectors take to the substrate is lost to the pump.
 
-The same stand-ins at the other corners, where r rises with the cold
-forward bias and with the edge term when hot:
+The same stand-ins at the other corners give a larger r. At -40 C the
+stand-in's nf weighs more at the same bias, and at 85 C the edge term grows
+faster than the stand-in's current.
 
 | run | start-up | pumping | discharge | r |
 |---|---|---|---|---|
