@@ -19,9 +19,10 @@ rising to its precharged level, so it is short and small and sets
 `kick_step_boot_min_v` at the slow corner. The median shows what the later
 boot kicks give.
 
-Dev runs of the first build (wells on the output nodes), benches of
-e264f34, post script of this branch, with ten hand-placed pnpMPA stand-ins
-at slow:
+Dev runs of the first build (wells on the output nodes) with this branch's
+benches and post script. The tt run is this branch's tree at e264f34, and
+the slow run a scratch copy of 4cdd947 with ten hand-placed pnpMPA
+stand-ins (substrate_current.md).
 
 | run | `boot_us` | `vg2_boot_min_v` | `vg2_boot_end_v` | `kick_step_boot_min_v` | `kick_step_boot_median_v` | `startup_us` |
 |---|---|---|---|---|---|---|

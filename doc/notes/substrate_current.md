@@ -97,7 +97,7 @@ series resistance limits it.
 
 Dev runs at tt with ten hand-placed stand-ins on the first build's wells
 (the sources of the stage-2 to output switches and of the two rectifiers),
-in a scratch copy of 4cdd947 with the benches of e264f34, measured by the
+in a scratch copy of 4cdd947 with this branch's benches, measured by the
 post scripts of this branch. signoff accepted pnpMPA in the schematic of
 raise_core_wells, and neither run stopped.
 
@@ -106,7 +106,7 @@ raise_core_wells, and neither run stopped.
 | i(vsub), largest sample | 1560 uA | 75.9 uA | 1500 uA | 72.7 uA | 149 uA |
 | i(vsub), largest 50 ns mean | 214 uA | 0.033 uA | 204 uA | 0.021 uA | 144 uA |
 | collector current, largest 50 ns mean | 214 uA | 0.0004 uA | 204 uA | 0.0003 uA | 146 uA |
-| estimate (r = 1.94 at 1.30 V) | 628 uA | 0.0013 uA | 598 uA | 0.0008 uA | 429 uA |
+| estimate (r = 1.93 to 1.94 at 1.30 V) | 628 uA | 0.0013 uA | 598 uA | 0.0008 uA | 429 uA |
 
 While pumping, i(vsub) swings by about 70 uA either way at every plate
 edge. This is the displacement current of the collector junctions, so a
