@@ -15,6 +15,7 @@ SIZES = {
     "aux": {"w": 6.0, "l": 0.45, "ng": 2},
     "rectifier": {"w": 4.0, "l": 0.45, "ng": 1},
     "peak_switch": {"w": 4.0, "l": 0.45, "ng": 1},
+    "well_switch": {"w": 2.0, "l": 0.45, "ng": 2},
     "pump": 57.7,
     "reservoir": 57.7,
     "peak": 57.7,
@@ -71,6 +72,7 @@ RING_GAP = 0.8
 RING_WIDTH = 0.5
 WELL_OVER_TIE = 0.62
 WELL_SPACE = 1.8         # wells on different nets
+TIE_GAP = 1.0            # well to the substrate tie around its column
 
 
 def snap(value):
@@ -165,8 +167,16 @@ def mos(d, x0, y0, size):
     return columns, gate, width
 
 
-def ring(d, x0, y0, x1, y1):
-    """n+ tie ring with inner edges x0..x1, y0..y1; draws the well and thick oxide"""
+def contact_row(d, x0, x1, y, pitch=0.6):
+    count = int((x1 - x0 - 0.3) / pitch) + 1
+    start = (x0 + x1) / 2 - (count - 1) * pitch / 2
+    for i in range(count):
+        d.square("cont", start + i * pitch, y, CONT)
+
+
+def ring(d, x0, y0, x1, y1, substrate=False):
+    """tie ring with inner edges x0..x1, y0..y1: n+ in a well with thick oxide,
+    or p+ on the substrate"""
     w = RING_WIDTH
     sides = [(x0 - w, y0 - w, x1 + w, y0), (x0 - w, y1, x1 + w, y1 + w),
              (x0 - w, y0, x0, y1), (x1, y0, x1 + w, y1)]
@@ -174,16 +184,19 @@ def ring(d, x0, y0, x1, y1):
         d.rect("activ", *side)
         d.rect("m1", *side)
     pitch = 0.6
-    for cx0, cx1, cy in ((x0 - w, x1 + w, y0 - w / 2), (x0 - w, x1 + w, y1 + w / 2)):
-        count = int((cx1 - cx0 - 0.3) / pitch) + 1
-        start = (cx0 + cx1) / 2 - (count - 1) * pitch / 2
-        for i in range(count):
-            d.square("cont", start + i * pitch, cy, CONT)
+    for cy in (y0 - w / 2, y1 + w / 2):
+        contact_row(d, x0 - w, x1 + w, cy, pitch)
     for cx in (x0 - w / 2, x1 + w / 2):
         count = int((y1 - y0 - 0.3) / pitch)
         start = (y0 + y1) / 2 - (count - 1) * pitch / 2
         for i in range(count):
             d.square("cont", cx, start + i * pitch, CONT)
+    if substrate:
+        d.rect("psd", x0 - w - 0.15, y0 - w - 0.15, x1 + w + 0.15, y0 + 0.15)
+        d.rect("psd", x0 - w - 0.15, y1 - 0.15, x1 + w + 0.15, y1 + w + 0.15)
+        d.rect("psd", x0 - w - 0.15, y0, x0 + 0.15, y1)
+        d.rect("psd", x1 - 0.15, y0, x1 + w + 0.15, y1)
+        return None
     edge = w + WELL_OVER_TIE
     well = (x0 - edge, y0 - edge, x1 + edge, y1 + edge)
     d.rect("nwell", *well)
@@ -212,6 +225,26 @@ def line(d, layer, x0, y0, x1, y1, width=0.3):
         d.rect(layer, x1 - h, min(y0, y1) - h, x1 + h, max(y0, y1) + h)
 
 
+def diffusions(size):
+    """drawn area and perimeter of each p+ column of mos(), in um2 and um"""
+    finger = size["w"] / size["ng"]
+    widths = [OUTER_DIFF] + [INNER_DIFF] * (size["ng"] - 1) + [OUTER_DIFF]
+    return [(width * finger, 2 * (width + finger)) for width in widths]
+
+
+def well_switch(d, x0, top_bar):
+    """well switch with both outer columns on its node, joined by an m1 bar at
+    top_bar, and the middle column down to the well ring; returns the columns
+    and the gate contact centre"""
+    size = SIZES["well_switch"]
+    cols, gate, width = mos(d, x0, 0.0, size)
+    finger = size["w"] / size["ng"]
+    for column in cols[0::2]:
+        d.rect("m1", column - COLUMN / 2, finger, column + COLUMN / 2, top_bar + 0.15)
+    d.rect("m1", cols[0] - COLUMN / 2, top_bar - 0.15, cols[-1] + COLUMN / 2, top_bar + 0.15)
+    return cols, gate
+
+
 class Placed:
     """a block drawn in local coordinates, copied into the core shifted by
     (shift, base); its well box is kept in local coordinates"""
@@ -230,15 +263,27 @@ class Placed:
         x1, y1 = self.at(self.well[2], self.well[3])
         return x0, y0, x1, y1
 
+    def ring_left(self, y):
+        x, _ = self.at(self.inner[0] - RING_WIDTH / 2, 0)
+        return x, self.base + y
+
+    def add_emitters(self, net, size, columns):
+        regions = diffusions(size)
+        for index in columns:
+            area, perimeter = regions[index]
+            self.emitters.append((net, area, perimeter))
+
 
 class Tile(Placed):
-    """one stage of a branch: main switch and off auxiliary in the well of the
-    output node, drawn in local coordinates and shifted so that the well's
-    centre-side edge lies at TILE_EDGE_U"""
+    """one stage of a branch: main switch, off auxiliary and the two well
+    switches in a well of their own, drawn in local coordinates and shifted so
+    that the well's centre-side edge lies at TILE_EDGE_U"""
 
-    def __init__(self, d, base, first=False):
+    def __init__(self, d, base, nets, first=False):
+        well_net, input_net, output_net = nets
         main = SIZES["switch"]
         aux = SIZES["aux"]
+        switch = SIZES["well_switch"]
         local = Drawing()
         main_cols, main_gate, main_width = mos(local, 0.0, 0.0, main)
         aux_x = main_width + 1.0
@@ -247,21 +292,43 @@ class Tile(Placed):
         aux_top = aux["w"] / aux["ng"]
         self.gap_x = main_width + 0.5
 
-        # input node: main sources joined above the gate contact
+        # well switches on the outer side: x from the input node, y from the output node
         bar_y = main_top + 1.0
+        switch_width = 2 * OUTER_DIFF + 2 * switch["l"] + INNER_DIFF
+        switch_bar = switch["w"] / switch["ng"] + 1.0
+        x_cols, x_gate = well_switch(local, -0.8 - switch_width, bar_y)
+        y_cols, y_gate = well_switch(local, -1.6 - 2 * switch_width, switch_bar)
+
+        # input node: main sources, x and the y gate joined above the gate contact
         right = aux_gate[0] + 0.1 if not first else main_cols[-1] + COLUMN / 2
         for column in main_cols[0::2]:
             local.rect("m1", column - COLUMN / 2, main_top, column + COLUMN / 2, bar_y + 0.15)
-        local.rect("m1", main_cols[0] - COLUMN / 2, bar_y - 0.15, right, bar_y + 0.15)
+        local.rect("m1", y_cols[1] - 0.16, bar_y - 0.15, right, bar_y + 0.15)
         if not first:
             local.rect("m1", aux_gate[0] - 0.1, aux_gate[1], aux_gate[0] + 0.1, bar_y)
         local.via("m1", main_gate[0], bar_y)
+        local.via("m1", y_cols[1], bar_y)
+        line(local, "m2", y_gate[0], y_gate[1], y_cols[1], bar_y)
 
-        # output node: main drains and aux sources down to the ring
-        inner = (-RING_GAP, -1.0, aux_x + aux_width + RING_GAP, bar_y + 0.65)
+        # output node: main drains and aux sources on a bar under the devices,
+        # out on metal2 past the y switch and the x gate
+        out_y = -0.7
+        local.rect("m1", main_cols[1] - COLUMN / 2, out_y - 0.15, aux_cols[-1] + COLUMN / 2, out_y + 0.15)
         for column in main_cols[1::2]:
-            local.rect("m1", column - COLUMN / 2, inner[1], column + COLUMN / 2, 0.0)
+            local.rect("m1", column - COLUMN / 2, out_y, column + COLUMN / 2, 0.0)
         for column in aux_cols[0::2]:
+            local.rect("m1", column - COLUMN / 2, out_y, column + COLUMN / 2, 0.0)
+        local.via("m1", main_cols[1], out_y)
+        local.via("m1", y_cols[0], switch_bar)
+        line(local, "m2", main_cols[1], out_y, y_cols[0], switch_bar)
+        line(local, "m2", x_gate[0], x_gate[1], x_gate[0], out_y)
+        self.out_x, self.out_y = y_cols[0], out_y
+        self.vout_x = aux_cols[-1]
+        local.via("m1", self.vout_x, out_y)
+
+        # well: the ring, and the middle columns of both well switches
+        inner = (-1.6 - 2 * switch_width - RING_GAP, -1.3, aux_x + aux_width + RING_GAP, bar_y + 0.65)
+        for column in (x_cols[1], y_cols[1]):
             local.rect("m1", column - COLUMN / 2, inner[1], column + COLUMN / 2, 0.0)
         well = ring(local, *inner)
 
@@ -275,7 +342,14 @@ class Tile(Placed):
         line(local, "m2", main_gate[0], main_gate[1], self.gap_x, main_gate[1])
         line(local, "m2", self.gap_x, gate_y, stack_x, gate_y)
 
-        self.local = local
+        self.labels = [(well_net, inner[0] - RING_WIDTH / 2, bar_y)]
+        self.emitters = []
+        self.add_emitters(input_net, main, [0, 2])
+        self.add_emitters(input_net, switch, [0, 2])
+        self.add_emitters(output_net, main, [1])
+        self.add_emitters(output_net, aux, [0, 2])
+        self.add_emitters(output_net, switch, [0, 2])
+        self.well_net = well_net
         self.main_cols, self.aux_cols = main_cols, aux_cols
         self.main_gate, self.aux_gate = main_gate, aux_gate
         self.bar_y, self.gate_y, self.inner, self.well = bar_y, gate_y, inner, well
@@ -287,44 +361,72 @@ class Tile(Placed):
     def input_pad(self):
         return self.at(self.main_gate[0], self.bar_y)
 
+    def output_pad(self):
+        return self.at(self.out_x, self.out_y)
+
+    def vout_pad(self):
+        return self.at(self.vout_x, self.out_y)
+
     def aux_gate_pad(self):
         return self.at(*self.aux_gate)
 
-    def ring_left(self, y):
-        x, _ = self.at(self.inner[0] - RING_WIDTH / 2, 0)
-        return x, self.base + y
-
-    def ring_right(self, y):
-        x, _ = self.at(self.inner[2] + RING_WIDTH / 2, 0)
-        return x, self.base + y
-
 
 class SingleDevice(Placed):
-    """one pmos in its own ring with drain and well on the ring net, source on
-    a metal2 pad; the well's centre-side edge lies at u"""
+    """one pmos with its two well switches in a well of their own: source on a
+    metal2 pad, drain on a metal2 pad under the device; the well's
+    centre-side edge lies at u"""
 
-    def __init__(self, d, base, u=TILE_EDGE_U, size=SIZES["rectifier"]):
+    def __init__(self, d, base, nets, u=TILE_EDGE_U, size=SIZES["rectifier"]):
+        well_net, source_net, drain_net = nets
+        switch = SIZES["well_switch"]
         local = Drawing()
         cols, gate, width = mos(local, 0.0, 0.0, size)
         top = size["w"] / size["ng"]
-        inner = (-RING_GAP, -1.0, width + RING_GAP, gate[1] + 0.7)
-        for column in cols[1::2]:
-            local.rect("m1", column - COLUMN / 2, inner[1], column + COLUMN / 2, 0.0)
+        switch_width = 2 * OUTER_DIFF + 2 * switch["l"] + INNER_DIFF
+        switch_bar = switch["w"] / switch["ng"] + 1.0
+
+        # source pad, and the x switch on the source beside it
         self.source_y = top / 2
-        for column in cols[0::2]:
-            local.via("m1", column, self.source_y)
-        line(local, "m2", cols[0], self.source_y, cols[-1] if len(cols) % 2 else cols[-2], self.source_y)
+        local.via("m1", cols[0], self.source_y)
+        x_x = width + 0.8
+        x_cols, x_gate = well_switch(local, x_x, switch_bar)
+        local.via("m1", x_cols[0], switch_bar)
+        line(local, "m2", cols[0], self.source_y, x_cols[0], switch_bar)
+
+        # drain pad under the device; the y switch and the x gate join it on metal2
+        self.drain_y = -0.7
+        local.rect("m1", cols[1] - COLUMN / 2, self.drain_y, cols[1] + COLUMN / 2, 0.0)
+        local.via("m1", cols[1], self.drain_y)
+        y_x = x_x + switch_width + 0.8
+        y_cols, y_gate = well_switch(local, y_x, switch_bar)
+        local.via("m1", y_cols[0], switch_bar)
+        line(local, "m2", cols[1], self.drain_y, y_cols[0], switch_bar)
+        line(local, "m2", x_gate[0], x_gate[1], x_gate[0], self.drain_y)
+
+        # y gate on the source
+        line(local, "m2", y_gate[0], y_gate[1], y_gate[0], switch_bar + 0.7)
+        line(local, "m2", y_gate[0], switch_bar + 0.7, x_cols[0], switch_bar)
+
+        inner = (-RING_GAP, -1.3, y_x + switch_width + RING_GAP, gate[1] + 0.7)
+        for column in (x_cols[1], y_cols[1]):
+            local.rect("m1", column - COLUMN / 2, inner[1], column + COLUMN / 2, 0.0)
         well = ring(local, *inner)
+
+        self.labels = [(well_net, inner[0] - RING_WIDTH / 2, self.source_y)]
+        self.emitters = []
+        self.add_emitters(source_net, size, [0])
+        self.add_emitters(source_net, switch, [0, 2])
+        self.add_emitters(drain_net, size, [1])
+        self.add_emitters(drain_net, switch, [0, 2])
+        self.well_net = well_net
         self.cols, self.gate, self.inner, self.well = cols, gate, inner, well
         self.place(d, local, -(u + well[2]), base)
 
-    def ring_left(self, y):
-        x, _ = self.at(self.inner[0] - RING_WIDTH / 2, 0)
-        return x, y
+    def source_pad(self):
+        return self.at(self.cols[0], self.source_y)
 
-    def ring_right(self, y):
-        x, _ = self.at(self.inner[2] + RING_WIDTH / 2, 0)
-        return x, y
+    def drain_pad(self):
+        return self.at(self.cols[1], self.drain_y)
 
 
 def layout():
@@ -333,11 +435,13 @@ def layout():
     half = Drawing()
     labels = []
     wells = []
+    emitters = []
 
     # branch a stage rows: tile base heights, the reservoir sits below them
     reservoir_top = BOTTOM + SIZES["reservoir"] + M5_OVER_MIM
     rect_base = reservoir_top + 5.2
-    bases = {1: rect_base + 17.5}
+    peak_base = rect_base + 10.5
+    bases = {1: rect_base + 21.0}
     bases[2] = bases[1] + 26.0
     bases[3] = BOTTOM + 2 * ROW_PITCH + 8.0
     bases[4] = BOTTOM + 3 * ROW_PITCH - 11.0
@@ -367,9 +471,10 @@ def layout():
 
     # stage tiles
     tiles = {}
+    nodes = ["vdd", "a1", "a2", "a3", "a4", "vout"]
     for stage in range(1, 6):
-        tiles[stage] = Tile(half, bases[stage], first=stage == 1)
-        wells.append((f"a{stage}" if stage < 5 else "vout", tiles[stage].well_box()))
+        name = f"nw_sa{stage}" if stage < 5 else "nw_sao"
+        tiles[stage] = Tile(half, bases[stage], (name, nodes[stage - 1], nodes[stage]), first=stage == 1)
     kick_of = {1: "k2", 2: "k1", 3: "k2", 4: "k1", 5: "k2"}
     gate_names = {1: "g_sa1", 2: "g_sa2", 3: "g_sa3", 4: "g_sa4", 5: "g_sao"}
     for stage, tile in tiles.items():
@@ -387,8 +492,7 @@ def layout():
     for node in range(1, 5):
         tile, above = tiles[node], tiles[node + 1]
         trunk_x = -TRUNK_U[node]
-        out_x, out_y = tile.ring_left(tile.gate_y + 1.0)
-        half.via("m1", out_x, out_y)
+        out_x, out_y = tile.output_pad()
         line(half, "m2", out_x, out_y, trunk_x, out_y)
         in_x, in_y = above.input_pad()
         line(half, "m2", in_x, in_y, trunk_x, in_y)
@@ -415,23 +519,21 @@ def layout():
 
     # output tile: vout to the centre
     tile = tiles[5]
-    ox, oy = tile.ring_right(tile.bar_y - 1.5)
-    half.via("m1", ox, oy)
+    ox, oy = tile.vout_pad()
     line(half, "m2", ox, oy, 0.0, oy, 0.6)
     vout_y = oy
     vdd_y = in_y
 
-    # rectifier: source on peak_a, gate on k1, drain and well on vg2
-    rect = SingleDevice(half, rect_base)
-    wells.append(("vg2", rect.well_box()))
+    # rectifier: source on peak_a, gate on k1, drain on vg2
+    rect = SingleDevice(half, rect_base, ("nw_ra", "peak_a", "vg2"))
 
-    rect_width = rect.well_box()[2] - rect.well_box()[0]
-    peak_switch = SingleDevice(half, rect_base, TILE_EDGE_U + rect_width + WELL_SPACE, SIZES["peak_switch"])
-    wells.append(("peak_a", peak_switch.well_box()))
-    sx, sy = rect.at(rect.cols[0], rect.source_y)
-    px, _ = peak_switch.ring_right(sy)
-    line(half, "m2", sx, sy, px, sy)
-    half.via("m1", px, sy)
+    # peak switch above it: source on vdd, gate on g_sa1, drain on peak_a
+    peak_switch = SingleDevice(half, peak_base, ("nw_spa", "vdd", "peak_a"), size=SIZES["peak_switch"])
+    sx, sy = rect.source_pad()
+    px, py = peak_switch.drain_pad()
+    half.stack("m2", "m4", sx, sy)
+    half.stack("m2", "m4", px, py)
+    line(half, "m4", sx, sy, px, py)
 
     # peak capacitor below the pump column, bottom plate on d1 like a1
     capacitor(half, pump_x, peak_y, SIZES["peak"])
@@ -441,27 +543,24 @@ def layout():
         half.via("m4", bus_x["d1"], y, 5, 8)
     labels.append(("tm1", "peak_a", pump_x + SIZES["peak"] / 2, peak_y + SIZES["peak"] / 2))
 
-    # peak_a up beside the pump column to the peak switch ring
+    # peak_a up beside the pump column to the peak switch drain
     riser_x = -(PUMP_U - 3.6)
     cap_y = PEAK_TOP - 3.0
     line(half, "tm1", pump_x + SIZES["peak"], cap_y, riser_x, cap_y, 1.64)
     half.stack("m4", "tm1", riser_x, cap_y)
-    ring_x, _ = peak_switch.ring_left(sy)
-    line(half, "m4", ring_x, sy, riser_x, cap_y, 1.0)
-    half.stack("m1", "m4", ring_x, sy)
+    line(half, "m4", px, py, riser_x, cap_y, 1.0)
 
-    # peak switch source on vdd, down past the rectifier and along under it
-    vx, vy = peak_switch.at(peak_switch.cols[0], peak_switch.source_y)
+    # peak switch source on vdd, across to the stage-1 vdd line
+    vx, vy = peak_switch.source_pad()
     half.via("m2", vx, vy)
-    vdd_x, under_y = -(KICK_U - 1.5), reservoir_top + 1.2
-    line(half, "m3", vdd_x, under_y, vx, vy)
-    line(half, "m3", vdd_x, under_y, vdd_x, vdd_y)
+    vdd_x = -(KICK_U - 1.5)
+    line(half, "m3", vx, vy, vdd_x, vdd_y)
     half.via("m2", vdd_x, vdd_y)
 
     # peak switch gate on g_sa1, from the stage-1 gate stack
     g1x, g1y = tiles[1].gate_stack()
     pgx, pgy = peak_switch.at(*peak_switch.gate)
-    over_y = rect.well_box()[3] + 2.3
+    over_y = peak_switch.well_box()[3] + 0.9
     line(half, "m3", g1x, g1y, g1x, over_y)
     line(half, "m3", g1x, over_y, pgx, pgy)
     half.via("m2", pgx, pgy)
@@ -469,13 +568,30 @@ def layout():
     gx, gy = rect.at(*rect.gate)
     line(half, "m2", gx, gy, kick_lines["k1"], gy)
     half.stack("m2", "m4", kick_lines["k1"], gy)
-    dx, _ = rect.at(rect.cols[1], 0.0)
-    ring_y = rect.base + rect.inner[1] - RING_WIDTH / 2
-    half.via("m1", dx, ring_y)
+    dx, dy = rect.drain_pad()
     stack_y = reservoir_top + 2.2
-    line(half, "m2", dx, ring_y, dx, stack_y)
+    line(half, "m2", dx, dy, dx, stack_y)
     half.stack("m2", "tm1", dx, stack_y)
-    line(half, "tm1", dx, reservoir_top - 0.5, dx, stack_y, 1.64)
+    half.rect("tm1", dx - 0.82, reservoir_top - 0.5, dx + 2.82, stack_y + 0.82)
+
+    # wells, their ties and their p+ regions
+    placed = list(tiles.values()) + [rect, peak_switch]
+    for block in placed:
+        wells.append((block.well_net, block.well_box()))
+        labels += [("m1", text, *block.at(x, y)) for text, x, y in block.labels]
+        emitters += [(block.well_net, net, area, perimeter) for net, area, perimeter in block.emitters]
+
+    # substrate tie around the column of wells, joined to the centre tie along its foot
+    x0 = min(box[0] for _, box in wells) - TIE_GAP
+    y0 = min(box[1] for _, box in wells) - TIE_GAP
+    x1 = max(box[2] for _, box in wells) + TIE_GAP
+    y1 = max(box[3] for _, box in wells) + TIE_GAP
+    ring(half, x0, y0, x1, y1, substrate=True)
+    foot = (x1, y0 - RING_WIDTH, 0.0, y0)
+    half.rect("activ", *foot)
+    half.rect("m1", *foot)
+    half.rect("psd", foot[0], foot[1] - 0.15, foot[2], foot[3] + 0.15)
+    contact_row(half, foot[0] + RING_WIDTH + 0.4, foot[2] - 0.6, (foot[1] + foot[3]) / 2)
 
     # kick lines, from the rectifier gate to the crossings at the top
     cross_y = {"k1": bases[5] + 14.0, "k2": bases[5] + 17.0}
@@ -487,13 +603,16 @@ def layout():
     other = half.mirrored()
     for layer in LAYERS:
         core.shapes[layer] = half.shapes[layer] + other.shapes[layer]
-    swap = {"d1": "d2", "d2": "d1", "k1": "k2", "k2": "k1", "off_a1": "off_b1", "peak_a": "peak_b"}
+    swap = {"d1": "d2", "d2": "d1", "k1": "k2", "k2": "k1", "off_a1": "off_b1", "peak_a": "peak_b",
+            "nw_spa": "nw_spb", "nw_ra": "nw_rb"}
 
     def mirror_name(name):
         if name in swap:
             return swap[name]
         if name.startswith("g_sa"):
             return "g_sb" + name[4:]
+        if name.startswith("nw_sa"):
+            return "nw_sb" + name[5:]
         if name[0] == "a" and name[1:].isdigit():
             return "b" + name[1:]
         return name
@@ -502,6 +621,7 @@ def layout():
         core.label(metal, text, x, y)
         core.label(metal, mirror_name(text), -x, y)
     wells += [(mirror_name(net), (-x1, y0, -x0, y1)) for net, (x0, y0, x1, y1) in wells]
+    emitters += [(mirror_name(well), mirror_name(net), area, perimeter) for well, net, area, perimeter in emitters]
 
     # vg2 reservoir on the centre line, bottom plate on vss
     capacitor(core, -SIZES["reservoir"] / 2, BOTTOM, SIZES["reservoir"])
@@ -540,7 +660,7 @@ def layout():
 
     core.label("m2", "vdd", 0.0, vdd_y)
     core.label("m2", "vout", 0.0, vout_y)
-    return core, wells
+    return core, wells, emitters
 
 
 def write_gds(core, path):
@@ -585,45 +705,66 @@ def merged_wells(wells):
 # biased wells, so the diode has neither; corners are folded into the edge
 # capacitance (14.4 um at 390 aF/um).
 JUNCTION = """\
-.subckt well_junction nwell sub w=3u l=3u mf=1
-.param area={mf*w*l*1e12} perimeter={mf*2*(w+l)*1e6}
+.subckt well_junction nwell sub area=9 perimeter=12 wells=1
 dwell sub nwell well_diode area={area} pj={perimeter}
 .model well_diode d level=1 tnom=27 is=4.052e-18 jsw=17.26e-18 n=1.01 xti=2.112
-+ cj0=70.13e-18 mj=0.3874 vj=0.3357 cjsw={471.3e-18 + 14.4 * 389.8e-18 / perimeter * mf}
++ cj0=70.13e-18 mj=0.3874 vj=0.3357 cjsw={471.3e-18 + 14.4 * 389.8e-18 / perimeter * wells}
 + mjsw=0.2843 php=0.6372
 .ends well_junction
 """
 
+WELL_ORDER = ["nw_sa1", "nw_sa2", "nw_sa3", "nw_sa4", "nw_sao", "nw_sb1", "nw_sb2", "nw_sb3", "nw_sb4", "nw_sbo",
+              "nw_spa", "nw_spb", "nw_ra", "nw_rb"]
+NODES = ["a1", "a2", "a3", "a4", "b1", "b2", "b3", "b4", "peak_a", "peak_b", "vout", "vg2", "vdd"]
 
-def write_wells(wells, path):
-    order = ["a1", "a2", "a3", "a4", "b1", "b2", "b3", "b4", "peak_a", "peak_b", "vout", "vg2"]
-    lines = [
-        "* generated by layout/raise_core.py: n-well to substrate junctions of the drawn core",
-        "* magic extracts no well junction, so the kit's n-well diode stands in with the drawn area and perimeter",
-        "",
-        JUNCTION,
-        ".subckt raise_core_wells a1 a2 a3 a4 b1 b2 b3 b4 peak_a peak_b vout vg2 vss sub",
-    ]
-    for net in order:
-        well = wells[net]
-        if well["sides"]:
-            (width, length), count = well["sides"], well["count"]
-        else:
-            # one rectangle of the same area and perimeter
-            half = well["perimeter"] / 2
-            width = (half + math.sqrt(half * half - 4 * well["area"])) / 2
-            length, count = well["area"] / width, 1
-        lines.append(f"* {net}: {well['area']:.2f} um2, {well['perimeter']:.2f} um, {well['count']} well(s)")
-        lines.append(f"xw{net} {net} vss well_junction w={width:.4f}u l={length:.4f}u mf={count}")
+HEADER = """\
+* generated by layout/raise_core.py: n-well junctions and substrate pnp stand-ins of the drawn core
+* magic extracts neither, so both are written here from the drawn areas and perimeters.
+*
+* every p+ region on a pump node is the emitter of the kit's vertical pnp (pnpMPA), with the
+* substrate as its collector on the sub port. each stand-in carries the drawn area and
+* perimeter of one node's p+ regions in one well, listed on the comment line above it, and
+* its collector area is that same area, which is taken off the well junction below so that
+* no well area is counted twice.
+* the extracted mos keeps its own p+ junction in parallel with the emitter, so a forced
+* junction current splits between the two; the substrate current is the collector current
+* times (1 + is_mos / is_pnp) for each region.
+* the off auxiliaries' drains on the switch gates get no stand-in, because the gates are not
+* ports of raise_core; they rise above their wells only by the overshoot of a kick release.
+"""
+
+
+def write_wells(wells, emitters, path):
+    regions = {}
+    for well, net, area, perimeter in emitters:
+        total = regions.setdefault((well, net), [0.0, 0.0])
+        total[0] += area
+        total[1] += perimeter
+    lines = [HEADER, JUNCTION]
+    lines.append(".subckt raise_core_wells " + " ".join(NODES))
+    lines.append("+ " + " ".join(WELL_ORDER) + " vss sub")
+    for well_net in WELL_ORDER:
+        well = wells[well_net]
+        own = [(net, area, perimeter) for (well_name, net), (area, perimeter) in regions.items() if well_name == well_net]
+        under = sum(area for _, area, _ in own)
+        lines.append("")
+        lines.append(f"* {well_net}: {well['area']:.2f} um2 and {well['perimeter']:.2f} um drawn, "
+                     f"{under:.2f} um2 of it under p+")
+        lines.append(f"xj{well_net[3:]} {well_net} vss well_junction area={well['area'] - under:.3f} "
+                     f"perimeter={well['perimeter']:.3f} wells={well['count']}")
+        for net, area, perimeter in sorted(own, key=lambda item: NODES.index(item[0])):
+            lines.append(f"* emitter {net} in {well_net}: {area:.3f} um2, {perimeter:.3f} um")
+            lines.append(f"xq{well_net[3:]}_{net} sub {well_net} {net} pnpMPA a={area:.3f}p p={perimeter:.3f}u "
+                         f"ac={area:.3f}p pc={perimeter:.3f}u")
     lines.append(".ends raise_core_wells")
     path.write_text("\n".join(lines) + "\n")
 
 
 def main():
     target = Path(sys.argv[1]) if len(sys.argv) > 1 else Path(GDS)
-    core, wells = layout()
+    core, wells, emitters = layout()
     cell = write_gds(core, target)
-    write_wells(merged_wells(wells), Path(WELLS))
+    write_wells(merged_wells(wells), emitters, Path(WELLS))
     (x0, y0), (x1, y1) = cell.bounding_box()
     print(f"raise_core: {x1 - x0:.1f} x {y1 - y0:.1f} um, written to {target}")
     return 0
