@@ -1,0 +1,62 @@
+# Start-up at the slow corner with switched wells
+
+Seen in a dev run of core_load at the slow corner on 75b20a0, the first
+build with every pump well switched to the higher of its nodes: the post
+script refused the run because vout still rose by 28.1 mV between the
+halves of the 5 to 6 us window. Vout was 4.00 V at 6 us and crossed 90 % of
+it 3.53 us after run, so start-up itself stays within 5 us.
+
+| time | vout | vg2 | kick line swing |
+|---|---|---|---|
+| end of boot, 1.76 us | 0.78 V | 1.08 to 1.14 V | 1.27 V |
+| 2.5 us | 1.91 V | 1.84 to 1.94 V | 2.14 V |
+| 5 to 6 us | 3.94 V lowest | 1.81 V lowest | 2.13 V |
+
+The same run at tt reached 2.84 V by the end of boot and gave 4.72 V, with
+start-up 2.63 us after run.
+
+## Cause
+
+With the wells switched, a switch conducts only through its channel. At
+start-up the nodes of a branch sit at about the same level, so the off
+auxiliary ties each gate to its output node while that node is high and
+leaves it there when the node falls. The kick then moves the gate from that
+level, and the gate drive during a transfer is about the kick step plus
+the small difference between the two nodes. Through the boot window vg2 is
+held at vdd by the precharge device in raise_kick, so the kick lines swing
+only about 1.1 V and the gates move by about 1.0 V. At ss and -40 C that is
+close to the hv PMOS threshold. The probe below shows a stage-2 transfer at
+1.22 us with the gate at -0.07 V and a1 at 1.15 V, and a2 rises by only
+0.2 V in the 15 ns window. The stage-1 switch and the peak switch refill a1
+and peak_a from vdd just as slowly (a1 from 0 to 0.26 V). Once boot ends
+the rectifier lifts vg2 to 1.84 V within about 0.5 us and the pump takes
+off, but from 0.8 V, and the output then settles with a time constant of
+about 0.75 us.
+
+The probe was a copy of that run's deck cut at 2.2 us with the gates, wells
+and nodes saved.
+
+## Tried
+
+Dev runs of core_load at the slow corner, core as schematic, in scratch
+copies of 44cacfb:
+
+| change | vout at end of boot | drift in 5 to 6 us |
+|---|---|---|
+| kick capacitors 14 um | 0.99 V | 20.4 mV |
+| kick capacitors 20 um | 0.94 V | 21.1 mV |
+| kick capacitors 14 um, main switches 14 um | 1.18 V | 20.4 mV |
+
+Larger kick capacitors raise the divider from about 0.9 toward 1, which
+gains little, and at 20 um the heavier lines pull vg2 down (1.76 V lowest
+against 1.82 V). Wider main switches pump more during boot, but their gate
+load slows the rise of vg2 after it, so the output settles no earlier.
+None was kept.
+
+## Open
+
+The start-up at the slow corner needs vg2 above vdd during boot. The
+precharge device xpre in raise_kick conducts both ways while boot is high
+and pins vg2 to vdd, so nothing in the core can lift it before boot ends.
+Releasing vg2 as soon as the shifters run, or a boot window that ends once
+the kick lines are sensed, belongs to raise_kick and the controller.
