@@ -15,6 +15,12 @@ it 3.53 us after run, so start-up itself stays within 5 us.
 The same run at tt reached 2.84 V by the end of boot and gave 4.72 V, with
 start-up 2.63 us after run.
 
+The whole circuit behaves the same way. In a dev run of fast_load at the
+slow corner on feeeeb9, vout crossed 90 % of its 4.01 V 3.57 us after en
+but still rose by 27.6 mV across the 5 to 6 us window, so the post script
+measured none of the slow-corner rows. The kick step was 0.98 V at its
+smallest through boot and 1.56 V in the window, where vg2 fell to 1.81 V.
+
 ## Cause
 
 With the wells switched, a switch conducts only through its channel. At
@@ -25,21 +31,24 @@ level, and the gate drive during a transfer is about the kick step plus
 the small difference between the two nodes. Through the boot window vg2 is
 held at vdd by the precharge device in raise_kick, so the kick lines swing
 only about 1.1 V and the gates move by about 1.0 V. At ss and -40 C that is
-close to the hv PMOS threshold. The probe below shows a stage-2 transfer at
-1.22 us with the gate at -0.07 V and a1 at 1.15 V, and a2 rises by only
-0.2 V in the 15 ns window. The stage-1 switch and the peak switch refill a1
+close to the hv PMOS threshold. A probe of that run (its deck cut at 2.2 us,
+with the gates, wells and nodes saved) shows a stage-2 transfer at 1.22 us
+with the gate at -0.07 V and a1 at 1.15 V, in which a2 rises by only 0.2 V
+in the 15 ns window. The stage-1 switch and the peak switch refill a1
 and peak_a from vdd just as slowly (a1 from 0 to 0.26 V). Once boot ends
 the rectifier lifts vg2 to 1.84 V within about 0.5 us and the pump takes
 off, but from 0.8 V, and the output then settles with a time constant of
 about 0.75 us.
 
-The probe was a copy of that run's deck cut at 2.2 us with the gates, wells
-and nodes saved.
+In the same probe a node rose above its well by up to 0.67 V in the stage
+wells and 0.74 V in the rectifier wells, at the first plate edges (0.16 us)
+while the wells were still near ground. After that the largest was 0.07 V
+through boot and 0.38 V (peak switch well) in the 0.4 us after it.
 
 ## Tried
 
 Dev runs of core_load at the slow corner, core as schematic, in scratch
-copies of 44cacfb:
+copies of 44cacfb (the first two) and feeeeb9:
 
 | change | vout at end of boot | drift in 5 to 6 us |
 |---|---|---|
