@@ -42,8 +42,8 @@ about 0.75 us.
 
 In the same probe a node rose above its well by up to 0.67 V in the stage
 wells and 0.74 V in the rectifier wells, at the first plate edges (0.16 us)
-while the wells were still near ground. After that the largest was 0.07 V
-through boot and 0.38 V (peak switch well) in the 0.4 us after it.
+while the wells were still near ground. From 0.2 us to the end of boot
+the largest was 0.26 V, and 0.38 V (peak switch well) in the 0.4 us after it.
 
 ## Tried
 
