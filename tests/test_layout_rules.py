@@ -3,6 +3,7 @@ import sys
 from pathlib import Path
 
 import gdstk
+import klayout.db as db
 import pytest
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -99,3 +100,22 @@ def test_drawn_core():
     assert CORE.is_file(), f"{CORE} is missing: run make build first"
     code, output = rules(CORE)
     assert code == 0, output
+
+
+def test_drawn_core_wells_sit_inside_substrate_rings():
+    assert CORE.is_file(), f"{CORE} is missing: run make build first"
+    layout = db.Layout()
+    layout.read(str(CORE))
+    top = layout.top_cell()
+
+    def region(number, datatype):
+        found = db.Region(top.begin_shapes_rec(layout.find_layer(number, datatype)))
+        found.merge()
+        return found
+
+    wells = region(31, 0)
+    ties = (region(1, 0) & region(14, 0)) - wells
+    rings = ties.holes()
+    assert wells.count() == 14
+    assert rings.count() == 2, "one substrate ring around each column of wells"
+    assert wells.not_inside(rings).is_empty()
