@@ -1,18 +1,19 @@
 no_load: pump with no load, then power down
 .include $ROOT/cells/raise_top.sp
 
-.param t_en=0.1u t_meas=4.5u t_off=5u t_stop=7.5u
+.param t_en=0.1u t_meas=4.5u t_off=5u t_stop=7.5u t_clock=50n
 .csparam vdd_p={vdd}
 .csparam t_en={t_en}
 .csparam t_meas={t_meas}
 .csparam t_off={t_off}
 .csparam t_stop={t_stop}
+.csparam t_clock={t_clock}
 
 * supply ramps up first, so vg2 and the kick lines start from 0 V
 vsup vdd 0 pwl(0 0 {t_en} {vdd})
 
 * clocks and controls through 50 ohm, 200 ps edges, from the settled supply
-vcf cf 0 pulse(0 {vdd} {t_en+10n} 0.2n 0.2n 24.8n 50n)
+vcf cf 0 pulse(0 {vdd} {t_en+10n} 0.2n 0.2n {t_clock/2-0.2n} {t_clock})
 rcf cf clk_fast 50
 vch ch 0 pulse(0 {vdd} {t_en+10n} 0.2n 0.2n 249.8n 500n)
 rch ch clk_hold 50
@@ -32,10 +33,24 @@ cload vout 0 20p
 
 .control
 save all @n.xdut.xdis.xn1.nsg13_hv_nmos[ids]
+save @n.xdut.xdis.xpa4.xm.nsg13_hv_pmos[ids] @n.xdut.xdis.xpa3.xm.nsg13_hv_pmos[ids]
+save @n.xdut.xdis.xpb4.xm.nsg13_hv_pmos[ids] @n.xdut.xdis.xpb3.xm.nsg13_hv_pmos[ids]
+save @n.xdut.xdis.xn5.nsg13_hv_nmos[vgt] @n.xdut.xdis.xn4.nsg13_hv_nmos[vgt]
+save @n.xdut.xdis.xn3.nsg13_hv_nmos[vgt] @n.xdut.xdis.xn2.nsg13_hv_nmos[vgt]
 run
 rusage time
 let idd = -i(vsup)
 let idis = @n.xdut.xdis.xn1.nsg13_hv_nmos[ids]
+
+* channel current of the discharge paths, and the stack's overdrive
+let ipath_xpa4 = @n.xdut.xdis.xpa4.xm.nsg13_hv_pmos[ids]
+let ipath_xpa3 = @n.xdut.xdis.xpa3.xm.nsg13_hv_pmos[ids]
+let ipath_xpb4 = @n.xdut.xdis.xpb4.xm.nsg13_hv_pmos[ids]
+let ipath_xpb3 = @n.xdut.xdis.xpb3.xm.nsg13_hv_pmos[ids]
+let vgt_xn5 = @n.xdut.xdis.xn5.nsg13_hv_nmos[vgt]
+let vgt_xn4 = @n.xdut.xdis.xn4.nsg13_hv_nmos[vgt]
+let vgt_xn3 = @n.xdut.xdis.xn3.nsg13_hv_nmos[vgt]
+let vgt_xn2 = @n.xdut.xdis.xn2.nsg13_hv_nmos[vgt]
 set filetype=binary
 write no_load.raw
 echo "vdd $&vdd_p" > no_load.par
@@ -43,5 +58,6 @@ echo "t_en $&t_en" >> no_load.par
 echo "t_meas $&t_meas" >> no_load.par
 echo "t_off $&t_off" >> no_load.par
 echo "t_stop $&t_stop" >> no_load.par
+echo "t_clock $&t_clock" >> no_load.par
 .endc
 .end

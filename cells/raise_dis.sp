@@ -22,49 +22,90 @@ dpw pwell nring pwell_ring area={aw} pj={pw}
 dring sub nring ring_sub area={ab} pj={pb}
 .ends isolated_well
 
+* n-well to substrate, the ring_sub junction again for a plain n-well
+.subckt nwell_junction nwell sub w=6u l=6u
+.param ab={w*l*1e12} pb={2*(w+l)*1e6}
+.model nwell_sub d level=1 tnom=27 is=4.052e-18 jsw=17.26e-18 n=1.01 xti=2.112
++ cj0=70.13e-18 mj=0.3874 vj=0.3357 cjsw={471.3e-18 + 14.4 * 389.8e-18 / pb} mjsw=0.2843 php=0.6372
+dwell sub nwell nwell_sub area={ab} pj={pb}
+.ends nwell_junction
+
+* hv pmos in an n-well of its own, switched to the higher of d and s
+.subckt switched_pmos d g s vss sub w=2u l=0.45u well_w=6u well_l=6u
+.param side={w*0.34u} edge={2*(w+0.34u)}
+xm d g s well sg13_hv_pmos w={w} l={l} ad={side} as={side} pd={edge} ps={edge}
+
+* well switches
+xwd well s d well sg13_hv_pmos w=0.5u l=0.45u ad=0.17p as=0.17p pd=1.68u ps=1.68u
+xws well d s well sg13_hv_pmos w=0.5u l=0.45u ad=0.17p as=0.17p pd=1.68u ps=1.68u
+xjw well vss nwell_junction w={well_w} l={well_l}
+
+* vertical pnp of each p+ node: the emitter area is every p+ region on that
+* node in this well (xm plus one well switch, w * 0.34 um + 0.17 um2), which
+* the mos junctions carry as well, so a post script can scale the collector
+* current by that area. each node takes half the well as its collector
+xqd sub well d pnpMPA a={side+0.17p} p={edge+1.68u} ac={well_w*well_l/2} pc={well_w+well_l}
+xqs sub well s pnpMPA a={side+0.17p} p={edge+1.68u} ac={well_w*well_l/2} pc={well_w+well_l}
+.ends switched_pmos
+
 .subckt raise_dis vout dis a1 a2 a3 a4 b3 b4 vss sub
-* five hv nmos in series from vout to vss, so that no pair of terminals
-* sees more than 3.0 V. the four upper devices sit in isolated p-wells with
-* the bulk on their own source, so |vgb| = |vgs|; a substrate bulk would put
-* vout - 3.0 V or more between gate and bulk of the top device.
+* five hv nmos in series from the tap under vout to vss, so that no pair of
+* terminals sees more than 3.0 V. the four upper devices sit in isolated
+* p-wells with the bulk on their own source, so |vgb| = |vgs|; a substrate
+* bulk would put vout - 3.0 V or more between gate and bulk of the top device.
 * while pumping each cascode source follows the peak of its gate node (a4 to
 * a1 peak at 5, 4, 3 and 2 vdd), so each device holds about one vdd of vout
 * and each cascode at most |vgd| = 2.4 V (the trough of its gate under the
-* peak of the gate above). when the clocks stop the gates rest at 4, 3, 2
-* and 1 vdd and each source sits one vgs at the discharge current below its
-* gate, which still shares vout over the stack. largest pair in the stack,
-* pumping and discharging: 2.74 V, |vds| and |vgd| of xn1 (no_load at fast,
-* sign-off run of 17b1bd1).
-* gates on every pump node: with three cascodes on a4, a2, a1 and no body
-* effect, the source under a4 rose to 6.0 V over the 2.55 V trough of a2
-* (3.24 V); on a3, a2, a1 the top device held 3.57 V at the start of the
-* discharge (doc/notes/discharge_stack_stress.md).
-xn5 vout a4 n4 n4 sg13_hv_nmos w=20u l=0.45u ng=4 ad=3.8p as=3.8p pd=22u ps=22u
+* peak of the gate above). gates on every pump node: with three cascodes on
+* a4, a2, a1 the source under a4 rose to 6.0 V over the 2.55 V trough of a2,
+* and on a3, a2, a1 the top device held 3.57 V at the start of the discharge
+* (doc/notes/discharge_stack_stress.md)
+xn5 tap a4 n4 n4 sg13_hv_nmos w=20u l=0.45u ng=4 ad=3.8p as=3.8p pd=22u ps=22u
 xn4 n4 a3 n3 n3 sg13_hv_nmos w=20u l=0.45u ng=4 ad=3.8p as=3.8p pd=22u ps=22u
 xn3 n3 a2 n2 n2 sg13_hv_nmos w=20u l=0.45u ng=4 ad=3.8p as=3.8p pd=22u ps=22u
 xn2 n2 a1 n1 n1 sg13_hv_nmos w=20u l=0.45u ng=4 ad=3.8p as=3.8p pd=22u ps=22u
+
 * isolation of each upper p-well (12 by 10 um around a 4-finger device):
 * the n-ring and buried layer on the device's drain, so the p-well to n-ring
 * junction holds only its vds and the ring to substrate junction at most
 * vout, against the 12 V junction rating
-xi5 n4 vout vss isolated_well w=12u l=10u
+xi5 n4 tap vss isolated_well w=12u l=10u
 xi4 n3 n4 vss isolated_well w=12u l=10u
 xi3 n2 n3 vss isolated_well w=12u l=10u
 xi2 n1 n2 vss isolated_well w=12u l=10u
-* holders: each inner node is clamped to one threshold above its own cascode
-* gate, since with the stack off nothing else holds it and it floated up
-* with the nodes above (n1 at 2.92 V at 2.49 us, no_load at fast). a holder
-* conducts only while its node sits above the gate. its n-well is on the
-* next pump node up, which rests and swings above both terminals; the top
-* one has only vout above it
-xh1 n1 a1 a1 a2 sg13_hv_pmos w=0.6u l=0.45u ad=0.2p as=0.2p pd=1.9u ps=1.9u
-xh2 n2 a2 a2 a3 sg13_hv_pmos w=0.6u l=0.45u ad=0.2p as=0.2p pd=1.9u ps=1.9u
-xh3 n3 a3 a3 a4 sg13_hv_pmos w=0.6u l=0.45u ad=0.2p as=0.2p pd=1.9u ps=1.9u
-xh4 n4 a4 a4 vout sg13_hv_pmos w=0.6u l=0.45u ad=0.2p as=0.2p pd=1.9u ps=1.9u
+
+* holders: with the stack off nothing else holds an inner node, and n1 once
+* floated up to 2.92 V with the nodes above (no_load at fast). each conducts
+* only while its node sits a threshold above its cascode gate. its well is
+* switched, because on a fixed pump node the source rose 1.25 to 1.29 V
+* above the well at start-up
+xh1 n1 a1 a1 vss sub switched_pmos w=0.6u well_w=5u well_l=5u
+xh2 n2 a2 a2 vss sub switched_pmos w=0.6u well_w=5u well_l=5u
+xh3 n3 a3 a3 vss sub switched_pmos w=0.6u well_w=5u well_l=5u
+xh4 n4 a4 a4 vss sub switched_pmos w=0.6u well_w=5u well_l=5u
 
 * bottom switch: 0.44 mA at slow with only vdd on its gate
 * (ron_drivers: hv nmos 22 uA/um at vgs 1.08 V, vds 1 V); the cascodes
 * above hold the peak to 1.0 mA at fast (no_load, sign-off run of 17b1bd1).
 * its gate swings only to vdd, so a substrate bulk is within the rating
 xn1 n1 dis vss vss sg13_hv_nmos w=20u l=0.45u ng=4 ad=3.8p as=3.8p pd=22u ps=22u
+
+* tap under vout: the resistor sets the drop at low current, the clamp at
+* high current. 3 kohm (rppd, 260 ohm/sq) keeps the path gates within 3.0 V
+* of their switched wells, which lag a threshold above the lower node; with
+* 7 kohm the a3 path's gate-to-bulk reached 2.94 V at tt and the discharge
+* took 0.92 us (no_load at tt, dev run on 4cdd947 with this cell)
+xr vout tap vss rppd w=2u l=21u
+
+* 80 um each, so the two diodes hold 1.6 V at the 0.9 mA left over at fast
+xcl1 clamp clamp vout vout sg13_hv_pmos w=80u l=0.45u ng=16 ad=15.2p as=16.7p pd=86u ps=97u
+xcl2 tap tap clamp clamp sg13_hv_pmos w=80u l=0.45u ng=16 ad=15.2p as=16.7p pd=86u ps=97u
+xjc1 vout vss nwell_junction w=16u l=8u
+xjc2 clamp vss nwell_junction w=16u l=8u
+
+* discharge paths
+xpa4 vout tap a4 vss sub switched_pmos w=4u well_w=7u well_l=6u
+xpa3 a4 tap a3 vss sub switched_pmos w=2u well_w=6u well_l=5u
+xpb4 vout tap b4 vss sub switched_pmos w=4u well_w=7u well_l=6u
+xpb3 b4 tap b3 vss sub switched_pmos w=2u well_w=6u well_l=5u
 .ends raise_dis

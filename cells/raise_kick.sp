@@ -28,6 +28,15 @@ xnh kh ks vss vss sg13_lv_nmos w=0.5u l=0.13u ad=0.17p as=0.17p pd=1.68u ps=1.68
 xwk k vss cparasitic c=50f
 .ends kick_line
 
+* n-well to substrate, with the kit's ddnwpsub bottom, edge and corner
+* values as in cells/raise_core_wells.sp
+.subckt nwell_junction nwell sub w=6u l=6u
+.param ab={w*l*1e12} pb={2*(w+l)*1e6}
+.model nwell_sub d level=1 tnom=27 is=4.052e-18 jsw=17.26e-18 n=1.01 xti=2.112
++ cj0=70.13e-18 mj=0.3874 vj=0.3357 cjsw={471.3e-18 + 14.4 * 389.8e-18 / pb} mjsw=0.2843 php=0.6372
+dwell sub nwell nwell_sub area={ab} pj={pb}
+.ends nwell_junction
+
 .subckt raise_kick w1 w2 boot vg2 k1 k2 k1h k2h vdd vss sub
 x1 w1 k1 k1h vg2 vdd vss kick_line
 x2 w2 k2 k2h vg2 vdd vss kick_line
@@ -36,7 +45,18 @@ x2 w2 k2 k2h vg2 vdd vss kick_line
 * before the pump can lift vg2. afterwards the gate sits on vg2 and the
 * switch is off both ways. 10 um, because until the shifters run both
 * rectifiers are on and tie vg2 to a1 and b1.
-xpre vg2 pre vdd vg2 sg13_hv_pmos w=10u l=0.45u ng=2 ad=1.9p as=3.4p pd=10.8u ps=21.4u
+xpre vg2 pre vdd well_pre sg13_hv_pmos w=10u l=0.45u ng=2 ad=1.9p as=3.4p pd=10.8u ps=21.4u
 xpd pre boot vss vss sg13_hv_nmos w=1u l=0.45u ad=0.34p as=0.34p pd=2.68u ps=2.68u
 xpu pre boot vg2 vg2 sg13_hv_pmos w=0.5u l=0.45u ad=0.17p as=0.17p pd=1.68u ps=1.68u
+
+* well of xpre on the higher of vdd and vg2, because vg2 starts below vdd
+xwv well_pre vdd vg2 well_pre sg13_hv_pmos w=0.5u l=0.45u ad=0.17p as=0.17p pd=1.68u ps=1.68u
+xwd well_pre vg2 vdd well_pre sg13_hv_pmos w=0.5u l=0.45u ad=0.17p as=0.17p pd=1.68u ps=1.68u
+xjpre well_pre vss nwell_junction w=8.76u l=9.89u
+
+* vertical pnp of each p+ node in that well, emitter area 2.07 um2 on vg2
+* and 3.57 um2 on vdd (xpre plus one well switch), collector split by that
+* area
+xqv sub well_pre vg2 pnpMPA a=2.07p p=12.48u ac=31.8p pc=13.7u
+xqd sub well_pre vdd pnpMPA a=3.57p p=23.08u ac=54.8p pc=23.6u
 .ends raise_kick

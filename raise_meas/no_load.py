@@ -6,7 +6,7 @@ import numpy as np
 from . import MeasureError
 from .bench import Report, load, main
 from .netlist import CAP_MODELS, GROUND, HV_MODELS, LV_MODELS, read_devices
-from .waveform import Window, value_at
+from .waveform import Window, trapezoid, value_at
 
 DISCHARGED = 0.2
 
@@ -24,6 +24,13 @@ ALL_PAIRS = LV_PAIRS + (("plates", "t", "m"),)
 # for an nmos in an isolated p-well the n-ring sits on its drain, so the drain
 # voltage is also that ring's junction to the substrate
 JUNCTIONS = {"sg13_hv_nmos": ("d", "s"), "sg13_hv_pmos": ("b",)}
+
+# discharge paths, each with its inlet and outlet in the pumping direction
+PATHS = (
+    ("xpa4", "xdut.a4", "vout"), ("xpa3", "xdut.a3", "xdut.a4"),
+    ("xpb4", "xdut.b4", "vout"), ("xpb3", "xdut.b3", "xdut.b4"),
+)
+CASCODES = ("xn5", "xn4", "xn3", "xn2")
 
 
 class Stress:
@@ -140,6 +147,32 @@ def worst_junction(window, devices, waves):
     return worst
 
 
+def path_reverse(window, waves, period):
+    """Largest charge per clock cycle that a discharge path carries against the pumping direction."""
+    cycles = (window.stop - window.start) / period
+    worst = None
+    for name, inlet, outlet in PATHS:
+        # the model's ids is a magnitude, so the direction comes from the nodes
+        current = np.abs(window.take(waves[f"ipath_{name}"]))
+        backward = window.take(waves[outlet]) > window.take(waves[inlet])
+        charge = trapezoid(window.time, np.where(backward, current, 0.0)) / cycles
+        if worst is None or charge > worst[0]:
+            worst = (charge, name, inlet, outlet)
+    charge, name, inlet, outlet = worst
+    return charge, f"{1e15 * charge:.6g} fC a cycle through {name} from {outlet} to {inlet}"
+
+
+def stack_overdrive(time, waves, instant):
+    """Smallest gate overdrive of the cascodes at an instant."""
+    worst = None
+    for name in CASCODES:
+        overdrive = value_at(time, waves[f"vgt_{name}"], instant)
+        if worst is None or overdrive < worst[0]:
+            worst = (overdrive, name)
+    overdrive, name = worst
+    return overdrive, f"{overdrive:.6g} V of {name} at t = {instant:.6g} s"
+
+
 def measure(folder):
     waves, params = load(folder, "no_load")
     time = waves.time
@@ -175,6 +208,12 @@ def measure(folder):
     report.figure("discharge_us", 1e6 * (discharged - released))
     report.figure("peak_discharge_ma", 1e3 * discharge.maximum(waves["idis"]))
 
+    # stack at low vout, and the paths while pumping
+    overdrive, overdrive_note = stack_overdrive(time, waves, discharged)
+    reverse, reverse_note = path_reverse(pumping, waves, params.positive("t_clock"))
+    report.figure("stack_overdrive_v", overdrive)
+    report.figure("path_reverse_fc", 1e15 * reverse)
+
     # device ratings, over the whole record from the end of the supply ramp
     everything = read_devices(Path(folder) / "run.sp", HV_MODELS + LV_MODELS + CAP_MODELS)
     devices = [device for device in everything if device.model in HV_MODELS]
@@ -207,6 +246,8 @@ def measure(folder):
         report.figure(name, worst.value)
     for name, worst in entries:
         report.note(f"{name}: {worst.describe()}")
+    report.note(f"stack_overdrive_v: {overdrive_note}")
+    report.note(f"path_reverse_fc: {reverse_note}")
     return report
 
 

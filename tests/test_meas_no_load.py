@@ -21,6 +21,8 @@ VDD = 1.2
 TAU = 0.2
 EN_FALL = 2.005
 PARAMS = {"vdd": VDD, "t_en": 0.35 * US, "t_meas": 0.5 * US, "t_off": 2.0 * US, "t_stop": 4.0 * US}
+PARAMS["t_clock"] = 0.05 * US
+DISCHARGED_AT = EN_FALL + TAU * math.log(3.0 / 0.2)
 
 
 def device(name, model, d, g, s, b):
@@ -57,7 +59,17 @@ def no_load_run(gate1_dip=1.7, gate2_peak=2.9, discharged=True, pumped=3.0):
         "v(xdut.mid)": 2.0 * decay,
         "v(xdut.xs1.gate)": 0.2 + triangle(time, 1.5, 1.6, -gate1_dip) + triangle(time, 0.2, 0.3, -5.0),
         "v(xdut.xs2.gate)": 0.4 + triangle(time, 2.5, 2.6, gate2_peak),
+        **path_vectors(time, vout),
     }
+
+
+def path_vectors(time, vout):
+    # every path idle, each node 0.3 V above the node it feeds
+    vectors = {f"i(ipath_{name})": np.zeros_like(time) for name in ("xpa4", "xpa3", "xpb4", "xpb3")}
+    vectors.update({"v(xdut.a4)": vout + 0.3, "v(xdut.b4)": vout + 0.3, "v(xdut.a3)": vout + 0.6, "v(xdut.b3)": vout + 0.6})
+    vectors.update({"vgt_xn5": 0.5 - 0.1 * time, "vgt_xn4": np.full_like(time, 0.4)})
+    vectors.update({"vgt_xn3": np.full_like(time, 1.0), "vgt_xn2": np.full_like(time, 1.0)})
+    return vectors
 
 
 def run_folder(folder, vectors, params=PARAMS):
@@ -246,6 +258,7 @@ def test_module_prints_figures_and_the_worst_device(tmp_path):
     lines = dict(line.split(" = ") for line in result.stdout.splitlines())
     assert list(lines) == [
         "vout_v", "vout_ratio", "discharge_us", "peak_discharge_ma",
+        "stack_overdrive_v", "path_reverse_fc",
         "stress_v", "stress_pumping_v", "stress_discharge_v", "stress_gb_v", "junction_v",
         "lv_stress_v", "cap_v", "forward_startup_v", "forward_discharge_v",
     ]
@@ -292,3 +305,78 @@ def test_deck_without_capacitors_fails(tmp_path):
     deck.write_text(deck.read_text().replace("xc nd ns cap_cmim w=10u l=10u\n", ""))
     with pytest.raises(MeasureError, match="no cap_cmim"):
         measure(tmp_path)
+
+
+# discharge paths and the stack's overdrive
+
+def test_overdrive_at_the_discharged_instant(figures):
+    assert figures["stack_overdrive_v"] == pytest.approx(0.5 - 0.1 * DISCHARGED_AT, rel=1e-6)
+
+
+@pytest.mark.parametrize("xn4, worst", [(0.4, "xn5"), (0.1, "xn4")])
+def test_overdrive_picks_the_smallest_cascode(tmp_path, xn4, worst):
+    vectors = no_load_run()
+    vectors["vgt_xn4"] = np.full_like(vectors["vgt_xn4"], xn4)
+    report = measure(run_folder(tmp_path, vectors))
+    assert report.values()["stack_overdrive_v"] == pytest.approx(min(xn4, 0.5 - 0.1 * DISCHARGED_AT), rel=1e-6)
+    assert any(note.startswith(f"stack_overdrive_v: ") and f" of {worst} at " in note for note in report.notes)
+
+
+def reverse_run(a4_peak, b3_peak):
+    # xpa4 conducts 1.5 and 2 us into the pumping window; only the first
+    # pulse runs from vout back to a4. xpb3 conducts backwards once
+    vectors = no_load_run()
+    time = vectors["time"] / US
+    vout = vectors["v(vout)"]
+    backward = (time > 1.45) & (time < 1.75)
+    vectors["v(xdut.a4)"] = np.where(backward, vout - 0.3, vout + 0.3)
+    vectors["i(ipath_xpa4)"] = triangle(time, 1.5, 1.7, a4_peak) + triangle(time, 0.6, 0.8, 5e-6)
+    vectors["v(xdut.b3)"] = np.where((time > 0.9) & (time < 1.3), vectors["v(xdut.b4)"] - 0.2, vectors["v(xdut.b3)"])
+    vectors["i(ipath_xpb3)"] = triangle(time, 1.0, 1.2, b3_peak)
+    return vectors
+
+
+def test_reverse_charge_a_cycle(tmp_path):
+    report = measure(run_folder(tmp_path, reverse_run(3e-6, 0.0)))
+    # 0.1 us of a 3 uA triangle over 30 cycles of 50 ns
+    assert report.values()["path_reverse_fc"] == pytest.approx(1e15 * 3e-6 * 0.1e-6 / 30, rel=1e-9)
+
+
+@pytest.mark.parametrize("a4_peak, b3_peak, worst", [(3e-6, 1e-6, "xpa4 from vout to xdut.a4"),
+                                                     (1e-6, 3e-6, "xpb3 from xdut.b4 to xdut.b3")])
+def test_reverse_charge_picks_the_worst_path(tmp_path, a4_peak, b3_peak, worst):
+    report = measure(run_folder(tmp_path, reverse_run(a4_peak, b3_peak)))
+    assert report.values()["path_reverse_fc"] == pytest.approx(1e15 * 3e-6 * 0.1e-6 / 30, rel=1e-9)
+    assert any(note.startswith("path_reverse_fc: ") and worst in note for note in report.notes)
+
+
+def test_forward_conduction_is_not_reverse(figures, tmp_path):
+    assert figures["path_reverse_fc"] == 0.0
+    report = measure(run_folder(tmp_path, reverse_run(0.0, 0.0)))
+    assert report.values()["path_reverse_fc"] == 0.0
+
+
+@pytest.mark.parametrize("vector, message", [("i(ipath_xpb3)", "no vector ipath_xpb3"),
+                                             ("vgt_xn4", "no vector vgt_xn4"),
+                                             ("v(xdut.a3)", "no vector xdut.a3")])
+def test_missing_path_or_cascode_vector_fails(tmp_path, vector, message):
+    vectors = no_load_run()
+    del vectors[vector]
+    with pytest.raises(MeasureError, match=message):
+        measure(run_folder(tmp_path, vectors))
+
+
+def test_garbled_overdrive_fails(tmp_path):
+    vectors = no_load_run()
+    vectors["vgt_xn5"] = np.where(vectors["time"] > 2.5 * US, np.nan, vectors["vgt_xn5"])
+    with pytest.raises(MeasureError, match="vgt_xn5 holds a non-finite value"):
+        measure(run_folder(tmp_path, vectors))
+
+
+@pytest.mark.parametrize("clock, message", [(None, "no key t_clock"), (0.0, "t_clock = 0 is not positive")])
+def test_missing_or_bad_clock_period_fails(tmp_path, clock, message):
+    params = {key: value for key, value in PARAMS.items() if key != "t_clock"}
+    if clock is not None:
+        params["t_clock"] = clock
+    with pytest.raises(MeasureError, match=message):
+        measure(run_folder(tmp_path, no_load_run(), params))
