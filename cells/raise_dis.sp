@@ -30,12 +30,13 @@ dring sub nring ring_sub area={ab} pj={pb}
 dwell sub nwell nwell_sub area={ab} pj={pb}
 .ends nwell_junction
 
-* hv pmos in an n-well of its own, switched to the higher of d and s
+* hv pmos in an n-well of its own, switched to the higher of d and s. the
+* well sizes below are estimates, since the stack is not drawn yet
 .subckt switched_pmos d g s vss sub w=2u l=0.45u well_w=6u well_l=6u
 .param side={w*0.34u} edge={2*(w+0.34u)}
 xm d g s well sg13_hv_pmos w={w} l={l} ad={side} as={side} pd={edge} ps={edge}
 
-* well switches
+* well switches, smallest width: they only carry the well's junction charge
 xwd well s d well sg13_hv_pmos w=0.5u l=0.45u ad=0.17p as=0.17p pd=1.68u ps=1.68u
 xws well d s well sg13_hv_pmos w=0.5u l=0.45u ad=0.17p as=0.17p pd=1.68u ps=1.68u
 xjw well vss nwell_junction w={well_w} l={well_l}
@@ -76,9 +77,9 @@ xi2 n1 n2 vss isolated_well w=12u l=10u
 
 * holders: with the stack off nothing else holds an inner node, and n1 once
 * floated up to 2.92 V with the nodes above (no_load at fast). each conducts
-* only while its node sits a threshold above its cascode gate. its well is
-* switched, because on a fixed pump node the source rose 1.25 to 1.29 V
-* above the well at start-up
+* only while its node sits a threshold above its cascode gate. with the well
+* on the next pump node up, each source rose 1.25 to 1.29 V above it at
+* start-up (no_load, sign-off run of 6d54776), so the wells are switched
 xh1 n1 a1 a1 vss sub switched_pmos w=0.6u well_w=5u well_l=5u
 xh2 n2 a2 a2 vss sub switched_pmos w=0.6u well_w=5u well_l=5u
 xh3 n3 a3 a3 vss sub switched_pmos w=0.6u well_w=5u well_l=5u
@@ -90,20 +91,30 @@ xh4 n4 a4 a4 vss sub switched_pmos w=0.6u well_w=5u well_l=5u
 * its gate swings only to vdd, so a substrate bulk is within the rating
 xn1 n1 dis vss vss sg13_hv_nmos w=20u l=0.45u ng=4 ad=3.8p as=3.8p pd=22u ps=22u
 
-* tap under vout: the resistor sets the drop at low current, the clamp at
-* high current. 3 kohm (rppd, 260 ohm/sq) keeps the path gates within 3.0 V
-* of their switched wells, which lag a threshold above the lower node; with
-* 7 kohm the a3 path's gate-to-bulk reached 2.94 V at tt and the discharge
-* took 0.92 us (no_load at tt, dev run on 4cdd947 with this cell)
+* tap under vout: the resistor sets the drop at low current and the clamp
+* at high current. the drop is kept small because a path's well lags about a
+* threshold above its lower node as the nodes fall, and the gate sits the
+* drop below vout. 3 kohm (rppd, 260 ohm/sq, 2 um wide for the 0.5 mA it
+* can carry): with 7 kohm and 40 um clamps the a3 path held 3.10 V from gate
+* to bulk at fast (doc/notes/discharge_paths.md)
 xr vout tap vss rppd w=2u l=21u
 
-* 80 um each, so the two diodes hold 1.6 V at the 0.9 mA left over at fast
+* 80 um each, so that the two diodes hold the drop to 1.6 V at fast
 xcl1 clamp clamp vout vout sg13_hv_pmos w=80u l=0.45u ng=16 ad=15.2p as=16.7p pd=86u ps=97u
 xcl2 tap tap clamp clamp sg13_hv_pmos w=80u l=0.45u ng=16 ad=15.2p as=16.7p pd=86u ps=97u
 xjc1 vout vss nwell_junction w=16u l=8u
 xjc2 clamp vss nwell_junction w=16u l=8u
 
-* discharge paths
+* while pumping the clamp node leaks down to about 0.55 V under the tap,
+* which forward-biases the drain of xcl2 into its well (15.2 um2 of p+, the
+* whole well as collector). the other clamp regions never rise above their
+* wells
+xqc sub clamp tap pnpMPA a=15.2p p=86u ac=128p pc=48u
+
+* discharge paths, on only while the stack draws current through xr
+* 4 um: a4 and a3 both drain through it, and a4 stays within 0.77 V of vout
+* 2 um: a3 alone, and a3 stays within 0.39 V of a4. a wider one lifts a3
+* further towards vout as the discharge starts
 xpa4 vout tap a4 vss sub switched_pmos w=4u well_w=7u well_l=6u
 xpa3 a4 tap a3 vss sub switched_pmos w=2u well_w=6u well_l=5u
 xpb4 vout tap b4 vss sub switched_pmos w=4u well_w=7u well_l=6u
