@@ -34,7 +34,7 @@ rdis dis0 dis 50
 * blocks as connected in raise_top.sp
 xclkgen clk run boot d1 d2 k1h k2h p1 p2 w1 w2 off_a1 off_b1 vdd 0 raise_clkgen
 xdrv p1 p2 full d1 d2 vdd 0 raise_drv
-xkick w1 w2 boot vg2 k1 k2 k1h k2h vdd 0 sub raise_kick
+xkick w1 w2 boot vg2 k1 k2 k1h k2h peak_a peak_b vdd 0 sub raise_kick
 xcore d1 d2 k1 k2 off_a1 off_b1 vg2 vout a1 a2 a3 a4 b1 b2 b3 b4 peak_a peak_b
 + nw_sa1 nw_sa2 nw_sa3 nw_sa4 nw_sao nw_sb1 nw_sb2 nw_sb3 nw_sb4 nw_sbo nw_spa nw_spb nw_ra nw_rb vdd 0 raise_core
 xwells a1 a2 a3 a4 b1 b2 b3 b4 peak_a peak_b vout vg2 vdd

@@ -37,7 +37,7 @@ xwk k vss cparasitic c=50f
 dwell sub nwell nwell_sub area={ab} pj={pb}
 .ends nwell_junction
 
-.subckt raise_kick w1 w2 boot vg2 k1 k2 k1h k2h vdd vss sub
+.subckt raise_kick w1 w2 boot vg2 k1 k2 k1h k2h peak_a peak_b vdd vss sub
 x1 w1 k1 k1h vg2 vdd vss kick_line
 x2 w2 k2 k2h vg2 vdd vss kick_line
 
@@ -48,6 +48,13 @@ x2 w2 k2 k2h vg2 vdd vss kick_line
 xpre vg2 pre vdd well_pre sg13_hv_pmos w=10u l=0.45u ng=2 ad=1.9p as=3.4p pd=10.8u ps=21.4u
 xpd pre boot vss vss sg13_hv_nmos w=1u l=0.45u ad=0.34p as=0.34p pd=2.68u ps=2.68u
 xpu pre boot vg2 vg2 sg13_hv_pmos w=0.5u l=0.45u ad=0.17p as=0.17p pd=1.68u ps=1.68u
+
+* peak refill, cross-coupled: each peak node is back at vdd every cycle
+* without a kick, so vg2 cannot sink with the kick lines after boot at slow
+* 8u/0.45u ng=2: 1.4 kohm at slow with the gate at 2.1 V, 7 ns on the 5 pF
+* peak node. both gates sit at vdd in the dead times, so both are off there
+xna peak_a peak_b vdd vss sg13_hv_nmos w=8u l=0.45u ng=2 ad=1.5p as=2.7p pd=9u ps=17.4u
+xnb peak_b peak_a vdd vss sg13_hv_nmos w=8u l=0.45u ng=2 ad=1.5p as=2.7p pd=9u ps=17.4u
 
 * well of xpre on the higher of vdd and vg2, because vg2 starts below vdd
 xwv well_pre vdd vg2 well_pre sg13_hv_pmos w=0.5u l=0.45u ad=0.17p as=0.17p pd=1.68u ps=1.68u

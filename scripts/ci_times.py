@@ -1,18 +1,9 @@
-"""Per-run time table of a sign-off, and the time it would take on two cores.
+"""Per-run CPU and wall time of a sign-off, and a two-core estimate.
 
-Reads the run folders that signoff leaves under build/signoff/CONFIG/: each
-tool run is a LOG.cmd file written when the run starts and a LOG file that
-the run writes until it ends, so their modification times give the run's
-wall time. ngspice's own analysis time is read from the log where it is
-printed. The processes' CPU time is known only for a whole configuration
-(build/ci/CONFIG.cpu, from /usr/bin/time), so each run's CPU time is taken
-as its wall time scaled by the configuration's CPU over the sum of its runs'
-wall times, never above the wall time of a one-thread run.
-
-The two-core estimate replays the runs in the order that signoff started
-them, stage after stage, on two workers, with the configurations one after
-another as .ci/run starts them on a machine with fewer than four cores, and
-adds signoff's own time outside the runs and the time before the sign-off.
+A run's wall time comes from the times of its .log.cmd and log files. CPU
+time is known per configuration only (build/ci/CONFIG.cpu), so it is shared
+out by wall time. The estimate replays the runs stage by stage on two
+workers.
 """
 import argparse
 import re
