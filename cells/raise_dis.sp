@@ -111,10 +111,11 @@ xjc2 clamp vss nwell_junction w=16u l=8u
 * wells
 xqc sub clamp tap pnpMPA a=15.2p p=86u ac=128p pc=48u
 
-* discharge paths, on only while the stack draws current through xr
-* 4 um: a4 and a3 both drain through it, and a4 stays within 0.77 V of vout
-* 2 um: a3 alone, and a3 stays within 0.39 V of a4. a wider one lifts a3
-* further towards vout as the discharge starts
+* discharge paths, on only while the stack draws current through xr.
+* 4 um, since a4 and a3 both drain through it: a4 stays within 0.57 V of
+* vout at fast and 0.67 V at slow while vout is above 1.5 V. 2 um for a3
+* alone, which stays within 0.39 V of a4 (no_load, dev runs of 877f18f).
+* a wider a3 path lifts a3 further above n3 as the discharge starts
 xpa4 vout tap a4 vss sub switched_pmos w=4u well_w=7u well_l=6u
 xpa3 a4 tap a3 vss sub switched_pmos w=2u well_w=6u well_l=5u
 xpb4 vout tap b4 vss sub switched_pmos w=4u well_w=7u well_l=6u

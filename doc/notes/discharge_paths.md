@@ -57,13 +57,13 @@ configuration that adds the corner `slow_cap_wcs` of crossings/raise_core.toml
 
 | figure | tt | slow | fast | ss, 1.08 V, -40 C, cap wcs | limit |
 |---|---|---|---|---|---|
-| discharge to 0.2 V (us) | 0.570 | SLOW_DIS | 0.585 | CROSS_DIS | 2 |
-| largest hv pair, whole record (V) | 2.61 | SLOW_STRESS | 2.80 | CROSS_STRESS | 3.0 |
-| largest gate to bulk, whole record (V) | 2.61 | SLOW_GB | 2.80 | CROSS_GB | 3.0 |
-| largest pair of a device in raise_dis (V) | 2.49 | SLOW_DIS_PAIR | 2.64 | CROSS_DIS_PAIR | 3.0 |
-| stack overdrive as vout reaches 0.2 V (V) | 0.287 | SLOW_OD | 0.275 | CROSS_OD | |
-| reverse charge of a path per clock cycle (fC) | 6.3e-6 | SLOW_REV | 1.33e-3 | CROSS_REV | |
-| largest tap drop (V) | 1.39 | SLOW_DROP | 1.59 | CROSS_DROP | |
+| discharge to 0.2 V (us) | 0.570 | 0.724 | 0.585 | 0.749 | 2 |
+| largest hv pair, whole record (V) | 2.61 | 2.38 | 2.80 | 2.38 | 3.0 |
+| largest gate to bulk, whole record (V) | 2.61 | 2.38 | 2.80 | 2.38 | 3.0 |
+| largest pair of a device in raise_dis (V) | 2.49 | 2.15 | 2.64 | 2.13 | 3.0 |
+| stack overdrive as vout reaches 0.2 V (V) | 0.287 | 0.259 | 0.275 | 0.281 | |
+| reverse charge of a path per clock cycle (fC) | 6.3e-6 | 1.7e-9 | 1.33e-3 | 1.4e-9 | |
+| largest tap drop (V) | 1.39 | 0.77 | 1.59 | 0.64 | |
 
 The largest pair of the whole circuit is still a kick level shifter. Within
 raise_dis it is the gate to bulk of xpb3 early in the discharge, when its
@@ -78,7 +78,7 @@ tt, slow and fast in the sign-off run of 17b1bd1), because the stack now
 removes the charge of a4, b4, a3 and b3 along with the load, and because
 the upper cascode gates follow vout down.
 
-At the end of the record a4 and b4 sit END_A4 V above vout and a3
+At the end of the record a4 and b4 sit 0.50 to 0.78 V above vout and a3
 and b3 a further 0.06 V up, about one threshold above the tap.
 
 ## Forward bias of the switched wells
@@ -86,10 +86,11 @@ and b3 a further 0.06 V up, about one threshold above the tap.
 A switched well follows its higher node only once the other node is a
 threshold below, so when both nodes rise together at start-up the p+ region
 is forward biased until the well catches up. Over the whole no_load record a
-region of a holder or path rose up to 0.82 V above its well at tt and
-0.73 V at fast (start-up, within the first 0.22 us), and up to 0.49 V (tt)
-and 0.58 V (fast) in the pumping window. The vg2 side of xpre rose 0.54 V above its
-well at tt during start-up. The stand-ins carry the resulting collector
+region of a holder or path rose up to 0.82, 0.87 and 0.73 V above its well
+at tt, slow and fast and 0.86 V at the crossing (start-up, within the
+first 0.22 us), and up to 0.49 V (tt) and 0.58 V (fast) in the pumping
+window. The vg2 side of xpre rose 0.43 to 0.58 V above its well during
+start-up. The stand-ins carry the resulting collector
 current.
 
 ## First sizing: gate to bulk over the rating
