@@ -79,7 +79,9 @@ xi2 n1 n2 vss isolated_well w=12u l=10u
 * floated up to 2.92 V with the nodes above (no_load at fast). each conducts
 * only while its node sits a threshold above its cascode gate. with the well
 * on the next pump node up, each source rose 1.25 to 1.29 V above it at
-* start-up (no_load, sign-off run of 6d54776), so the wells are switched
+* start-up (no_load, sign-off run of 6d54776), so the wells are switched.
+* switched, a holder source still rises up to 0.87 V above its well while
+* both nodes climb at start-up (no_load at slow, dev run of 877f18f)
 xh1 n1 a1 a1 vss sub switched_pmos w=0.6u well_w=5u well_l=5u
 xh2 n2 a2 a2 vss sub switched_pmos w=0.6u well_w=5u well_l=5u
 xh3 n3 a3 a3 vss sub switched_pmos w=0.6u well_w=5u well_l=5u
