@@ -77,7 +77,8 @@ xi2 n1 n2 vss isolated_well w=12u l=10u
 
 * holders: with the stack off nothing else holds an inner node, and n1 once
 * floated up to 2.92 V with the nodes above (no_load at fast). each conducts
-* only while its node sits a threshold above its cascode gate. with the well
+* only while its node sits a threshold above its cascode gate, and 0.6 um
+* is enough for the charge coupled into an inner node. with the well
 * on the next pump node up, each source rose 1.25 to 1.29 V above it at
 * start-up (no_load, sign-off run of 6d54776), so the wells are switched.
 * switched, a holder source still rises up to 0.87 V above its well while

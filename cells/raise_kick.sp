@@ -49,7 +49,8 @@ xpre vg2 pre vdd well_pre sg13_hv_pmos w=10u l=0.45u ng=2 ad=1.9p as=3.4p pd=10.
 xpd pre boot vss vss sg13_hv_nmos w=1u l=0.45u ad=0.34p as=0.34p pd=2.68u ps=2.68u
 xpu pre boot vg2 vg2 sg13_hv_pmos w=0.5u l=0.45u ad=0.17p as=0.17p pd=1.68u ps=1.68u
 
-* well of xpre on the higher of vdd and vg2, because vg2 starts below vdd
+* well of xpre on the higher of vdd and vg2, because vg2 starts below vdd.
+* smallest switches, and the well of a 10 um core switch (8.76 by 9.89 um)
 xwv well_pre vdd vg2 well_pre sg13_hv_pmos w=0.5u l=0.45u ad=0.17p as=0.17p pd=1.68u ps=1.68u
 xwd well_pre vg2 vdd well_pre sg13_hv_pmos w=0.5u l=0.45u ad=0.17p as=0.17p pd=1.68u ps=1.68u
 xjpre well_pre vss nwell_junction w=8.76u l=9.89u
