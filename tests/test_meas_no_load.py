@@ -319,12 +319,12 @@ def test_overdrive_picks_the_smallest_cascode(tmp_path, xn4, worst):
     vectors["vgt_xn4"] = np.full_like(vectors["vgt_xn4"], xn4)
     report = measure(run_folder(tmp_path, vectors))
     assert report.values()["stack_overdrive_v"] == pytest.approx(min(xn4, 0.5 - 0.1 * DISCHARGED_AT), rel=1e-6)
-    assert any(note.startswith(f"stack_overdrive_v: ") and f" of {worst} at " in note for note in report.notes)
+    assert any(note.startswith("stack_overdrive_v: ") and f" of {worst} at " in note for note in report.notes)
 
 
 def reverse_run(a4_peak, b3_peak):
-    # xpa4 conducts 1.5 and 2 us into the pumping window; only the first
-    # pulse runs from vout back to a4. xpb3 conducts backwards once
+    # xpa4 conducts at 0.7 and 1.6 us, and only the second pulse runs from
+    # vout back to a4. xpb3 conducts backwards once, at 1.1 us
     vectors = no_load_run()
     time = vectors["time"] / US
     vout = vectors["v(vout)"]
