@@ -88,19 +88,19 @@ xh2 n2 a2 a2 vss sub switched_pmos w=0.6u well_w=5u well_l=5u
 xh3 n3 a3 a3 vss sub switched_pmos w=0.6u well_w=5u well_l=5u
 xh4 n4 a4 a4 vss sub switched_pmos w=0.6u well_w=5u well_l=5u
 
-* bottom switch: 0.44 mA at slow with only vdd on its gate
-* (ron_drivers: hv nmos 22 uA/um at vgs 1.08 V, vds 1 V); the cascodes
-* above hold the peak to 1.0 mA at fast (no_load, sign-off run of 17b1bd1).
-* its gate swings only to vdd, so a substrate bulk is within the rating
-xn1 n1 dis vss vss sg13_hv_nmos w=20u l=0.45u ng=4 ad=3.8p as=3.8p pd=22u ps=22u
+* bottom switch, 12 um: at 20 um it drew 1.28 mA at ff, 1.32 V, -40 C, the
+* tap dropped 1.96 V and the a3 path held 3.09 V from gate to bulk (no_load,
+* dev run of 80809a4). its gate swings only to vdd, so a substrate bulk is
+* within the rating
+xn1 n1 dis vss vss sg13_hv_nmos w=12u l=0.45u ng=4 ad=2.3p as=3.2p pd=13.5u ps=20.1u
 
 * tap under vout: the resistor sets the drop at low current and the clamp
 * at high current. the drop is kept small because a path's well lags about a
 * threshold above its lower node as the nodes fall, and the gate sits the
-* drop below vout. 3 kohm (rppd, 260 ohm/sq, 2 um wide for the 0.5 mA it
+* drop below vout. 2 kohm (rppd, 260 ohm/sq, 2 um wide for the 0.8 mA it
 * can carry): with 7 kohm and 40 um clamps the a3 path held 3.10 V from gate
 * to bulk at fast (doc/notes/discharge_paths.md)
-xr vout tap vss rppd w=2u l=21u
+xr vout tap vss rppd w=2u l=14u
 
 * 80 um each, so that the two diodes hold the drop to 1.6 V at fast
 xcl1 clamp clamp vout vout sg13_hv_pmos w=80u l=0.45u ng=16 ad=15.2p as=16.7p pd=86u ps=97u
