@@ -44,7 +44,7 @@ x2 w2 k2 k2h vg2 vdd vss kick_line
 * start-up: while boot is high vg2 is held at vdd, so the shifters switch
 * before the pump can lift vg2. afterwards the gate sits on vg2 and the
 * switch is off both ways. 10 um, because until the shifters run both
-* rectifiers are on and tie vg2 to a1 and b1.
+* rectifiers are on and tie vg2 to the peak nodes.
 xpre vg2 pre vdd well_pre sg13_hv_pmos w=10u l=0.45u ng=2 ad=1.9p as=3.4p pd=10.8u ps=21.4u
 xpd pre boot vss vss sg13_hv_nmos w=1u l=0.45u ad=0.34p as=0.34p pd=2.68u ps=2.68u
 xpu pre boot vg2 vg2 sg13_hv_pmos w=0.5u l=0.45u ad=0.17p as=0.17p pd=1.68u ps=1.68u
@@ -56,7 +56,8 @@ xpu pre boot vg2 vg2 sg13_hv_pmos w=0.5u l=0.45u ad=0.17p as=0.17p pd=1.68u ps=1
 xna peak_a peak_b vdd vss sg13_hv_nmos w=8u l=0.45u ng=2 ad=1.5p as=2.7p pd=9u ps=17.4u
 xnb peak_b peak_a vdd vss sg13_hv_nmos w=8u l=0.45u ng=2 ad=1.5p as=2.7p pd=9u ps=17.4u
 
-* well of xpre on the higher of vdd and vg2, because vg2 starts below vdd
+* well of xpre on the higher of vdd and vg2, because vg2 starts below vdd.
+* smallest switches, and the well of a 10 um core switch (8.76 by 9.89 um)
 xwv well_pre vdd vg2 well_pre sg13_hv_pmos w=0.5u l=0.45u ad=0.17p as=0.17p pd=1.68u ps=1.68u
 xwd well_pre vg2 vdd well_pre sg13_hv_pmos w=0.5u l=0.45u ad=0.17p as=0.17p pd=1.68u ps=1.68u
 xjpre well_pre vss nwell_junction w=8.76u l=9.89u

@@ -26,6 +26,9 @@ MAX_DEPTH = 32
 
 TOKEN = re.compile(r"""(?:\{[^}]*\}|'[^']*'|"[^"]*"|[^\s{'"])+""")
 TAIL_COMMENT = re.compile(r";|(?:^|\s)\$(?:\s|$)")
+SCALE = {"t": "e12", "g": "e9", "meg": "e6", "k": "e3", "m": "e-3", "u": "e-6", "n": "e-9", "p": "e-12", "f": "e-15"}
+SPICE_NUMBER = re.compile(r"(?<![\w.])(\d+\.?\d*|\.\d+)(e[-+]?\d+)?(meg|[tgkmunpf])?[a-z]*(?![\w(])")
+FUNCTIONS = {"sqrt": lambda x: x ** 0.5, "abs": abs, "min": min, "max": max}
 
 
 @dataclass(frozen=True)
@@ -118,6 +121,45 @@ def _instance(tokens, where):
     return words[0], words[1:-1], words[-1], params
 
 
+def _python_expression(text):
+    def number(match):
+        mantissa, exponent, suffix = match.groups()
+        return mantissa + (exponent or "") + (SCALE[suffix] if suffix else "")
+
+    return SPICE_NUMBER.sub(number, text).replace("^", "**")
+
+
+def evaluate(text, values):
+    """A parameter value as a number where it can be worked out, else the text unchanged."""
+    body = text[1:-1] if text.startswith("{") and text.endswith("}") else text
+    body = body.strip("'")
+    try:
+        result = eval(_python_expression(body), {"__builtins__": {}}, {**FUNCTIONS, **values})
+    except Exception:
+        return text
+    if isinstance(result, bool) or not isinstance(result, (int, float)):
+        return text
+    return float(result)
+
+
+def _resolved(params, values):
+    """Instance parameters with every value that evaluates written as a plain number."""
+    out = {}
+    for key, text in params.items():
+        number = evaluate(text, values)
+        out[key] = text if isinstance(number, str) else repr(number)
+    return out
+
+
+def _scope(assignments, values):
+    scope = dict(values)
+    for key, text in assignments:
+        number = evaluate(text, scope)
+        if not isinstance(number, str):
+            scope[key] = number
+    return scope
+
+
 def is_kit_device(model):
     return model in KIT_DEVICES or model.startswith(KIT_CELL_PREFIX)
 
@@ -135,14 +177,18 @@ def read_devices(deck, models=HV_MODELS):
             words = _positional(tokens)
             if len(words) < 2:
                 raise MeasureError(f"{where}: .subckt without a name")
-            open_definitions.append((words[1], words[2:], []))
+            defaults = [tuple(token.split("=", 1)) for token in tokens[len(words):] if "=" in token]
+            open_definitions.append((words[1], words[2:], [], defaults))
         elif keyword == ".ends":
             if not open_definitions:
                 raise MeasureError(f"{where}: .ends without .subckt")
-            name, ports, body = open_definitions.pop()
-            subcircuits[name] = (ports, body)
+            name, ports, body, defaults = open_definitions.pop()
+            subcircuits[name] = (ports, body, defaults)
         elif keyword == ".global":
             global_nets.update(tokens[1:])
+        elif keyword == ".param":
+            assignments = [("param",) + tuple(token.split("=", 1)) for token in tokens[1:] if "=" in token]
+            (open_definitions[-1][2] if open_definitions else top).extend(assignments)
         elif keyword.startswith("x"):
             instance = _instance(tokens, where) + (where,)
             (open_definitions[-1][2] if open_definitions else top).append(instance)
@@ -160,28 +206,37 @@ def read_devices(deck, models=HV_MODELS):
             return ports[node]
         return prefix + node
 
-    def expand(instances, prefix, ports, depth):
+    def expand(statements, prefix, ports, values, depth):
         if depth > MAX_DEPTH:
             raise MeasureError(f"subcircuits nested too deep under {prefix.rstrip('.')}")
-        for name, nodes, model, params, where in instances:
+        values = _scope([entry[1:] for entry in statements if entry[0] == "param"], values)
+        for entry in statements:
+            if entry[0] == "param":
+                continue
+            name, nodes, model, params, where = entry
             path = prefix + name
             nets = [net(node, prefix, ports) for node in nodes]
             if model in models:
                 terminals = TERMINALS[model]
                 if len(nets) != len(terminals):
                     raise MeasureError(f"{where}: {model} {path} needs {len(terminals)} nodes, has {len(nets)}")
-                devices.append(Device(path, model, dict(zip(terminals, nets)), params))
+                devices.append(Device(path, model, dict(zip(terminals, nets)), _resolved(params, values)))
             elif model in subcircuits:
-                inner_ports, body = subcircuits[model]
+                inner_ports, body, defaults = subcircuits[model]
                 if len(inner_ports) != len(nets):
                     raise MeasureError(
                         f"{where}: {path} connects {len(nets)} nodes to {model}, which has {len(inner_ports)}"
                     )
-                expand(body, path + ".", dict(zip(inner_ports, nets)), depth + 1)
+                inner = _scope(defaults, values)
+                for key, text in params.items():
+                    number = evaluate(text, values)
+                    if not isinstance(number, str):
+                        inner[key] = number
+                expand(body, path + ".", dict(zip(inner_ports, nets)), inner, depth + 1)
             elif not is_kit_device(model):
                 raise MeasureError(
                     f"{where}: {path} instantiates {model}, which is neither defined in the deck nor a kit device"
                 )
 
-    expand(top, "", {}, 0)
+    expand(top, "", {}, {}, 0)
     return devices

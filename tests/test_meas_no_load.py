@@ -119,6 +119,25 @@ def test_library_sections_and_comments_are_skipped(tmp_path):
     ]
 
 
+def test_subcircuit_parameters_are_worked_out(tmp_path):
+    (tmp_path / "run.sp").write_text(
+        "title\n"
+        ".subckt part d g s w=2u\n"
+        ".param side={w*0.34u}\n"
+        "xm d g s s sg13_hv_pmos w={w} ad={side+0.17p} l=0.45u\n"
+        ".ends part\n"
+        "x1 a b c part w=0.6u\n"
+        "x2 a b c part\n"
+        "x3 a b c d sg13_hv_nmos w={vdd*2u}\n"
+    )
+    first, second, third = read_devices(tmp_path / "run.sp")
+    assert float(first.params["w"]) == pytest.approx(0.6e-6)
+    assert float(first.params["ad"]) == pytest.approx(0.6e-6 * 0.34e-6 + 0.17e-12)
+    assert float(second.params["ad"]) == pytest.approx(2e-6 * 0.34e-6 + 0.17e-12)
+    assert float(first.params["l"]) == pytest.approx(0.45e-6)
+    assert third.params["w"] == "{vdd*2u}"
+
+
 @pytest.mark.parametrize(
     "text, message",
     [
@@ -389,12 +408,12 @@ def test_overdrive_picks_the_smallest_cascode(tmp_path, xn4, worst):
     vectors["vgt_xn4"] = np.full_like(vectors["vgt_xn4"], xn4)
     report = measure(run_folder(tmp_path, vectors))
     assert report.values()["stack_overdrive_v"] == pytest.approx(min(xn4, 0.5 - 0.1 * DISCHARGED_AT), rel=1e-6)
-    assert any(note.startswith(f"stack_overdrive_v: ") and f" of {worst} at " in note for note in report.notes)
+    assert any(note.startswith("stack_overdrive_v: ") and f" of {worst} at " in note for note in report.notes)
 
 
 def reverse_run(a4_peak, b3_peak):
-    # xpa4 conducts 1.5 and 2 us into the pumping window; only the first
-    # pulse runs from vout back to a4. xpb3 conducts backwards once
+    # xpa4 conducts at 0.7 and 1.6 us, and only the second pulse runs from
+    # vout back to a4. xpb3 conducts backwards once, at 1.1 us
     vectors = no_load_run()
     time = vectors["time"] / US
     vout = vectors["v(vout)"]
