@@ -1,7 +1,7 @@
 fast_load: enable in fast mode at 50 uA
 .include $ROOT/cells/raise_top.sp
 
-.param t_en=0.1u t_meas=6u t_stop=7u i_load=50u
+.param t_en=0.1u t_meas=5.5u t_stop=6.5u i_load=50u
 .csparam vdd_p={vdd}
 .csparam t_en={t_en}
 .csparam t_meas={t_meas}

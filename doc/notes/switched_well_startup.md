@@ -62,10 +62,12 @@ against 1.82 V). Wider main switches pump more during boot, but their gate
 load slows the rise of vg2 after it, so the output settles no earlier.
 None was kept.
 
-## Open
+## After boot
 
-The start-up at the slow corner needs vg2 above vdd during boot. The
-precharge device xpre in raise_kick conducts both ways while boot is high
-and pins vg2 to vdd, so nothing in the core can lift it before boot ends.
-Releasing vg2 as soon as the shifters run, or a boot window that ends once
-the kick lines are sensed, belongs to raise_kick and the controller.
+In the whole circuit at slow the boot kicks were not enough: vg2 fell once
+boot released it and the pump stopped (doc/notes/vg2_collapse_after_boot.md).
+A cross-coupled hv NMOS refill of the peak nodes in raise_kick mended that,
+and with it vg2 rises to about 1.86 V within 0.4 us of the end of boot.
+In a dev run of core_load at the slow corner on db5203f, with that refill,
+vout was 3.97 V, crossed 90 % 3.23 us after run and drifted by 18 mV in the
+5 to 6 us window, which the post script accepts.
