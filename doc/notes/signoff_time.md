@@ -154,6 +154,45 @@ its fault stage 734 s. A third run, of d78cf1b, gave the same figures in
 throughout, saved 2 % of its run time in a dev run at tt with the same
 figures to three digits.
 
+## Switched wells and the two-core estimate
+
+The model fault moved from a rerun of the whole model bench to the short
+`ro_fit` bench at tt (369 CPU-s in the next run). `.ci/run` now prints each
+run's wall time, ngspice's analysis time and a CPU time shared out from the
+configuration's process time, and an estimate for a two-core machine that
+replays the runs stage by stage on two workers (`scripts/ci_times.py`).
+
+The first clean-clone run with every well switched, of 6f17951, ended
+green but took 3199 s wall and 331 CPU-min, a two-core estimate of
+171.1 min. Every whole-circuit run took 1.6 to 1.9 times as long as before
+(fast_load 720 s of analysis against 380 to 412 s, hold_load 1257 to
+1314 s, no_load 610 to 614 s, the model bench 1082 to 1148 CPU-s a corner).
+
+Dev runs of fast_load at tt cut to 3 us, seven started together in copies
+of 6f17951, one setting changed in each:
+
+| setting | analysis time |
+|---|---|
+| as signed off (trtol forced to 1) | 272 s |
+| the same, run alone | 294 s |
+| pnpMPA stand-ins taken out | 267 s |
+| reltol 2e-3 | 241 s |
+| method gear | 407 s |
+| method gear, xtrtol 7 | 233 s |
+| xtrtol 3 | 200 s |
+| xtrtol 7 | 165 s |
+
+Running seven together costs nothing against running alone, and the
+stand-ins cost 2 %. Only the truncation-error setting pays. xtrtol 7 had
+stopped the full fast_load of db5203f at tt (5.0 us) and slow (3.5 us) with
+"timestep too small" at a well junction diode, so the trapezoidal rule was damped
+with ngspice's xmu. On the full 7 us fast_load of 6f17951, xmu 0.4 ran at tt and slow
+in 373 and 382 s against 721 and 719 s, and xmu 0.3 stopped at tt (4.2 us,
+the junction of xpre's well in raise_kick). signoff/raise.toml now sets
+xtrtol 7 and xmu 0.4, and fast_load measures from 5.5 to 6.5 us, where vout
+drifted by 9.3 mV at slow in the run of 6f17951 against the 20 mV that the
+post script allows (18.1 mV from 5 to 6 us).
+
 ## Still open
 
 The wall times of 2218 to 2470 s are inside the 50 min that the sign-off
