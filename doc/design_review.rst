@@ -489,3 +489,127 @@ over the whole record and its netlists read.
        waited for.
      - ``.ci/run`` (``signoff cpu time``): 2280 s wall and 198 CPU-min in
        the run of 1313648; the ``signoff_time`` row in signoff/pending.
+
+Sixth review
+------------
+
+The landed design of 6d54776 was run through its sign-off in a clean clone,
+its no_load waveforms were read again over the whole record, and its
+netlists and model were read. Its plan for switched wells, discharge paths
+and substrate current was then read by hand calculation before it was
+built. R29 to R31 and R33 come from the first reading, W1 to W6 from the
+second. R32 and R34 to R40 (ratings in hold mode, the model's supply
+current, the hold window, the datasheet and the pending list) and W4 and
+W5 (the drawn driver and stack) are not taken up here. The covering runs
+are the clean-clone sign-off run of 3caad68 unless another is named.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 10 34 28 22
+
+   * - id
+     - severity
+     - failing case
+     - fix
+     - covered by
+   * - R29
+     - major
+     - Start-up ran as a diode chain through the switches' source-to-well
+       junctions, 1.22 to 1.30 V forward, each the emitter of a vertical
+       PNP into the substrate.
+     - Every pump PMOS sits in an n-well switched to the higher of its two
+       nodes by two small hv PMOS: the ten switches with their off
+       auxiliaries, the peak switches, the vg2 rectifiers, the vg2
+       precharge device and the stack's holders. Each column of switch
+       wells is ringed by a p+ substrate tie, and every p+ region that can
+       rise above its well has a pnpMPA stand-in.
+     - Project rows ``substrate_current`` on ``fast_load`` (0.82, 0.16 and 4.65 uA)
+       and ``substrate_current_no_load`` on ``no_load`` (0.87, 0.17 and 4.63 uA) at tt,
+       slow and fast, against 10 uA. Unjudged ``forward_startup_v``:
+       0.88, 0.93 and 0.81 V, a stack holder at start-up
+       (doc/notes/forward_bias_startup_discharge.md); item
+       ``forward_bias`` in signoff/pending.
+   * - R30
+     - major
+     - With en low, a4 and b4 followed vout down through the output
+       switches' source junctions (0.84 to 0.94 V forward), and a3
+       followed a4 the same way.
+     - raise_dis has a 2 kOhm rppd tap under vout, clamped by two
+       diode-connected hv PMOS, and per branch an hv PMOS from a4 (b4) to
+       vout and one from a3 (b3) to a4 (b4), gates on the tap
+       (doc/notes/discharge_paths.md).
+     - Row ``discharge`` on ``no_load``: 0.55, 0.77 and 0.50 us at tt, slow and fast. Unjudged
+       ``forward_discharge_v``: 0.60, 0.65 and 0.44 V, vdd above a floating stage-1 or
+       peak-switch well at the end of the record.
+   * - R31
+     - minor
+     - Each transfer started with the switch source 0.44 to 0.56 V above
+       its well.
+     - Removed by the switched wells. The largest forward bias while
+       pumping is now a holder of the discharge stack, whose two nodes sit
+       within a threshold so that neither well switch conducts
+       (doc/notes/source_well_bias.md).
+     - Unjudged ``forward_max_v`` on ``fast_load``: 0.60 to 0.62 V; item
+       ``source_well_bias`` in signoff/pending.
+   * - R33
+     - minor
+     - raise_dis claimed that each holder's well rests above both
+       terminals, while each holder source rose 0.71 to 1.29 V above it
+       at start-up.
+     - The holders' wells are switched like every other pump PMOS, and
+       the comment says what a run showed.
+     - ``forward_startup_v`` on ``no_load`` (above); the holders'
+       stand-ins count in both substrate rows.
+   * - W1
+     - major
+     - With the wells switched, a3 had no way down with en low and would
+       rest at 3 vdd while a4 and vout reached 0 V, 3.8 V across sa4, sb4
+       and xfa4.
+     - A path from a3 (b3) to a4 (b4) per branch, gated from the same
+       tap; none at stages 1 and 2. The upper cascode gates fall with
+       vout, so the stack's overdrive at low vout is printed, and the
+       ratings cover the whole discharge record.
+     - Rows ``device_rating`` (2.65, 2.40 and 2.94 V) and ``device_rating_gate_bulk``
+       (2.65, 2.40 and 2.93 V) on ``no_load`` over the whole record; unjudged
+       ``stack_overdrive_v`` 0.34, 0.28 and 0.37 V and ``path_reverse_fc`` 0.0012 fC a
+       cycle at fast; the slow, cold, low-supply crossing with cap wcs
+       in doc/notes/crossings.md.
+   * - W2
+     - major
+     - The stand-in's emitter shares each forced forward current with the
+       MOS model's own p+ junction, so its collector would read about half
+       the substrate current.
+     - The estimate scales the stand-ins' collector current by one plus
+       the largest ratio of MOS junction to stand-in current at the
+       largest forward bias, takes the collector junction's displacement
+       charge out, and says so in the note that each bench prints
+       (doc/notes/substrate_current.md).
+     - ``tests/test_meas_substrate.py`` (the ratio against ngspice at
+       three temperatures); the factor printed by ``fast_load`` and
+       ``no_load``: 2.9, 3.0 and 7.2 at tt, slow and fast.
+   * - W3
+     - major
+     - The fault stage reran the whole model bench at tt after hold_load,
+       and the run's CPU time, about 110 min on two cores, was nowhere
+       printed.
+     - The pump capacitor fault runs on the short ``ro_fit`` bench, and
+       ``.ci/run`` prints each run's CPU and wall time and a two-core
+       estimate (``scripts/ci_times.py``, ``tests/test_ci_times.py``).
+     - Project row ``model_ro_fast`` on ``ro_fit``: 19.3 kOhm, and
+       24.2 kOhm with the planted fault. Open: the estimate is
+       152.0 min against 100 (doc/notes/signoff_time.md, item
+       ``signoff_time`` in signoff/pending).
+   * - W6
+     - medium
+     - With the wells switched, each switch starts as a PMOS diode that
+       drops a full threshold, about 0.9 V at slow against 1.08 V of
+       supply, until the kicks engage.
+     - Start-up rests on the boot kicks from vg2's precharged level. At
+       slow the whole circuit then stopped after boot, because the peak
+       nodes were never refilled to vdd and vg2 sank with the kick lines;
+       a cross-coupled hv NMOS refill of the peak nodes in raise_kick
+       mends it (doc/notes/vg2_collapse_after_boot.md).
+     - Row ``startup_fast_50u`` on ``fast_load``: 2.55, 3.30 and 1.97 us; unjudged over
+       the boot window at slow: vg2 from 0.62 to 1.20 V and a
+       median kick step of 0.94 V; ``core_load`` at slow on the
+       extracted core: 3.97 V, 3.23 us from run to 90 %.

@@ -10,7 +10,8 @@ node by an auxiliary PMOS otherwise. A mode pin selects fast mode (20 MHz,
 four driver segments) for transmit and start-up, or hold mode (2 MHz, one
 segment) while the switch only leaks. Enable low stops the pump and
 discharges the rail through a stack of five sg13_hv NMOS, the upper four
-in isolated p-wells. The pump core is drawn by a gdstk script and
+in isolated p-wells, and the two upper pump nodes of each branch follow
+the rail down through channels gated from the stack's tap. The pump core is drawn by a gdstk script and
 simulated from its extracted layout.
 
 ## Block diagram
@@ -45,10 +46,10 @@ simulated from its extracted layout.
 
 Figures from `signoff run` of `signoff/raise.toml` and
 `signoff/raise_core.toml` through `.ci/run` in a clean clone of commit
-1313648 (a copy of the locked limits beside the clone, empty HOME). The
+3caad68 (a copy of the locked limits beside the clone, empty HOME). The
 verdicts were SIGNOFF PASS for raise_core and SIGNOFF OPEN for raise, whose
-one failing row, `device_rating_lv`, stands in `signoff/pending`; 36 of its
-37 spec items passed and every planted fault was caught. The source column
+one failing row, `device_rating_lv`, stands in `signoff/pending`; 38 of its
+39 spec items passed and every planted fault was caught. The source column
 says what each figure was taken on: the whole circuit with the core from
 its extracted layout, the other analog blocks as schematics and the
 controller event-driven (schematic, extracted core); the drawn core alone
@@ -62,72 +63,80 @@ its limit and about text.
 
 | row | limit | tt | slow | fast | source |
 |---|---|---|---|---|---|
-| Vout, fast mode, 50 uA | at least 3.2 V | 4.77 V | 4.06 V | 5.45 V | schematic, extracted core |
-| Vout, drawn core alone (`core_load`) | at least 3.2 V | 4.77 V | 4.07 V | 5.45 V | extracted |
-| efficiency, fast mode, 50 uA | at least 25 % | 53.4 % | 53.4 % | 52.1 % | schematic, extracted core |
-| the same with the controller's own power | | 52.6 % | 52.7 % | 51.1 % | schematic, extracted core, and ctrl_power |
-| efficiency over 5 mismatch samples (tt) | at least 25 % | 53.42 to 53.43 % | | | schematic, extracted core |
-| ripple, fast mode, 50 uA | at most 120 mV | 32 mV | 38 mV | 30 mV | schematic, extracted core |
-| start-up to 90 %, fast mode, 50 uA | at most 5 us | 1.87 us | 2.35 us | 1.69 us | schematic, extracted core |
-| supply power, fast mode, 50 uA | at most 900 uW (tt) | 449 uW | 383 uW | 525 uW | schematic, extracted core |
-| the same with the controller | | 455 uW | 388 uW | 535 uW | schematic, extracted core, and ctrl_power |
-| Vout, hold mode, 5 uA | at least 3.2 V | 4.71 V | 4.02 V | 5.38 V | schematic, extracted core |
-| ripple, hold mode, 5 uA | at most 120 mV | 50 mV | 48 mV | 51 mV | schematic, extracted core |
-| supply power, hold mode, 5 uA | at most 100 uW, stretch 60 uW (tt) | 48.0 uW | 40.9 uW | 56.9 uW | schematic, extracted core |
-| the same with the controller | | 53.8 uW | 45.5 uW | 65.9 uW | schematic, extracted core, and ctrl_power |
+| Vout, fast mode, 50 uA | at least 3.2 V | 4.72 V | 3.99 V | 5.39 V | schematic, extracted core |
+| Vout, drawn core alone (`core_load`) | at least 3.2 V | 4.72 V | 3.97 V | 5.38 V | extracted |
+| efficiency, fast mode, 50 uA | at least 25 % | 51.5 % | 51.4 % | 49.8 % | schematic, extracted core |
+| the same with the controller's own power |  | 50.7 % | 50.7 % | 48.8 % | schematic, extracted core, and ctrl_power |
+| efficiency over 5 mismatch samples (tt) | at least 25 % | 51.50 to 51.51 % |  |  | schematic, extracted core |
+| ripple, fast mode, 50 uA | at most 120 mV | 33 mV | 47 mV | 30 mV | schematic, extracted core |
+| start-up to 90 %, fast mode, 50 uA | at most 5 us | 2.55 us | 3.30 us | 1.97 us | schematic, extracted core |
+| supply power, fast mode, 50 uA | at most 900 uW (tt) | 460 uW | 391 uW | 543 uW | schematic, extracted core |
+| the same with the controller |  | 467 uW | 397 uW | 554 uW | schematic, extracted core, and ctrl_power |
+| Vout, hold mode, 5 uA | at least 3.2 V | 4.54 V | 3.87 V | 5.17 V | schematic, extracted core |
+| ripple, hold mode, 5 uA | at most 120 mV | 71 mV | 63 mV | 78 mV | schematic, extracted core |
+| supply power, hold mode, 5 uA | at most 100 uW, stretch 60 uW (tt) | 53.1 uW | 45.0 uW | 64.0 uW | schematic, extracted core |
+| the same with the controller |  | 58.9 uW | 49.5 uW | 73.0 uW | schematic, extracted core, and ctrl_power |
 | controller's own power, fast mode (`ctrl_power`) | at most 40 uW (project) | 6.8 uW | 5.5 uW | 10.7 uW | schematic |
 | controller's own power, hold mode (`ctrl_power`) | at most 9 uW (project, tt) | 5.78 uW | 4.55 uW | 8.96 uW | schematic |
-| Vout, 50 uA 1.5 us after mode rises | at least 3.2 V (project) | 4.78 V | 4.08 V | 5.45 V | schematic, extracted core |
-| no-load Vout over vdd | at least 4.5 | 4.80 | 4.78 | 4.81 | schematic, extracted core |
-| discharge to 0.2 V | at most 2 us | 0.35 us | 0.57 us | 0.30 us | schematic, extracted core |
-| largest hv \|Vgs\|, \|Vgd\|, \|Vds\|, whole record | at most 3.3 V, and 3.0 V (project) | 2.61 V | 2.38 V | 2.79 V | schematic, extracted core |
-| largest hv \|Vgb\|, whole record | at most 3.0 V (project) | 2.61 V | 2.38 V | 2.79 V | schematic, extracted core |
-| largest lv pair, whole record | at most 1.6 V (project) | 1.60 V, missed | 1.52 V | 1.66 V, missed | schematic, extracted core |
-| largest MIM voltage, whole record | at most 15 V (project) | 4.62 V | 4.14 V | 5.10 V | schematic, extracted core |
-| junction to substrate | at most 12 V (project) | 5.78 V | 5.19 V | 6.37 V | schematic, extracted core |
-| smallest kick step | at least 1.0 V (project) | 1.83 V | 1.65 V | 2.02 V | schematic, extracted core |
-| largest reverse voltage while kicked | at most 0.1 V (project) | 0.004 V | -0.001 V | 0.006 V | schematic, extracted core |
+| Vout, 50 uA 1.5 us after mode rises | at least 3.2 V (project) | 4.73 V | 4.02 V | 5.39 V | schematic, extracted core |
+| no-load Vout over vdd | at least 4.5 | 4.74 | 4.69 | 4.75 | schematic, extracted core |
+| no-load Vout |  | 5.69 V | 5.07 V | 6.27 V | schematic, extracted core |
+| discharge to 0.2 V | at most 2 us | 0.55 us | 0.77 us | 0.50 us | schematic, extracted core |
+| largest hv \|Vgs\|, \|Vgd\|, \|Vds\|, whole record | at most 3.3 V, and 3.0 V (project) | 2.65 V | 2.40 V | 2.94 V | schematic, extracted core |
+| largest hv \|Vgb\|, whole record | at most 3.0 V (project) | 2.65 V | 2.40 V | 2.93 V | schematic, extracted core |
+| largest lv pair, whole record | at most 1.6 V (project) | 1.5999 V | 1.521 V | 1.659 V, missed | schematic, extracted core |
+| largest MIM voltage, whole record | at most 15 V (project) | 4.58 V | 4.08 V | 5.16 V | schematic, extracted core |
+| junction to substrate | at most 12 V (project) | 6.00 V | 5.38 V | 6.58 V | schematic, extracted core |
+| substrate current, estimate, fast mode, 50 uA | at most 10 uA (project) | 0.82 uA | 0.16 uA | 4.65 uA | schematic, extracted core |
+| substrate current, estimate, no load and discharge | at most 10 uA (project) | 0.87 uA | 0.17 uA | 4.63 uA | schematic, extracted core |
+| smallest kick step | at least 1.0 V (project) | 1.89 V | 1.71 V | 2.07 V | schematic, extracted core |
+| largest reverse voltage while kicked | at most 0.1 V (project) | -0.001 V | -0.007 V | 0.003 V | schematic, extracted core |
 | steps ended by the timeout after boot | 0 (project) | 0 | 0 | 0 | schematic, extracted core |
-| model Vout error, fast mode | at most 5 % | 0.50 % | 0.59 % | 0.44 % | model |
-| model Vout error, hold mode | at most 5 % | 0.39 % | 0.43 % | 0.34 % | model |
-| fitted fast-mode R_o | at most 22 kOhm (project, tt) | 19.4 kOhm | 21.7 kOhm | 17.6 kOhm | model |
-| logic bench failures, reset unknowns | 0 and 0 | 0 and 0 | | | logic |
-| route and DRC violations (density rules left out) | 0 and 0 | 0 and 0 | | | flow |
-| setup and hold slack, slow (kit's 1.08 V, 125 C Liberty) | at least 0 ns | 24.1 and 0.30 ns | | | flow |
-| setup and hold slack, fast (kit's 1.32 V, -40 C Liberty) | at least 0 ns | 24.6 and 0.13 ns | | | flow |
+| model Vout error, fast mode | at most 5 % | 0.67 % | 0.80 % | 0.61 % | model |
+| model Vout error, hold mode | at most 5 % | 0.62 % | 0.63 % | 0.65 % | model |
+| fitted fast-mode R_o (`ro_fit`) | at most 22 kOhm (project, tt) | 19.3 kOhm |  |  | schematic, extracted core |
+| logic bench failures, reset unknowns | 0 and 0 | 0 and 0 |  |  | logic |
+| route and DRC violations (density rules left out) | 0 and 0 | 0 and 0 |  |  | flow |
+| setup and hold slack, slow (kit's 1.08 V, 125 C Liberty) | at least 0 ns |  | 24.1 and 0.30 ns |  | flow |
+| setup and hold slack, fast (kit's 1.32 V, -40 C Liberty) | at least 0 ns |  |  | 24.6 and 0.13 ns | flow |
 
-The planted faults gave a kick step of 0.13 V (kick_line_swap) and 0.19 V
-(output_kick_swap), a reverse voltage of 1.10 V (kick_lines_crossed), a
-fitted R_o of 24.4 kOhm (small_pump_cap), 341 logic failures
+The planted faults gave a kick step of 0.16 V (kick_line_swap) and 0.19 V
+(output_kick_swap), a reverse voltage of 1.41 V (kick_lines_crossed), a
+fitted R_o of 24.2 kOhm (small_pump_cap), 341 logic failures
 (handover_slip), and an LVS mismatch (core_kick_line). The model's error
-over settled parts alone, unjudged, is 0.19 to 0.28 % in fast mode and 0.33
-to 0.42 % in hold mode. The hold-mode ripple is taken while Vout still
-settles toward its hold level, so it includes that drift.
+over settled parts alone, unjudged, is 0.14 to 0.36 % in fast mode and 0.56
+to 0.62 % in hold mode. The hold-mode figures are taken while Vout still
+settles toward its hold level, so the ripple includes that drift.
 
-Unjudged figures of the same run: vg2 falls to 2.07, 1.84 and 2.29 V (tt,
-slow, fast); the stage-1 gates rise 0.29 to 0.30 V above their wells after the
-plate falls; the largest forward bias of any switch junction while pumping
-is 0.49, 0.56 and 0.44 V, at the source of a stage-2 switch at the start of
-its transfer; the largest forward bias at start-up is 1.27, 1.23 and
-1.30 V and in the discharge 0.90, 0.94 and 0.84 V
-(`doc/notes/forward_bias_startup_discharge.md`).
+Unjudged figures of the same run: vg2 falls to 2.09, 1.85 and 2.31 V (tt,
+slow, fast); the stage-1 gates rise 0.39 to 0.47 V above their output nodes
+after the plate falls. The largest forward bias while pumping, 0.60 to
+0.62 V, is no longer at a switch but a1 over the well of the discharge
+stack's lowest holder, whose nodes sit within a threshold of each other (`doc/notes/source_well_bias.md`). At start-up the largest is 0.88,
+0.93 and 0.81 V (a stack holder) and at the end of the discharge 0.60, 0.65
+and 0.44 V (vdd over a floating stage-1 or peak-switch well); the estimated
+substrate charge is 0.08, 0.07 and 0.80 pC over the start-up and 0.02,
+-0.05 and 0.26 pC over the discharge, the negative figure being below what
+the estimate resolves (`doc/notes/forward_bias_startup_discharge.md`).
+Through the boot window at slow vg2 runs from 0.62 to 1.20 V and the median
+kick step is 0.94 V; after boot vg2 is lifted by the rectifier, and
+`core_load` at slow starts in 3.23 us.
 
 The crossings that the corners leave out (fast and hot at low supply, fast
 and cold at high supply, slow transistors against the largest capacitors
 and fast against the smallest) ran outside CI; `doc/notes/crossings.md`
 holds their figures.
 
-That sign-off run took 2280 s wall on eight cores, raise on seven and
-raise_core on one, and 198 CPU-min as the user and system time of every
-process that signoff waited for (raise 180.5, raise_core 17.2). ngspice's
-own analysis times were 775 to 801 s a hold_load run, 380 to 412 s a
-fast_load run, 350 to 368 s a no_load run, 328 to 346 s a core_load run,
-180 to 204 s a ctrl_power run and 141 to 158 s a kick run; the model bench
-took 730 to 793 CPU-s a corner. A second clean-clone run, of 58957d3
-(documents changed and the benches listed in another order), gave the same
-figures in 2218 s and 186 CPU-min, and a third, of d78cf1b (test helpers
-changed), the same figures in 2470 s and 211 CPU-min. The 30 min and 150 CPU-min aim is not
-met and stands in `signoff/pending` (`doc/notes/signoff_time.md`).
+That sign-off run took 2765 s wall on eight cores, raise on seven and
+raise_core on one, and 285.9 CPU-min (raise 261.6, raise_core 24.3), which
+`scripts/ci_times.py` replays as 152.0 min on two cores. ngspice's own
+analysis times were 1054 to 1083 s a hold_load run, 560 to 597 s a
+fast_load run, 566 to 597 s a no_load run, 453 to 532 s a core_load run,
+188 to 271 s a ctrl_power run, 236 s the kick run and 380 s the ro_fit
+run; the model bench took 1037 to 1096 CPU-s a corner. Every
+whole-circuit run takes 1.6 to 1.9 times as long as before the wells were
+switched. The 30 min, 150 CPU-min and 100 min two-core aims are not met and
+stand in `signoff/pending` (`doc/notes/signoff_time.md`).
 
 ## Ports
 

@@ -3,12 +3,14 @@
 RAISE is a boosted gate-bias rail for the antenna switch of an IHP SG13G2
 radio transceiver. A four-stage, two-branch charge pump lifts a 1.08 to
 1.32 V supply to at least 3.2 V at 50 uA. Every pump transistor is an
-sg13_hv PMOS in its own n-well, and every pumping capacitor is a cap_cmim.
+sg13_hv PMOS in an n-well switched to the higher of its two nodes, and
+every pumping capacitor is a cap_cmim.
 The gate of each charge-transfer switch is kicked down from a rail near
 2 vdd (vg2) while the switch must conduct. A mode pin selects fast mode
 (20 MHz clock, four driver segments) for transmit and start-up, or hold mode
 (2 MHz, one segment) while the antenna switch only leaks. Enable low stops
-the pump and discharges the rail through a stack of five sg13_hv NMOS. A
+the pump and discharges the rail through a stack of five sg13_hv NMOS,
+with channels that take the upper pump nodes down with it. A
 synthesised controller synchronizes the inputs, times the start-up and
 switches between the two clocks without glitches.
 
@@ -22,7 +24,8 @@ hand-written.
 | port | direction | level | function |
 |---|---|---|---|
 | vdd | supply | 1.08 to 1.32 V | all blocks |
-| vss | ground | 0 V | substrate and returns |
+| vss | ground | 0 V | returns |
+| sub | ground | 0 V | substrate; kept apart from vss in the benches, which read the estimated substrate current on it |
 | en | input | vdd logic | 1 runs the pump, 0 stops it and discharges vout (asynchronous) |
 | mode | input | vdd logic | 1 fast, 0 hold; fast is forced for the first 128 clk_fast cycles after the pump starts |
 | clk_fast | input | vdd logic | 20 MHz |

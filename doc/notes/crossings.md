@@ -90,3 +90,30 @@ the clkgen sense nodes ran the stop through on d207568 but not on ef9b3f1,
 and was taken out. On 0bae9d7 `xmu=0.49` ran slow_cap_wcs through but stopped
 core_load at the slow sign-off corner. `signoff/raise_core.toml` and `crossings/raise_core.toml`
 now set trtol=1, which costs about a third more run time a core_load run.
+
+## Switched wells: slow against the largest capacitors, and fast and cold
+
+Dev runs of 3caad68 (switched wells, discharge paths, the peak nodes'
+NMOS refill), one run each, no mismatch samples, on 2026-12-25. The corner
+ss, 1.08 V, -40 C with cap wcs and res bcs (`slow_cap_wcs` of
+crossings/raise_core.toml) was added to a scratch copy of the whole-circuit
+configuration; ff, 1.32 V, -40 C is `no_load --corner fast --at temp=-40`.
+
+| figure | ss, 1.08 V, -40 C, cap wcs | ff, 1.32 V, -40 C | limit |
+|---|---|---|---|
+| Vout, fast mode, 50 uA | 4.18 V | | at least 3.2 V |
+| start-up to 90 %, fast mode, 50 uA | 3.25 us | | at most 5 us |
+| smallest kick step | 1.76 V | | at least 1.0 V |
+| vg2 over the boot window, unjudged | 0.52 to 1.21 V | | |
+| median boot kick step, unjudged | 0.96 V | | |
+| no-load Vout over vdd | 4.73 | 4.76 | at least 4.5 |
+| discharge to 0.2 V | 0.81 us | 0.36 us | at most 2 us |
+| largest hv pair, whole record | 2.41 V | 2.87 V | at most 3.0 V |
+| largest hv \|Vgb\|, whole record | 2.41 V | 2.87 V | at most 3.0 V |
+| largest lv pair, whole record | 1.52 V | 1.74 V, missed | at most 1.6 V |
+| stack overdrive at low vout, unjudged | 0.28 V | 0.39 V | |
+| estimated substrate current, no load | 0.16 uA | 0.70 uA | at most 10 uA |
+| largest forward bias at start-up, unjudged | 0.93 V | 0.98 V | |
+
+The lv figure at ff, 1.32 V, -40 C is the NAND3 series node of clkgen as
+en falls, as before (doc/notes/lv_rating.md).

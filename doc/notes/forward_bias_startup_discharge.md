@@ -27,3 +27,28 @@ it, from a node that exists only during the discharge; the node under the
 stack's top cascode is one candidate, but it conducts backwards at the
 trough of a4 while pumping. The item stays in signoff/pending. The bench
 loads now fold to zero at ground, so no bench pulls vout below 0 V.
+
+## Switched wells and discharge paths
+
+With the wells switched, the start-up no longer runs through the switch
+junctions, and raise_dis now takes a4, b4, a3 and b3 down through channels
+(doc/notes/discharge_paths.md). In no_load of the clean-clone sign-off run
+of 6f17951:
+
+| figure | tt | slow | fast |
+|---|---|---|---|
+| largest forward bias at start-up | 0.88 V | 0.93 V | 0.81 V |
+| largest forward bias in the discharge | 0.60 V | 0.65 V | 0.44 V |
+| estimated substrate current, largest 50 ns mean | 0.87 uA | 0.17 uA | 4.63 uA |
+| estimated substrate charge, start-up | 0.078 pC | 0.070 pC | 0.80 pC |
+| estimated substrate charge, discharge | 0.020 pC | -0.048 pC | 0.26 pC |
+
+The start-up figure is now a holder of the discharge stack (its source on
+a1 or a3 above its switched well, 0.1 to 0.3 us after enable, while both of
+its nodes climb). The discharge figure is vdd above the well of a stage-1
+or peak switch at the end of the record, where the pump node has come down
+to about vdd and neither well switch conducts, so the well drifts on its
+leakage alone. The slow corner's negative discharge charge is the residue
+of taking the collector junction's displacement charge out of i(vsub), and
+marks a charge below what the method resolves. The item stays in
+signoff/pending as forward_bias while those two figures stand.

@@ -188,16 +188,27 @@ stopped the full fast_load of db5203f at tt (5.0 us) and slow (3.5 us) with
 "timestep too small" at a well junction diode, so the trapezoidal rule was damped
 with ngspice's xmu. On the full 7 us fast_load of 6f17951, xmu 0.4 ran at tt and slow
 in 373 and 382 s against 721 and 719 s, and xmu 0.3 stopped at tt (4.2 us,
-the junction of xpre's well in raise_kick). signoff/raise.toml now sets
-xtrtol 7 and xmu 0.4, and fast_load measures from 5.5 to 6.5 us, where vout
-drifted by 9.3 mV at slow in the run of 6f17951 against the 20 mV that the
-post script allows (18.1 mV from 5 to 6 us).
+the junction of xpre's well in raise_kick). fast_load now measures from
+5.5 to 6.5 us, where vout drifted by 9.3 mV at slow in the run of 6f17951
+against the 20 mV that the post script allows (18.1 mV from 5 to 6 us).
+
+xtrtol 7 with xmu 0.4 did not hold in the clean-clone run of 7ce83d2,
+stopped once the failures were clear: ngspice gave up with "timestep too
+small" in fast_load at fast and in one mismatch sample, in hold_load at all
+three corners and in ro_fit (at the junctions of xpre's well and of the
+b1 switch well), and in ctrl_power at tt and slow, which has no xspice
+device and so ran with xmu alone (at clk_fast and a controller output
+net). Both settings were taken out again, so the whole-circuit benches run
+with trtol 1.
 
 ## Still open
 
-The wall times of 2218 to 2470 s are inside the 50 min that the sign-off
-must keep and above the 30 min aim; the CPU times of 186 to 211 CPU-min
-are above 150. The
-row stands in signoff/pending as signoff_time. hold_load and the model bench
-are the longest runs. A way still open is a damping setting that holds at
-every corner with a looser trtol.
+The clean-clone run of 3caad68, with trtol 1 and fast_load's shorter
+window, took 2765 s wall on eight cores and 285.9 CPU-min (raise 261.6,
+raise_core 24.3), which `scripts/ci_times.py` replays as 152.0 min on two
+cores. The 30 min, 150 CPU-min and 100 min aims are not met, and the row
+stands in signoff/pending as signoff_time. hold_load (1054 to 1083 s of
+analysis), the model bench (1037 to 1096 CPU-s a corner) and the eight
+fast_load runs (560 to 597 s each) carry most of it. A looser truncation
+error needs the well nodes to converge at large steps first, since every
+stop so far was at a well junction or, with xmu alone, at a clock input.

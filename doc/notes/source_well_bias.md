@@ -55,3 +55,17 @@ Outcome: meeting the review's aim of no forward-biased switch junction
 would take about twice the pump capacitance (V0 halves) or wells switched to
 the higher of input and output. The row source_well_bias stays open with
 0.55 V at the slow corner as its best figure.
+
+## Switched wells
+
+With every switch well on the higher of its two nodes, a switch source no
+longer rises above its well during a transfer. In the clean-clone sign-off
+run of 6f17951, fast_load's forward_max_v is no longer on a switch: it is a
+holder of the discharge stack, whose source (a1 at tt and fast, a4 at slow)
+stays 0.62, 0.57 and 0.60 V above its well through each high phase at tt,
+slow and fast. The holder's two nodes (the pump node and the stack node
+under it) sit within a threshold of each other while the stack is off, so
+neither of its well switches conducts and the well lags the pump node by
+that much. The estimated substrate current while pumping is at most
+0.019 uA (fast), against the 10 uA of the substrate_current row. The row
+source_well_bias stays open for the holders.
