@@ -100,8 +100,10 @@ datasheet:
 
 # fast_load at tt at other loads, for the Vout against load plot
 LOAD_POINTS := 10u,30u,70u,100u
+# signoff sim exits non-zero because the 50 uA rows are judged at the other
+# loads too; load_points.py refuses any run that printed no vout
 load_points: build
-	signoff sim $(CONFIG) fast_load --corner tt --samples 0 --at i_load=$(LOAD_POINTS) -j 2 --out build/load_points
+	-signoff sim $(CONFIG) fast_load --corner tt --samples 0 --at i_load=$(LOAD_POINTS) -j 2 --out build/load_points
 	python3 doc/load_points.py build/load_points doc/load_points_tt.csv
 
 clean:
