@@ -112,7 +112,8 @@ Unjudged figures of the same run: vg2 falls to 2.09, 1.85 and 2.31 V (tt,
 slow, fast); the stage-1 gates rise 0.39 to 0.47 V above their output nodes
 after the plate falls. The largest forward bias while pumping, 0.60 to
 0.62 V, is no longer at a switch but a1 over the well of the discharge
-stack's lowest holder, whose nodes sit within a threshold of each other (`doc/notes/source_well_bias.md`). At start-up the largest is 0.88,
+stack's lowest holder, whose nodes sit within a threshold of each other
+(`doc/notes/source_well_bias.md`). At start-up the largest is 0.88,
 0.93 and 0.81 V (a stack holder) and at the end of the discharge 0.60, 0.65
 and 0.44 V (vdd over a floating stage-1 or peak-switch well); the estimated
 substrate charge is 0.08, 0.07 and 0.80 pC over the start-up and 0.02,
@@ -133,9 +134,9 @@ raise_core on one, and 285.9 CPU-min (raise 261.6, raise_core 24.3), which
 analysis times were 1054 to 1083 s a hold_load run, 560 to 597 s a
 fast_load run, 566 to 597 s a no_load run, 453 to 532 s a core_load run,
 188 to 271 s a ctrl_power run, 236 s the kick run and 380 s the ro_fit
-run; the model bench took 1037 to 1096 CPU-s a corner. Every
-whole-circuit run takes 1.6 to 1.9 times as long as before the wells were
-switched. The 30 min, 150 CPU-min and 100 min two-core aims are not met and
+run; the model bench took 1037 to 1096 CPU-s a corner. The whole-circuit
+runs take 1.3 to 1.6 times as long as in the run of 1313648, before the
+wells were switched. The 30 min, 150 CPU-min and 100 min two-core aims are not met and
 stand in `signoff/pending` (`doc/notes/signoff_time.md`).
 
 ## Ports
