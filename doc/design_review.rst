@@ -597,7 +597,8 @@ are the clean-clone sign-off run of 3caad68 unless another is named.
        estimate (``scripts/ci_times.py``, ``tests/test_ci_times.py``).
      - Project row ``model_ro_fast`` on ``ro_fit``: 19.3 kOhm, and
        24.2 kOhm with the planted fault. Open: the estimate is
-       152.0 min against 100 (doc/notes/signoff_time.md, item
+       152.0 min, and 136.3 min in the run of f963e70, against 100
+       (doc/notes/signoff_time.md, item
        ``signoff_time`` in signoff/pending).
    * - W6
      - medium

@@ -136,7 +136,9 @@ fast_load run, 566 to 597 s a no_load run, 453 to 532 s a core_load run,
 188 to 271 s a ctrl_power run, 236 s the kick run and 380 s the ro_fit
 run; the model bench took 1037 to 1096 CPU-s a corner. The whole-circuit
 runs take 1.3 to 1.6 times as long as in the run of 1313648, before the
-wells were switched. The 30 min, 150 CPU-min and 100 min two-core aims are not met and
+wells were switched. A second clean-clone run, of f963e70 (documents
+changed), gave the same figures in 2500 s wall and 256.7 CPU-min, an
+estimate of 136.3 min. The 30 min, 150 CPU-min and 100 min two-core aims are not met and
 stand in `signoff/pending` (`doc/notes/signoff_time.md`).
 
 ## Ports

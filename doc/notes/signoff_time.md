@@ -206,7 +206,9 @@ with trtol 1.
 The clean-clone run of 3caad68, with trtol 1 and fast_load's shorter
 window, took 2765 s wall on eight cores and 285.9 CPU-min (raise 261.6,
 raise_core 24.3), which `scripts/ci_times.py` replays as 152.0 min on two
-cores. The 30 min, 150 CPU-min and 100 min aims are not met, and the row
+cores. A second clean-clone run, of f963e70 (documents changed), gave the
+same figures in 2500 s wall and 256.7 CPU-min, an estimate of 136.3 min.
+The 30 min, 150 CPU-min and 100 min aims are not met, and the row
 stands in signoff/pending as signoff_time. hold_load (1054 to 1083 s of
 analysis), the model bench (1037 to 1096 CPU-s a corner) and the eight
 fast_load runs (560 to 597 s each) carry most of it. A looser truncation
