@@ -26,7 +26,8 @@ MAX_DEPTH = 32
 
 TOKEN = re.compile(r"""(?:\{[^}]*\}|'[^']*'|"[^"]*"|[^\s{'"])+""")
 TAIL_COMMENT = re.compile(r";|(?:^|\s)\$(?:\s|$)")
-SCALE = {"t": "e12", "g": "e9", "meg": "e6", "k": "e3", "m": "e-3", "u": "e-6", "n": "e-9", "p": "e-12", "f": "e-15"}
+SUFFIXES = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15}
+NUMBER = re.compile(r"^([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)(meg|[tgkmunpf])?[a-z]*$")
 SPICE_NUMBER = re.compile(r"(?<![\w.])(\d+\.?\d*|\.\d+)(e[-+]?\d+)?(meg|[tgkmunpf])?[a-z]*(?![\w(])")
 FUNCTIONS = {"sqrt": lambda x: x ** 0.5, "abs": abs, "min": min, "max": max}
 
@@ -121,10 +122,16 @@ def _instance(tokens, where):
     return words[0], words[1:-1], words[-1], params
 
 
+def spice_number(text, where):
+    match = NUMBER.match(text.strip().lower())
+    if not match:
+        raise MeasureError(f"{where}: cannot read '{text}' as a number")
+    return float(match.group(1)) * SUFFIXES.get(match.group(2), 1.0)
+
+
 def _python_expression(text):
     def number(match):
-        mantissa, exponent, suffix = match.groups()
-        return mantissa + (exponent or "") + (SCALE[suffix] if suffix else "")
+        return repr(spice_number(match.group(0), text))
 
     return SPICE_NUMBER.sub(number, text).replace("^", "**")
 

@@ -6,7 +6,7 @@ from pathlib import Path
 import numpy as np
 
 from . import MeasureError
-from .netlist import read_devices
+from .netlist import read_devices, spice_number
 from .waveform import Window
 
 KELVIN = 273.15
@@ -38,19 +38,9 @@ STAND_IN_DEFAULTS = {"a": 2e-12, "p": 6e-6, "ac": 13.33e-12}
 
 SUBSTRATE = "sub"
 
-SUFFIXES = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15}
-NUMBER = re.compile(r"^([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)(meg|[tgkmunpf])?[a-z]*$")
-
 
 def thermal_voltage(kelvin):
     return BOLTZMANN * kelvin / CHARGE
-
-
-def spice_number(text, where):
-    match = NUMBER.match(text.strip().lower())
-    if not match:
-        raise MeasureError(f"{where}: cannot read '{text}' as a number")
-    return float(match.group(1)) * SUFFIXES.get(match.group(2), 1.0)
 
 
 def gap_shift(kelvin):
