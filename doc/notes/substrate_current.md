@@ -131,3 +131,13 @@ faster than the stand-in's current.
 fast_load now saves every node, since the forward-bias figure reads the
 bulk net of every device. Its raw file has 1417 vectors and 675 MB at tt,
 the size of no_load's, and its analysis took 383 s at tt.
+
+## Stand-in sizes given as expressions
+
+The first whole-circuit runs with the discharge paths' last sizes (dev runs
+of no_load at tt, slow and fast on db5203f) stopped in the post script:
+the holders' and paths' stand-ins in raise_dis take their areas from
+subcircuit parameters (`a={side+0.17p}`), and the netlist reader passed
+that text on as it stood. The reader now works out `.param` lines,
+subcircuit defaults and instance parameters, and a value it cannot work
+out stays text, so the estimate still refuses it.
