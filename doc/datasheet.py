@@ -44,6 +44,13 @@ BURST_PARAMETERS = ("tt", "slow")
 
 LOAD_POINT_COLUMNS = ("mode", "i_load_ua", "vout_v")
 
+# whole-circuit power figures, which leave out the event-driven controller,
+# and the ctrl_power figure that adds it
+ANALOG_POWER = {
+    "fast_load.power_uw": "ctrl_power.power_fast_uw",
+    "hold_load.power_uw": "ctrl_power.power_hold_uw",
+}
+
 FIGURE_LINE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*([-+0-9.eE]+|nan|inf|-inf)\s*$")
 
 BLOCK_START = "<!-- generated: {name} (" + GENERATOR + "), edit the script, not this part -->"
@@ -417,13 +424,32 @@ def pending_keys(path):
     return keys
 
 
+def power_about(configurations, configuration, run, row):
+    """About text of a whole-circuit power row: the controller is left out, and the sum with it."""
+    controller = ANALOG_POWER[row.figure]
+    judged = configuration.row_corners(row)
+    sums = []
+    for corner in judged:
+        analog = run.figure(configurations, row.figure, corner)
+        control = run.figure(configurations, controller, corner)
+        if analog is not None and control is not None:
+            sums.append(f"{figure_text(analog + control, row.unit)} at {corner}")
+    text = f"the analog blocks alone, without the controller's own power (`{controller}`)"
+    if sums:
+        text += ", which brings it to " + " and ".join(sums) + " (power table)"
+    return text
+
+
 def spec_block(configurations, run, absent, pending=()):
     corners = configurations[0].corner_names
     rows = []
     open_rows = []
     for configuration in configurations:
         for row in configuration.rows:
-            cells = [f"`{row.name}` (`{row.figure}`)", row.about or "", row.limit_text()]
+            about = row.about or ""
+            if row.figure in ANALOG_POWER:
+                about = power_about(configurations, configuration, run, row)
+            cells = [f"`{row.name}` (`{row.figure}`)", about, row.limit_text()]
             if row.samples:
                 sampled = sample_cell(configuration, row, run, absent)
                 cells += [sampled] + ["sampled at tt" for _ in corners[1:]]

@@ -66,6 +66,16 @@ def test_efficiency_includes_controller(tmp_path):
     assert len(absent) == 1 and "ctrl_power.power_fast_uw at slow" in absent[0]
 
 
+def test_power_rows_say_the_controller_is_left_out(tmp_path):
+    _, text = generate(tmp_path, "good")
+
+    # 400 uW of analog blocks and 100 uW of controller at tt
+    about = table_row(text, "power_fast")[1]
+    assert "without the controller's own power (`ctrl_power.power_fast_uw`)" in about
+    assert "500 uW at tt" in about
+    assert "400 uW" not in about
+
+
 def test_efficiency_formula():
     assert datasheet.efficiency_with_controller(50.0, 400.0, 100.0) == pytest.approx(40.0)
     assert datasheet.efficiency_with_controller(53.36, 449.3, 0.0) == pytest.approx(53.36)

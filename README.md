@@ -148,7 +148,7 @@ stand in `signoff/pending` (`doc/notes/signoff_time.md`).
 | vdd | supply | 1.08 to 1.32 V | all blocks |
 | vss | ground | 0 V | returns |
 | sub | ground | 0 V | substrate; the collectors of the pnpMPA stand-ins, kept apart from vss so that the benches read the substrate current |
-| en | input | vdd logic | 1 runs the pump; 0 stops it and discharges vout (asynchronous) |
+| en | input | vdd logic | 1 runs the pump, 0 stops it and discharges vout (asynchronous). Must be held low until vdd is within 1.08 to 1.32 V, because en that rises while vdd ramps can leave the pump stopped, with vout at 0 V, until en is taken low again. |
 | mode | input | vdd logic | 1 fast, 0 hold; fast is forced for the first 128 clk_fast cycles after enable |
 | clk_fast | input | vdd logic | 20 MHz |
 | clk_hold | input | vdd logic | 2 MHz |

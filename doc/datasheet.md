@@ -26,7 +26,7 @@ hand-written.
 | vdd | supply | 1.08 to 1.32 V | all blocks |
 | vss | ground | 0 V | returns |
 | sub | ground | 0 V | substrate; kept apart from vss in the benches, which read the estimated substrate current on it |
-| en | input | vdd logic | 1 runs the pump, 0 stops it and discharges vout (asynchronous) |
+| en | input | vdd logic | 1 runs the pump, 0 stops it and discharges vout (asynchronous). Must be held low until vdd is within 1.08 to 1.32 V, because en that rises while vdd ramps can leave the pump stopped, with vout at 0 V, until en is taken low again. |
 | mode | input | vdd logic | 1 fast, 0 hold; fast is forced for the first 128 clk_fast cycles after the pump starts |
 | clk_fast | input | vdd logic | 20 MHz |
 | clk_hold | input | vdd logic | 2 MHz |
@@ -51,6 +51,7 @@ periods to hand over, and the pump does not run during the hand-over
 | load current, hold mode | 0 to 5 uA |
 | external load capacitance | 20 pF |
 | clocks | 20 MHz (clk_fast) and 2 MHz (clk_hold), both running while en is high |
+| en at power-up | low until vdd is within 1.08 to 1.32 V |
 
 Every figure below is taken at one of the sign-off corners.
 
