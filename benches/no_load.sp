@@ -1,25 +1,28 @@
-no_load: pump with no load, then power down
+no_load: pump with no load, power down, and enable again
 .include $ROOT/cells/raise_top.sp
 
-.param t_en=0.1u t_meas=4.5u t_off=5u t_stop=7.5u t_clock=50n
+.param t_ramp=1u t_en=1.5u t_meas=6u t_off=6.5u t_return=9.5u t_stop=10.1u t_clock=50n
 .csparam vdd_p={vdd}
+.csparam t_ramp={t_ramp}
 .csparam t_en={t_en}
 .csparam t_meas={t_meas}
 .csparam t_off={t_off}
+.csparam t_return={t_return}
 .csparam t_stop={t_stop}
 .csparam t_clock={t_clock}
 
-* supply ramps up first, so vg2 and the kick lines start from 0 V
-vsup vdd 0 pwl(0 0 {t_en} {vdd})
+* a 1 us supply ramp with en low, so a1 and b1 are at vdd when en rises
+vsup vdd 0 pwl(0 0 {t_ramp} {vdd})
 
-* clocks and controls through 50 ohm, 200 ps edges, from the settled supply
-vcf cf 0 pulse(0 {vdd} {t_en+10n} 0.2n 0.2n {t_clock/2-0.2n} {t_clock})
+* clocks and controls through 50 ohm, 200 ps edges, from the settled supply.
+* en returns 3 us after the power-down, with vout below 0.02 V
+vcf cf 0 pulse(0 {vdd} {t_ramp+10n} 0.2n 0.2n {t_clock/2-0.2n} {t_clock})
 rcf cf clk_fast 50
-vch ch 0 pulse(0 {vdd} {t_en+10n} 0.2n 0.2n 249.8n 500n)
+vch ch 0 pulse(0 {vdd} {t_ramp+10n} 0.2n 0.2n 249.8n 500n)
 rch ch clk_hold 50
-ven en0 0 pwl(0 0 {t_en} 0 {t_en+0.2n} {vdd} {t_off} {vdd} {t_off+0.2n} 0)
+ven en0 0 pwl(0 0 {t_en} 0 {t_en+0.2n} {vdd} {t_off} {vdd} {t_off+0.2n} 0 {t_return} 0 {t_return+0.2n} {vdd})
 ren en0 en 50
-vmo mo 0 pwl(0 0 {t_en} {vdd})
+vmo mo 0 pwl(0 0 {t_ramp} {vdd})
 rmo mo mode 50
 
 * substrate pin: the collectors of the vertical pnp stand-ins
@@ -55,9 +58,11 @@ let vgt_xn2 = @n.xdut.xdis.xn2.nsg13_hv_nmos[vgt]
 set filetype=binary
 write no_load.raw
 echo "vdd $&vdd_p" > no_load.par
+echo "t_ramp $&t_ramp" >> no_load.par
 echo "t_en $&t_en" >> no_load.par
 echo "t_meas $&t_meas" >> no_load.par
 echo "t_off $&t_off" >> no_load.par
+echo "t_return $&t_return" >> no_load.par
 echo "t_stop $&t_stop" >> no_load.par
 echo "t_clock $&t_clock" >> no_load.par
 .endc

@@ -179,8 +179,11 @@ def measure(folder):
     time = waves.time
     vdd = params.positive("vdd")
     t_off = params["t_off"]
+    t_return = params["t_return"]
+    if not params["t_ramp"] <= params["t_en"] < params["t_meas"] < t_off < t_return < params["t_stop"]:
+        raise MeasureError("the bench's times are not in the order t_ramp, t_en, t_meas, t_off, t_return, t_stop")
     pumping = Window(time, params["t_meas"], t_off, "pumping window")
-    discharge = Window(time, t_off, params["t_stop"], "discharge window")
+    discharge = Window(time, t_off, t_return, "discharge window")
     report = Report()
 
     # output while pumping
@@ -194,20 +197,30 @@ def measure(folder):
     falls = times[~rising]
     if not falls.size:
         raise MeasureError("en does not fall through vdd/2 after t_off")
+    if rising.any():
+        raise MeasureError("en rises again before t_return")
     released = float(falls[0])
     pumped = value_at(time, vout, released)
     if pumped < 2 * vdd:
         raise MeasureError(
             f"vout is {pumped:.4g} V when en falls, below 2 vdd ({2 * vdd:g} V), so the pump never ran"
         )
-    tail = Window(time, released, params["t_stop"], "discharge window")
+    tail = Window(time, released, t_return, "discharge window")
     discharged = tail.first_reach(vout, DISCHARGED, "fall")
     if discharged is None:
         raise MeasureError(
-            f"vout never falls below {DISCHARGED} V after en falls (last value {vout[-1]:.4g} V)"
+            f"vout never falls below {DISCHARGED} V before en returns (last value"
+            f" {value_at(time, vout, t_return):.4g} V)"
         )
     report.figure("discharge_us", 1e6 * (discharged - released))
     report.figure("peak_discharge_ma", 1e3 * discharge.maximum(waves["idis"]))
+
+    # enable again after the power-down
+    back = Window(time, t_return, params["t_stop"], "return window")
+    times, rising = back.crossings(waves["en"], vdd / 2)
+    if not rising.any():
+        raise MeasureError("en does not rise through vdd/2 after t_return")
+    report.figure("vout_at_return_v", value_at(time, vout, float(times[rising][0])))
 
     # stack at low vout, and the paths while pumping
     overdrive, overdrive_note = stack_overdrive(time, waves, discharged)
@@ -226,22 +239,29 @@ def measure(folder):
         raise MeasureError("the netlist holds no sg13_lv_pmos or sg13_lv_nmos device")
     if not capacitors:
         raise MeasureError("the netlist holds no cap_cmim")
-    whole = Window(time, params["t_en"], params["t_stop"], "whole record")
-    startup = Window(time, params["t_en"], params["t_meas"], "start-up window")
+    whole = Window(time, params["t_ramp"], params["t_stop"], "whole record")
+    startup = Window(time, params["t_ramp"], params["t_meas"], "start-up window")
     overall = worst_stress(whole, devices, waves)
+    first = worst_stress(startup, devices, waves)
     during = worst_stress(pumping, devices, waves)
     after = worst_stress(discharge, devices, waves)
+    again = worst_stress(back, devices, waves)
     gate_bulk = worst_stress(whole, devices, waves, BULK_PAIRS)
+    gate_bulk_first = worst_stress(startup, devices, waves, BULK_PAIRS)
+    gate_bulk_again = worst_stress(back, devices, waves, BULK_PAIRS)
     junction = worst_junction(whole, devices, waves)
     low = worst_stress(whole, low_voltage, waves, LV_PAIRS)
     plates = worst_stress(whole, capacitors, waves, (("plates", "t", "m"),))
     mos = devices + low_voltage
     forward_start = worst_forward(startup, mos, waves)
     forward_off = worst_forward(discharge, mos, waves)
+    forward_back = worst_forward(back, mos, waves)
     entries = (
-        ("stress_v", overall), ("stress_pumping_v", during), ("stress_discharge_v", after),
-        ("stress_gb_v", gate_bulk), ("junction_v", junction), ("lv_stress_v", low),
-        ("cap_v", plates), ("forward_startup_v", forward_start), ("forward_discharge_v", forward_off),
+        ("stress_v", overall), ("stress_startup_v", first), ("stress_pumping_v", during),
+        ("stress_discharge_v", after), ("stress_return_v", again),
+        ("stress_gb_v", gate_bulk), ("stress_gb_startup_v", gate_bulk_first), ("stress_gb_return_v", gate_bulk_again),
+        ("junction_v", junction), ("lv_stress_v", low), ("cap_v", plates),
+        ("forward_startup_v", forward_start), ("forward_discharge_v", forward_off), ("forward_return_v", forward_back),
     )
     for name, worst in entries:
         report.figure(name, worst.value)
@@ -257,9 +277,10 @@ def substrate_current(report, folder, waves, params, whole, devices):
     pmos = [device for device in devices if device.model.endswith("_pmos")]
     bias = worst_forward(whole, pmos, waves).value
     windows = {
-        "startup": (params["t_en"], params["t_meas"]),
+        "startup": (params["t_ramp"], params["t_meas"]),
         "pumping": (params["t_meas"], params["t_off"]),
-        "discharge": (params["t_off"], params["t_stop"]),
+        "discharge": (params["t_off"], params["t_return"]),
+        "return": (params["t_return"], params["t_stop"]),
     }
     substrate_figures(report, Substrate(Path(folder) / "run.sp", waves), windows, bias)
 

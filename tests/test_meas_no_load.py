@@ -21,8 +21,9 @@ US = 1e-6
 VDD = 1.2
 TAU = 0.2
 EN_FALL = 2.005
-PARAMS = {"vdd": VDD, "t_en": 0.35 * US, "t_meas": 0.5 * US, "t_off": 2.0 * US, "t_stop": 4.0 * US}
-PARAMS["t_clock"] = 0.05 * US
+EN_RETURN = 3.505
+PARAMS = {"vdd": VDD, "t_ramp": 0.3 * US, "t_en": 0.35 * US, "t_meas": 0.5 * US, "t_off": 2.0 * US}
+PARAMS.update({"t_return": 3.5 * US, "t_stop": 4.0 * US, "t_clock": 0.05 * US})
 DISCHARGED_AT = EN_FALL + TAU * math.log(3.0 / 0.2)
 
 # stand-in collector current in A: start-up level to 0.45 us and the level after it, a 100 ns
@@ -50,16 +51,27 @@ def triangle(time, start, stop, height):
     return np.interp(time, [start, (start + stop) / 2, stop], [0.0, height, 0.0])
 
 
+def enable(time, *edges):
+    # en starts low and toggles at each edge, over 10 ns
+    points, levels, level = [], [], 0.0
+    for edge in edges:
+        points += [edge, edge + 0.01]
+        levels += [level, VDD - level]
+        level = VDD - level
+    return np.interp(time, points, levels)
+
+
 def collector_current(time, startup):
     current = np.where((time >= 0.35) & (time <= 0.45), startup, 0.0)
     current = np.where(time > 0.45, LATER_CURRENT, current)
     return current + np.where((time >= PULSE[0]) & (time <= PULSE[0] + 0.1), PULSE[1], 0.0)
 
 
-def no_load_run(gate1_dip=1.7, gate2_peak=2.9, discharged=True, pumped=3.0, startup_current=STARTUP_CURRENT):
+def no_load_run(gate1_dip=1.7, gate2_peak=2.9, discharged=True, pumped=3.0, startup_current=STARTUP_CURRENT,
+                tau=TAU):
     time = np.sort(np.concatenate([np.arange(0, 4001) * 1e-3, 0.9 + np.arange(1, 4000) * 1e-4]))
     time = np.unique(np.round(time, 9))
-    decay = np.exp(-np.maximum(time - EN_FALL, 0.0) / TAU)
+    decay = np.exp(-np.maximum(time - EN_FALL, 0.0) / tau)
     floor = 0.0 if discharged else 0.5
     vout = np.interp(time, [0.0, 0.4], [0.0, pumped]) + triangle(time, 1.0, 1.2, -0.3)
     vout = np.where(time < EN_FALL, vout, floor + (pumped - floor) * decay)
@@ -68,9 +80,9 @@ def no_load_run(gate1_dip=1.7, gate2_peak=2.9, discharged=True, pumped=3.0, star
     stored = depletion_charge(-well, capacitance * 50.0, built_in)
     return {
         "time": time * US,
-        "v(vdd)": np.full_like(time, VDD),
+        "v(vdd)": np.interp(time, [0.0, 0.3], [0.0, VDD]),
         "i(vdd)": np.full_like(time, -1e-4),
-        "v(en)": np.interp(time, [2.0, 2.01], [VDD, 0.0]),
+        "v(en)": enable(time, 0.35, 2.0, 3.5),
         "v(vout)": vout,
         "i(idis)": triangle(time, 2.05, 2.15, 1.5e-3) + triangle(time, 0.95, 1.05, 4e-3),
         "v(xdut.mid)": 2.0 * decay,
@@ -187,6 +199,25 @@ def test_discharge(figures):
     assert figures["peak_discharge_ma"] == pytest.approx(1.5, rel=1e-9)
 
 
+def test_vout_when_en_returns(figures):
+    assert figures["vout_at_return_v"] == pytest.approx(3.0 * math.exp(-(EN_RETURN - EN_FALL) / TAU), rel=1e-5)
+
+
+def test_vout_is_taken_where_en_rises(tmp_path):
+    # en is high from 3.7 to 3.85 us while vout climbs 1 V/us from t_return
+    vectors = no_load_run()
+    time = vectors["time"] / US
+    vectors["v(en)"] = enable(time, 0.35, 2.0, 3.7, 3.85)
+    vectors["v(vout)"] = np.where(time > 3.5, time - 3.5, vectors["v(vout)"])
+    figures = measure(run_folder(tmp_path, vectors)).values()
+    assert figures["vout_at_return_v"] == pytest.approx(3.705 - 3.5, rel=1e-9)
+
+
+def test_slow_discharge_that_ends_before_the_return(tmp_path):
+    figures = measure(run_folder(tmp_path, no_load_run(tau=0.5))).values()
+    assert figures["discharge_us"] == pytest.approx(0.5 * math.log(3.0 / 0.2), rel=1e-5)
+
+
 @pytest.mark.parametrize(
     "gate1_dip, gate2_peak, pumping, discharge, worst",
     [
@@ -203,21 +234,87 @@ def test_stress_picks_the_worst_device(tmp_path, gate1_dip, gate2_peak, pumping,
     assert worst in report.notes[0]
 
 
+@pytest.mark.parametrize(
+    "start, discharge, returned",
+    [
+        (3.55, 3.3, 3.8),
+        (3.35, 3.8, VDD),
+    ],
+)
+def test_stress_either_side_of_the_return(tmp_path, start, discharge, returned):
+    # a 3.8 V gate pulse on xdut.xs2.xn just after or just before t_return. without it
+    # the return window holds vdd as |vgd| of xdut.xs1.xp, with en still low at t_return
+    vectors = no_load_run()
+    time = vectors["time"] / US
+    vectors["v(xdut.xs2.gate)"] = vectors["v(xdut.xs2.gate)"] + triangle(time, start, start + 0.1, 3.4)
+    report = measure(run_folder(tmp_path, vectors))
+    figures = report.values()
+    assert figures["stress_discharge_v"] == pytest.approx(discharge, rel=1e-9)
+    assert figures["stress_return_v"] == pytest.approx(returned, rel=1e-9)
+    assert figures["stress_pumping_v"] == pytest.approx(3.5, rel=1e-9)
+    assert figures["stress_v"] == pytest.approx(3.8, rel=1e-9)
+    worst = "stress_v: 3.8 V as |vgs| of xdut.xs2.xn (sg13_hv_nmos, g = xdut.xs2.gate, s = 0)"
+    assert report.notes[0] == f"{worst} at t = {(start + 0.05) * US:.6g} s"
+
+
+@pytest.mark.parametrize("start, startup, pumping", [(0.31, 3.8, 3.5), (0.52, 3.0, 3.8)])
+def test_stress_in_start_up(tmp_path, start, startup, pumping):
+    # a 2 V dip on the gate of xdut.xs1.xn, between t_ramp and t_en or just after t_meas.
+    # without it the start-up window holds vout as |vds| of xdut.xs2.xn
+    vectors = no_load_run()
+    time = vectors["time"] / US
+    vectors["v(xdut.xs1.gate)"] = vectors["v(xdut.xs1.gate)"] + triangle(time, start, start + 0.03, -2.0)
+    report = measure(run_folder(tmp_path, vectors))
+    figures = report.values()
+    assert figures["stress_startup_v"] == pytest.approx(startup, rel=1e-9)
+    assert figures["stress_pumping_v"] == pytest.approx(pumping, rel=1e-9)
+    assert figures["stress_discharge_v"] == pytest.approx(3.3, rel=1e-9)
+    assert figures["stress_v"] == pytest.approx(3.8, rel=1e-9)
+    assert any(note.startswith(f"stress_startup_v: {startup:.6g} V as ") for note in report.notes)
+
+
+def well_folder(folder, vectors):
+    run_folder(folder, vectors)
+    with open(folder / "run.sp", "r+") as deck:
+        text = deck.read().replace(".control", "xwell vdd 0 vdd well sg13_hv_pmos w=1u l=0.45u\n.control")
+        deck.seek(0)
+        deck.write(text)
+    return folder
+
+
 def test_gate_to_bulk_is_its_own_figure(tmp_path):
     # the well of xwell sits 4.2 V above its gate while its other pairs stay at 1.2 V
     vectors = no_load_run()
     time = vectors["time"] / US
     vectors["v(well)"] = 1.2 + triangle(time, 1.3, 1.5, 3.0)
-    run_folder(tmp_path, vectors)
-    with open(tmp_path / "run.sp", "r+") as deck:
-        text = deck.read().replace(".control", "xwell vdd 0 vdd well sg13_hv_pmos w=1u l=0.45u\n.control")
-        deck.seek(0)
-        deck.write(text)
-    report = measure(tmp_path)
+    report = measure(well_folder(tmp_path, vectors))
     figures = report.values()
     assert figures["stress_gb_v"] == pytest.approx(4.2, rel=1e-9)
     assert figures["stress_pumping_v"] == pytest.approx(3.5, rel=1e-9)
     assert any(note.startswith("stress_gb_v: 4.2 V as |vgb| of xwell") for note in report.notes)
+
+
+@pytest.mark.parametrize("startup, returned", [(4.0, 3.0), (3.0, 4.0)])
+def test_gate_to_bulk_in_start_up_and_after_the_return(tmp_path, startup, returned):
+    # well pulses between t_ramp and t_en and after t_return. without them the start-up
+    # window holds vout at t_en (3 V * 0.35 / 0.4) as |vgb| of xdut.xs2.xp, and the return
+    # window holds en as |vgb| of xclamp
+    vectors = no_load_run()
+    time = vectors["time"] / US
+    vectors["v(well)"] = VDD + triangle(time, 0.31, 0.34, startup - VDD) + triangle(time, 3.6, 3.8, returned - VDD)
+    report = measure(well_folder(tmp_path, vectors))
+    figures = report.values()
+    assert figures["stress_gb_startup_v"] == pytest.approx(startup, rel=1e-9)
+    assert figures["stress_gb_return_v"] == pytest.approx(returned, rel=1e-9)
+    assert figures["stress_gb_v"] == pytest.approx(4.0, rel=1e-9)
+    instant = 0.325 if startup > returned else 3.7
+    assert any(note == f"stress_gb_v: 4 V as |vgb| of xwell (sg13_hv_pmos, g = 0, b = well) at t = {instant * US:.6g} s"
+               for note in report.notes)
+
+
+def test_gate_to_bulk_of_the_plain_record(figures):
+    assert figures["stress_gb_startup_v"] == pytest.approx(3.0 * 0.35 / 0.4, rel=1e-9)
+    assert figures["stress_gb_return_v"] == pytest.approx(VDD, rel=1e-9)
 
 
 def junction_folder(folder, drain, source, well):
@@ -281,6 +378,51 @@ def test_enable_that_never_falls_fails(tmp_path):
         measure(run_folder(tmp_path, vectors))
 
 
+def test_enable_that_never_returns_fails(tmp_path):
+    vectors = no_load_run()
+    vectors["v(en)"] = enable(vectors["time"] / US, 0.35, 2.0)
+    with pytest.raises(MeasureError, match="en does not rise through vdd/2 after t_return"):
+        measure(run_folder(tmp_path, vectors))
+
+
+@pytest.mark.parametrize("edges", [(3.0,), (3.0, 3.2, 3.5)])
+def test_enable_back_inside_the_discharge_window_fails(tmp_path, edges):
+    vectors = no_load_run()
+    vectors["v(en)"] = enable(vectors["time"] / US, 0.35, 2.0, *edges)
+    with pytest.raises(MeasureError, match="en rises again before t_return"):
+        measure(run_folder(tmp_path, vectors))
+
+
+def test_output_still_high_when_en_returns_fails(tmp_path):
+    # with a 0.6 us time constant vout reaches 0.2 V at 3.63 us, after t_return
+    last = 3.0 * math.exp(-(3.5 - EN_FALL) / 0.6)
+    with pytest.raises(MeasureError, match=rf"never falls below 0.2 V before en returns \(last value {last:.4g} V\)"):
+        measure(run_folder(tmp_path, no_load_run(tau=0.6)))
+
+
+@pytest.mark.parametrize(
+    "key, value",
+    [("t_ramp", 0.4), ("t_en", 0.5), ("t_return", 1.9), ("t_return", 2.0), ("t_return", 4.0), ("t_stop", 3.4)],
+)
+def test_times_out_of_order_fail(tmp_path, key, value):
+    params = {**PARAMS, key: value * US}
+    with pytest.raises(MeasureError, match="not in the order t_ramp, t_en, t_meas, t_off, t_return, t_stop"):
+        measure(run_folder(tmp_path, no_load_run(), params))
+
+
+def test_supply_ramp_may_end_as_en_rises(tmp_path):
+    figures = measure(run_folder(tmp_path, no_load_run(), {**PARAMS, "t_ramp": PARAMS["t_en"]})).values()
+    assert figures["stress_startup_v"] == pytest.approx(3.0, rel=1e-9)
+    assert figures["stress_gb_startup_v"] == pytest.approx(3.0 * 0.35 / 0.4, rel=1e-9)
+
+
+@pytest.mark.parametrize("key", ["t_ramp", "t_return"])
+def test_missing_ramp_or_return_time_fails(tmp_path, key):
+    params = {name: value for name, value in PARAMS.items() if name != key}
+    with pytest.raises(MeasureError, match=f"no key {key}"):
+        measure(run_folder(tmp_path, no_load_run(), params))
+
+
 def test_missing_deck_in_run_folder_fails(tmp_path):
     run_folder(tmp_path, no_load_run())
     (tmp_path / "run.sp").unlink()
@@ -297,12 +439,14 @@ def test_module_prints_figures_and_the_worst_device(tmp_path):
     assert result.returncode == 0, result.stderr
     lines = dict(line.split(" = ") for line in result.stdout.splitlines())
     assert list(lines) == [
-        "vout_v", "vout_ratio", "discharge_us", "peak_discharge_ma",
+        "vout_v", "vout_ratio", "discharge_us", "peak_discharge_ma", "vout_at_return_v",
         "stack_overdrive_v", "path_reverse_fc",
-        "stress_v", "stress_pumping_v", "stress_discharge_v", "stress_gb_v", "junction_v",
-        "lv_stress_v", "cap_v", "forward_startup_v", "forward_discharge_v",
+        "stress_v", "stress_startup_v", "stress_pumping_v", "stress_discharge_v", "stress_return_v",
+        "stress_gb_v", "stress_gb_startup_v", "stress_gb_return_v", "junction_v",
+        "lv_stress_v", "cap_v", "forward_startup_v", "forward_discharge_v", "forward_return_v",
         "substrate_startup_mean_ua", "substrate_startup_pc", "substrate_pumping_mean_ua", "substrate_pumping_pc",
-        "substrate_discharge_mean_ua", "substrate_discharge_pc", "substrate_mean_peak_ua", "substrate_ratio",
+        "substrate_discharge_mean_ua", "substrate_discharge_pc", "substrate_return_mean_ua", "substrate_return_pc",
+        "substrate_mean_peak_ua", "substrate_ratio",
     ]
     assert float(lines["stress_v"]) == pytest.approx(3.5, rel=1e-5)
     assert float(lines["junction_v"]) == pytest.approx(3.0, rel=1e-5)
@@ -341,6 +485,22 @@ def test_forward_bias_in_start_up_and_discharge(tmp_path, source_dip, well_dip):
                for note in report.notes)
 
 
+@pytest.mark.parametrize("discharge_dip, return_dip", [(0.6, 0.7), (0.7, 0.6)])
+def test_forward_bias_after_the_return(tmp_path, discharge_dip, return_dip):
+    junction_folder(tmp_path, 7.0, 5.0, 6.0)
+    vectors = no_load_run()
+    time = vectors["time"] / US
+    vectors["v(nd)"] = triangle(time, 1.0, 1.2, 7.0)
+    vectors["v(ns)"] = triangle(time, 2.5, 2.7, 5.0)
+    vectors["v(pw)"] = triangle(time, 1.6, 1.8, 6.0) + triangle(time, 3.3, 3.45, -discharge_dip)
+    vectors["v(pw)"] += triangle(time, 3.55, 3.7, -return_dip)
+    write_raw(tmp_path / "no_load.raw", vectors)
+    figures = measure(tmp_path).values()
+    assert figures["forward_discharge_v"] == pytest.approx(discharge_dip, rel=1e-9)
+    assert figures["forward_return_v"] == pytest.approx(return_dip, rel=1e-9)
+    assert figures["forward_startup_v"] == 0.0
+
+
 def test_deck_without_capacitors_fails(tmp_path):
     junction_folder(tmp_path, 7.0, 5.0, 6.0)
     deck = tmp_path / "run.sp"
@@ -353,7 +513,7 @@ def test_deck_without_capacitors_fails(tmp_path):
 
 def largest_source_bias(vectors):
     time = vectors["time"] / US
-    return float(np.max((VDD - vectors["v(xdut.mid)"])[time >= 0.35]))
+    return float(np.max((VDD - vectors["v(xdut.mid)"])[time >= 0.3]))
 
 
 def test_substrate_current(figures):
@@ -364,13 +524,15 @@ def test_substrate_current(figures):
     # the dense samples around 1 us leave a few nA of the junction's displacement current
     assert figures["substrate_pumping_mean_ua"] == pytest.approx(0.2 * scale, rel=1e-2)
     assert figures["substrate_discharge_mean_ua"] == pytest.approx(3.2 * scale, rel=1e-3)
+    assert figures["substrate_return_mean_ua"] == pytest.approx(0.2 * scale, rel=1e-3)
     assert figures["substrate_mean_peak_ua"] == figures["substrate_discharge_mean_ua"]
-    # the step at 0.45 us falls over one 1 ns sample
-    startup = 1.0 * 0.1 + 0.2 * 0.05 + 0.8 * 0.0005
+    # the steps at 0.35 and 0.45 us each fall over one 1 ns sample
+    startup = 1.0 * 0.1 + 0.2 * 0.05 + 1.0 * 0.0005 + 0.8 * 0.0005
     assert figures["substrate_startup_pc"] == pytest.approx(startup * scale, rel=1e-3)
     assert figures["substrate_pumping_pc"] == pytest.approx(0.3 * scale, rel=1e-3)
-    discharge = 0.2 * 2.0 + 3.0 * 0.1 + 2 * 3.0 * 0.0005
+    discharge = 0.2 * 1.5 + 3.0 * 0.1 + 2 * 3.0 * 0.0005
     assert figures["substrate_discharge_pc"] == pytest.approx(discharge * scale, rel=1e-3)
+    assert figures["substrate_return_pc"] == pytest.approx(0.2 * 0.5 * scale, rel=1e-3)
 
 
 def test_substrate_peak_in_start_up(tmp_path):
@@ -378,6 +540,19 @@ def test_substrate_peak_in_start_up(tmp_path):
     figures = measure(run_folder(tmp_path, vectors)).values()
     scale = 1 + junction_ratio(27.0, largest_source_bias(vectors), 3.4, 21.4)
     assert figures["substrate_mean_peak_ua"] == pytest.approx(5.0 * scale, rel=1e-3)
+
+
+def test_substrate_peak_after_the_return(tmp_path):
+    vectors = no_load_run()
+    time = vectors["time"] / US
+    vectors["isub"] = vectors["isub"] + np.where((time >= 3.7) & (time <= 3.8), 5e-6, 0.0)
+    figures = measure(run_folder(tmp_path, vectors)).values()
+    scale = 1 + junction_ratio(27.0, largest_source_bias(vectors), 3.4, 21.4)
+    assert figures["substrate_return_mean_ua"] == pytest.approx(5.2 * scale, rel=1e-3)
+    assert figures["substrate_discharge_mean_ua"] == pytest.approx(3.2 * scale, rel=1e-3)
+    assert figures["substrate_mean_peak_ua"] == figures["substrate_return_mean_ua"]
+    charge = 0.2 * 0.5 + 5.0 * 0.1 + 2 * 5.0 * 0.0005
+    assert figures["substrate_return_pc"] == pytest.approx(charge * scale, rel=1e-3)
 
 
 def test_stand_in_on_the_wrong_collector_fails(tmp_path):
