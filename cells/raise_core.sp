@@ -42,6 +42,23 @@ xfb3 g_sb3 b2 b3 nw_sb3 sg13_hv_pmos w=6u l=0.45u ng=2 ad=1.1p as=2.0p pd=6.8u p
 xfb4 g_sb4 b3 b4 nw_sb4 sg13_hv_pmos w=6u l=0.45u ng=2 ad=1.1p as=2.0p pd=6.8u ps=13.4u
 xfbo g_sbo b4 vout nw_sbo sg13_hv_pmos w=6u l=0.45u ng=2 ad=1.1p as=2.0p pd=6.8u ps=13.4u
 
+* start-up diodes, gate and drain on the output node: each refills its
+* output whenever it falls a threshold below the input, as on the first
+* plate edges from a discharged rail, where a falling node otherwise went
+* below ground while the node under it rose (3.65 V across a switch). idle
+* once pumping, and a2 and b2 follow a3 and b3 down through them with en low
+* 10u/0.45u ng=2 as the switch, to refill a 5 pF node within the dead time
+xda1 a1 a1 vdd nw_sa1 sg13_hv_pmos w=10u l=0.45u ng=2 ad=1.9p as=3.4p pd=10.8u ps=21.4u
+xda2 a2 a2 a1 nw_sa2 sg13_hv_pmos w=10u l=0.45u ng=2 ad=1.9p as=3.4p pd=10.8u ps=21.4u
+xda3 a3 a3 a2 nw_sa3 sg13_hv_pmos w=10u l=0.45u ng=2 ad=1.9p as=3.4p pd=10.8u ps=21.4u
+xda4 a4 a4 a3 nw_sa4 sg13_hv_pmos w=10u l=0.45u ng=2 ad=1.9p as=3.4p pd=10.8u ps=21.4u
+xdao vout vout a4 nw_sao sg13_hv_pmos w=10u l=0.45u ng=2 ad=1.9p as=3.4p pd=10.8u ps=21.4u
+xdb1 b1 b1 vdd nw_sb1 sg13_hv_pmos w=10u l=0.45u ng=2 ad=1.9p as=3.4p pd=10.8u ps=21.4u
+xdb2 b2 b2 b1 nw_sb2 sg13_hv_pmos w=10u l=0.45u ng=2 ad=1.9p as=3.4p pd=10.8u ps=21.4u
+xdb3 b3 b3 b2 nw_sb3 sg13_hv_pmos w=10u l=0.45u ng=2 ad=1.9p as=3.4p pd=10.8u ps=21.4u
+xdb4 b4 b4 b3 nw_sb4 sg13_hv_pmos w=10u l=0.45u ng=2 ad=1.9p as=3.4p pd=10.8u ps=21.4u
+xdbo vout vout b4 nw_sbo sg13_hv_pmos w=10u l=0.45u ng=2 ad=1.9p as=3.4p pd=10.8u ps=21.4u
+
 * well switches: each switch well follows the higher of its two nodes,
 * one device from each node with its gate on the other node
 * 2u/0.45u ng=2: about 6 kohm at |vgs| 1.6 V against some 30 fF of well

@@ -614,3 +614,32 @@ are the clean-clone sign-off run of 3caad68 unless another is named.
        the boot window at slow: vg2 from 0.62 to 1.20 V and a
        median kick step of 0.94 V; ``core_load`` at slow on the
        extracted core: 3.97 V, 3.23 us from run to 90 %.
+
+Later findings
+--------------
+
+Faults found in the landed design after the sixth review.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 10 34 28 22
+
+   * - id
+     - severity
+     - failing case
+     - fix
+     - covered by
+   * - F1
+     - major
+     - The first plate edges from a discharged rail, and after en returns,
+       put up to 3.65 V across a stage-3 switch.
+     - A start-up diode beside each switch
+       (doc/notes/first_plate_edges.md).
+     - Rows ``device_rating_start`` and ``device_rating_return`` on
+       ``no_load``.
+   * - F2
+     - minor
+     - The datasheet allowed en to rise during the supply ramp, and its
+       power rows left out the controller unsaid.
+     - en must stay low until vdd is in range, and the rows say so.
+     - ``tests/test_datasheet.py``

@@ -13,6 +13,7 @@ import gdstk
 SIZES = {
     "switch": {"w": 10.0, "l": 0.45, "ng": 2},
     "aux": {"w": 6.0, "l": 0.45, "ng": 2},
+    "diode": {"w": 10.0, "l": 0.45, "ng": 2},
     "rectifier": {"w": 4.0, "l": 0.45, "ng": 1},
     "peak_switch": {"w": 4.0, "l": 0.45, "ng": 1},
     "well_switch": {"w": 2.0, "l": 0.45, "ng": 2},
@@ -61,8 +62,8 @@ LINE_WIDTH = 2.0
 KICK_U = 8.0             # inner mim edge of the kick capacitors
 GATE_STACK_U = KICK_U + SIZES["kick"] + 2.2
 TILE_EDGE_U = GATE_STACK_U + 1.8       # well edge of every tile on the centre side
-TRUNK_U = {1: TILE_EDGE_U + 17.0, 2: TILE_EDGE_U + 19.5, 3: TILE_EDGE_U + 17.0, 4: TILE_EDGE_U + 19.5}
-PUMP_U = TILE_EDGE_U + 25.6            # inner mim edge of the pump capacitors
+TRUNK_U = {1: TILE_EDGE_U + 20.0, 2: TILE_EDGE_U + 22.5, 3: TILE_EDGE_U + 20.0, 4: TILE_EDGE_U + 22.5}
+PUMP_U = TILE_EDGE_U + 28.6            # inner mim edge of the pump capacitors
 ROW_PITCH = 61.0
 BOTTOM = 5.0             # lowest mim edge of the pump columns
 PEAK_TOP = -9.5          # peak capacitors below the plate bus crossings
@@ -275,21 +276,25 @@ class Placed:
 
 
 class Tile(Placed):
-    """one stage of a branch: main switch, off auxiliary and the two well
-    switches in a well of their own, drawn in local coordinates and shifted so
-    that the well's centre-side edge lies at TILE_EDGE_U"""
+    """one stage of a branch: main switch, off auxiliary, start-up diode and
+    the two well switches in a well of their own, drawn in local coordinates
+    and shifted so that the well's centre-side edge lies at TILE_EDGE_U"""
 
     def __init__(self, d, base, nets, first=False):
         well_net, input_net, output_net = nets
         main = SIZES["switch"]
         aux = SIZES["aux"]
+        diode = SIZES["diode"]
         switch = SIZES["well_switch"]
         local = Drawing()
         main_cols, main_gate, main_width = mos(local, 0.0, 0.0, main)
         aux_x = main_width + 1.0
         aux_cols, aux_gate, aux_width = mos(local, aux_x, 0.0, aux)
+        diode_x = aux_x + aux_width + 1.0
+        diode_cols, diode_gate, diode_width = mos(local, diode_x, 0.0, diode)
         main_top = main["w"] / main["ng"]
         aux_top = aux["w"] / aux["ng"]
+        diode_top = diode["w"] / diode["ng"]
         self.gap_x = main_width + 0.5
 
         # well switches on the outer side: x from the input node, y from the output node
@@ -299,10 +304,12 @@ class Tile(Placed):
         x_cols, x_gate = well_switch(local, -0.8 - switch_width, bar_y)
         y_cols, y_gate = well_switch(local, -1.6 - 2 * switch_width, switch_bar)
 
-        # input node: main sources, x and the y gate joined above the gate contact
-        right = aux_gate[0] + 0.1 if not first else main_cols[-1] + COLUMN / 2
+        # input node: main and diode sources, x and the y gate joined above the gate contact
+        right = diode_cols[-1] + COLUMN / 2
         for column in main_cols[0::2]:
             local.rect("m1", column - COLUMN / 2, main_top, column + COLUMN / 2, bar_y + 0.15)
+        for column in diode_cols[0::2]:
+            local.rect("m1", column - COLUMN / 2, diode_top, column + COLUMN / 2, bar_y + 0.15)
         local.rect("m1", y_cols[1] - 0.16, bar_y - 0.15, right, bar_y + 0.15)
         if not first:
             local.rect("m1", aux_gate[0] - 0.1, aux_gate[1], aux_gate[0] + 0.1, bar_y)
@@ -310,14 +317,15 @@ class Tile(Placed):
         local.via("m1", y_cols[1], bar_y)
         line(local, "m2", y_gate[0], y_gate[1], y_cols[1], bar_y)
 
-        # output node: main drains and aux sources on a bar under the devices,
-        # out on metal2 past the y switch and the x gate
+        # output node: main drains, aux sources and the diode drain on a bar
+        # under the devices, out on metal2 past the y switch and the x gate
         out_y = -0.7
-        local.rect("m1", main_cols[1] - COLUMN / 2, out_y - 0.15, aux_cols[-1] + COLUMN / 2, out_y + 0.15)
-        for column in main_cols[1::2]:
+        local.rect("m1", main_cols[1] - COLUMN / 2, out_y - 0.15, diode_cols[1] + COLUMN / 2, out_y + 0.15)
+        for column in main_cols[1::2] + aux_cols[0::2] + diode_cols[1::2]:
             local.rect("m1", column - COLUMN / 2, out_y, column + COLUMN / 2, 0.0)
-        for column in aux_cols[0::2]:
-            local.rect("m1", column - COLUMN / 2, out_y, column + COLUMN / 2, 0.0)
+
+        # diode gate on its drain, up the middle column to the gate contact
+        local.rect("m1", diode_cols[1] - COLUMN / 2, diode_top, diode_cols[1] + COLUMN / 2, diode_gate[1])
         local.via("m1", main_cols[1], out_y)
         local.via("m1", y_cols[0], switch_bar)
         line(local, "m2", main_cols[1], out_y, y_cols[0], switch_bar)
@@ -327,7 +335,7 @@ class Tile(Placed):
         local.via("m1", self.vout_x, out_y)
 
         # well: the ring, and the middle columns of both well switches
-        inner = (-1.6 - 2 * switch_width - RING_GAP, -1.3, aux_x + aux_width + RING_GAP, bar_y + 0.65)
+        inner = (-1.6 - 2 * switch_width - RING_GAP, -1.3, diode_x + diode_width + RING_GAP, bar_y + 0.65)
         for column in (x_cols[1], y_cols[1]):
             local.rect("m1", column - COLUMN / 2, inner[1], column + COLUMN / 2, 0.0)
         well = ring(local, *inner)
@@ -349,6 +357,8 @@ class Tile(Placed):
         self.add_emitters(output_net, main, [1])
         self.add_emitters(output_net, aux, [0, 2])
         self.add_emitters(output_net, switch, [0, 2])
+        self.add_emitters(input_net, diode, [0, 2])
+        self.add_emitters(output_net, diode, [1])
         self.well_net = well_net
         self.main_cols, self.aux_cols = main_cols, aux_cols
         self.main_gate, self.aux_gate = main_gate, aux_gate

@@ -232,7 +232,7 @@ Discharge after en falls from the no-load output (no_load at tt).
 
 ## Layout
 
-The pump core is one flat cell, 231.8 by 314.2 um, drawn by
+The pump core is one flat cell, 237.8 by 314.2 um, drawn by
 `layout/raise_core.py`. The plot is made from its GDS by `layout/plot.py`.
 
 ![raise_core](raise_core_layout.png)

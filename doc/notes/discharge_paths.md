@@ -19,7 +19,9 @@ every path is off. The worst pair of the a3 device is then its gate at vout
 against the a3 trough, 2 vdd. When en falls, the stack current pulls the tap
 down and the paths turn on. As the current falls towards the end of the
 discharge, the tap rises back to vout and each upper node is left about one
-PMOS threshold above the tap. Stages 1 and 2 have no path.
+PMOS threshold above the tap. Stages 1 and 2 have no path of their own.
+a2 and b2 follow a3 and b3 down through the core's start-up diodes and are
+left about a threshold above them (doc/notes/first_plate_edges.md).
 
 Every path device, every holder of the stack and the vg2 precharge device of
 the kick block (xpre) sits in an n-well switched to the higher of its two
