@@ -234,6 +234,14 @@ def test_stress_picks_the_worst_device(tmp_path, gate1_dip, gate2_peak, pumping,
     assert worst in report.notes[0]
 
 
+def pulsed(folder, node, start, width, height):
+    # the plain record with a triangular pulse on one node
+    vectors = no_load_run()
+    time = vectors["time"] / US
+    vectors[node] = vectors[node] + triangle(time, start, start + width, height)
+    return measure(run_folder(folder, vectors))
+
+
 @pytest.mark.parametrize(
     "start, discharge, returned",
     [
@@ -244,10 +252,7 @@ def test_stress_picks_the_worst_device(tmp_path, gate1_dip, gate2_peak, pumping,
 def test_stress_either_side_of_the_return(tmp_path, start, discharge, returned):
     # a 3.8 V gate pulse on xdut.xs2.xn just after or just before t_return. without it
     # the return window holds vdd as |vgd| of xdut.xs1.xp, with en still low at t_return
-    vectors = no_load_run()
-    time = vectors["time"] / US
-    vectors["v(xdut.xs2.gate)"] = vectors["v(xdut.xs2.gate)"] + triangle(time, start, start + 0.1, 3.4)
-    report = measure(run_folder(tmp_path, vectors))
+    report = pulsed(tmp_path, "v(xdut.xs2.gate)", start, 0.1, 3.4)
     figures = report.values()
     assert figures["stress_discharge_v"] == pytest.approx(discharge, rel=1e-9)
     assert figures["stress_return_v"] == pytest.approx(returned, rel=1e-9)
@@ -261,10 +266,7 @@ def test_stress_either_side_of_the_return(tmp_path, start, discharge, returned):
 def test_stress_in_start_up(tmp_path, start, startup, pumping):
     # a 2 V dip on the gate of xdut.xs1.xn, between t_ramp and t_en or just after t_meas.
     # without it the start-up window holds vout as |vds| of xdut.xs2.xn
-    vectors = no_load_run()
-    time = vectors["time"] / US
-    vectors["v(xdut.xs1.gate)"] = vectors["v(xdut.xs1.gate)"] + triangle(time, start, start + 0.03, -2.0)
-    report = measure(run_folder(tmp_path, vectors))
+    report = pulsed(tmp_path, "v(xdut.xs1.gate)", start, 0.03, -2.0)
     figures = report.values()
     assert figures["stress_startup_v"] == pytest.approx(startup, rel=1e-9)
     assert figures["stress_pumping_v"] == pytest.approx(pumping, rel=1e-9)
