@@ -199,10 +199,13 @@ and its real loads at every corner, and the project rows `ctrl_power_fast`
 inputs with the supply, and its load sink folds to zero as vout nears
 ground, so no bench pulls the rail below 0 V.
 
-Besides the locked rows, `signoff/raise.toml` judges project rows on the
-kit's 3.0 V hv and 1.6 V lv ratings, the MIM breakdown and the 12 V
-junction breakdown, each over the whole no_load record from the end of the
-supply ramp, and on the smallest kick step of any switch, the reverse
+no_load ramps the supply over 1 us with en low and raises en 0.5 us
+later, so the pump starts with a1 and b1 already at vdd, and it raises en
+again 3 us after the power-down. Besides the locked rows,
+`signoff/raise.toml` judges project rows on the kit's 3.0 V hv and 1.6 V lv
+ratings, the MIM breakdown and the 12 V junction breakdown, each over the
+whole no_load record from the end of the supply ramp, the hv rating also
+over the first start and after en returns alone, and on the smallest kick step of any switch, the reverse
 voltage of a kicked switch, the clock generator's step endings, the
 model's fitted fast-mode output resistance, and the estimated substrate
 current at 10 uA in fast_load and no_load. That estimate is the collector
