@@ -46,10 +46,10 @@ simulated from its extracted layout.
 
 Figures from `signoff run` of `signoff/raise.toml` and
 `signoff/raise_core.toml` through `.ci/run` in a clean clone of commit
-3caad68 (a copy of the locked limits beside the clone, empty HOME). The
+c144198 (a copy of the locked limits beside the clone, empty HOME). The
 verdicts were SIGNOFF PASS for raise_core and SIGNOFF OPEN for raise, whose
-one failing row, `device_rating_lv`, stands in `signoff/pending`; 38 of its
-39 spec items passed and every planted fault was caught. The source column
+one failing row, `device_rating_lv`, stands in `signoff/pending`. 42 of its
+43 spec items passed and every planted fault was caught. The source column
 says what each figure was taken on: the whole circuit with the core from
 its extracted layout, the other analog blocks as schematics and the
 controller event-driven (schematic, extracted core); the drawn core alone
@@ -63,83 +63,89 @@ its limit and about text.
 
 | row | limit | tt | slow | fast | source |
 |---|---|---|---|---|---|
-| Vout, fast mode, 50 uA | at least 3.2 V | 4.72 V | 3.99 V | 5.39 V | schematic, extracted core |
-| Vout, drawn core alone (`core_load`) | at least 3.2 V | 4.72 V | 3.97 V | 5.38 V | extracted |
-| efficiency, fast mode, 50 uA | at least 25 % | 51.5 % | 51.4 % | 49.8 % | schematic, extracted core |
-| the same with the controller's own power |  | 50.7 % | 50.7 % | 48.8 % | schematic, extracted core, and ctrl_power |
-| efficiency over 5 mismatch samples (tt) | at least 25 % | 51.50 to 51.51 % |  |  | schematic, extracted core |
-| ripple, fast mode, 50 uA | at most 120 mV | 33 mV | 47 mV | 30 mV | schematic, extracted core |
-| start-up to 90 %, fast mode, 50 uA | at most 5 us | 2.55 us | 3.30 us | 1.97 us | schematic, extracted core |
-| supply power, fast mode, 50 uA | at most 900 uW (tt) | 460 uW | 391 uW | 543 uW | schematic, extracted core |
-| the same with the controller |  | 467 uW | 397 uW | 554 uW | schematic, extracted core, and ctrl_power |
-| Vout, hold mode, 5 uA | at least 3.2 V | 4.54 V | 3.87 V | 5.17 V | schematic, extracted core |
-| ripple, hold mode, 5 uA | at most 120 mV | 71 mV | 63 mV | 78 mV | schematic, extracted core |
-| supply power, hold mode, 5 uA | at most 100 uW, stretch 60 uW (tt) | 53.1 uW | 45.0 uW | 64.0 uW | schematic, extracted core |
-| the same with the controller |  | 58.9 uW | 49.5 uW | 73.0 uW | schematic, extracted core, and ctrl_power |
+| Vout, fast mode, 50 uA | at least 3.2 V | 4.70 V | 3.96 V | 5.36 V | schematic, extracted core |
+| Vout, drawn core alone (`core_load`) | at least 3.2 V | 4.69 V | 3.94 V | 5.36 V | extracted |
+| efficiency, fast mode, 50 uA | at least 25 % | 50.8 % | 50.6 % | 49.1 % | schematic, extracted core |
+| the same with the controller's own power |  | 50.1 % | 49.9 % | 48.1 % | schematic, extracted core, and ctrl_power |
+| efficiency over 5 mismatch samples (tt) | at least 25 % | 50.79 to 50.80 % |  |  | schematic, extracted core |
+| ripple, fast mode, 50 uA | at most 120 mV | 32 mV | 45 mV | 29 mV | schematic, extracted core |
+| start-up to 90 %, fast mode, 50 uA | at most 5 us | 2.50 us | 3.22 us | 1.92 us | schematic, extracted core |
+| supply power, fast mode, 50 uA | at most 900 uW (tt) | 465 uW | 394 uW | 548 uW | schematic, extracted core |
+| the same with the controller |  | 471 uW | 399 uW | 559 uW | schematic, extracted core, and ctrl_power |
+| Vout, hold mode, 5 uA | at least 3.2 V | 4.50 V | 3.82 V | 5.12 V | schematic, extracted core |
+| ripple, hold mode, 5 uA | at most 120 mV | 76 mV | 66 mV | 82 mV | schematic, extracted core |
+| supply power, hold mode, 5 uA | at most 100 uW, stretch 60 uW (tt) | 54.4 uW | 46.0 uW | 65.6 uW | schematic, extracted core |
+| the same with the controller |  | 60.2 uW | 50.5 uW | 74.6 uW | schematic, extracted core, and ctrl_power |
 | controller's own power, fast mode (`ctrl_power`) | at most 40 uW (project) | 6.8 uW | 5.5 uW | 10.7 uW | schematic |
 | controller's own power, hold mode (`ctrl_power`) | at most 9 uW (project, tt) | 5.78 uW | 4.55 uW | 8.96 uW | schematic |
-| Vout, 50 uA 1.5 us after mode rises | at least 3.2 V (project) | 4.73 V | 4.02 V | 5.39 V | schematic, extracted core |
-| no-load Vout over vdd | at least 4.5 | 4.74 | 4.69 | 4.75 | schematic, extracted core |
-| no-load Vout |  | 5.69 V | 5.07 V | 6.27 V | schematic, extracted core |
-| discharge to 0.2 V | at most 2 us | 0.55 us | 0.77 us | 0.50 us | schematic, extracted core |
-| largest hv \|Vgs\|, \|Vgd\|, \|Vds\|, whole record | at most 3.3 V, and 3.0 V (project) | 2.65 V | 2.40 V | 2.94 V | schematic, extracted core |
-| largest hv \|Vgb\|, whole record | at most 3.0 V (project) | 2.65 V | 2.40 V | 2.93 V | schematic, extracted core |
-| largest lv pair, whole record | at most 1.6 V (project) | 1.5999 V | 1.521 V | 1.659 V, missed | schematic, extracted core |
-| largest MIM voltage, whole record | at most 15 V (project) | 4.58 V | 4.08 V | 5.16 V | schematic, extracted core |
-| junction to substrate | at most 12 V (project) | 6.00 V | 5.38 V | 6.58 V | schematic, extracted core |
-| substrate current, estimate, fast mode, 50 uA | at most 10 uA (project) | 0.82 uA | 0.16 uA | 4.65 uA | schematic, extracted core |
-| substrate current, estimate, no load and discharge | at most 10 uA (project) | 0.87 uA | 0.17 uA | 4.63 uA | schematic, extracted core |
-| smallest kick step | at least 1.0 V (project) | 1.89 V | 1.71 V | 2.07 V | schematic, extracted core |
-| largest reverse voltage while kicked | at most 0.1 V (project) | -0.001 V | -0.007 V | 0.003 V | schematic, extracted core |
+| Vout, 50 uA 1.5 us after mode rises | at least 3.2 V (project) | 4.71 V | 3.99 V | 5.36 V | schematic, extracted core |
+| no-load Vout over vdd | at least 4.5 | 4.72 | 4.67 | 4.73 | schematic, extracted core |
+| no-load Vout |  | 5.66 V | 5.05 V | 6.24 V | schematic, extracted core |
+| discharge to 0.2 V | at most 2 us | 0.58 us | 0.79 us | 0.58 us | schematic, extracted core |
+| largest hv \|Vgs\|, \|Vgd\|, \|Vds\|, whole record | at most 3.3 V, and 3.0 V (project) | 2.64 V | 2.41 V | 2.82 V | schematic, extracted core |
+| the same over the first start | at most 3.0 V (project) | 2.64 V | 2.41 V | 2.82 V | schematic, extracted core |
+| the same after en returns | at most 3.0 V (project) | 2.20 V | 2.22 V | 2.44 V | schematic, extracted core |
+| largest hv \|Vgb\|, whole record and first start | at most 3.0 V (project) | 2.64 V | 2.41 V | 2.82 V | schematic, extracted core |
+| largest hv \|Vgb\| after en returns | at most 3.0 V (project) | 2.23 V | 2.22 V | 2.48 V | schematic, extracted core |
+| largest lv pair, whole record | at most 1.6 V (project) | 1.5993 V | 1.519 V | 1.658 V, missed | schematic, extracted core |
+| largest MIM voltage, whole record | at most 15 V (project) | 4.55 V | 4.06 V | 5.14 V | schematic, extracted core |
+| junction to substrate | at most 12 V (project) | 6.01 V | 5.39 V | 6.59 V | schematic, extracted core |
+| substrate current, estimate, fast mode, 50 uA | at most 10 uA (project) | 0.48 uA | 0.15 uA | 3.48 uA | schematic, extracted core |
+| substrate current, estimate, no load, discharge and return | at most 10 uA (project) | 1.98 uA | 0.40 uA | 2.44 uA | schematic, extracted core |
+| smallest kick step | at least 1.0 V (project) | 1.89 V | 1.70 V | 2.07 V | schematic, extracted core |
+| largest reverse voltage while kicked | at most 0.1 V (project) | -0.002 V | -0.010 V | 0.003 V | schematic, extracted core |
 | steps ended by the timeout after boot | 0 (project) | 0 | 0 | 0 | schematic, extracted core |
-| model Vout error, fast mode | at most 5 % | 0.67 % | 0.80 % | 0.61 % | model |
-| model Vout error, hold mode | at most 5 % | 0.62 % | 0.63 % | 0.65 % | model |
-| fitted fast-mode R_o (`ro_fit`) | at most 22 kOhm (project, tt) | 19.3 kOhm |  |  | schematic, extracted core |
+| model Vout error, fast mode | at most 5 % | 0.71 % | 0.82 % | 0.65 % | model |
+| model Vout error, hold mode | at most 5 % | 0.73 % | 0.65 % | 0.77 % | model |
+| fitted fast-mode R_o (`ro_fit`) | at most 22 kOhm (project, tt) | 19.2 kOhm |  |  | schematic, extracted core |
 | logic bench failures, reset unknowns | 0 and 0 | 0 and 0 |  |  | logic |
 | route and DRC violations (density rules left out) | 0 and 0 | 0 and 0 |  |  | flow |
 | setup and hold slack, slow (kit's 1.08 V, 125 C Liberty) | at least 0 ns |  | 24.1 and 0.30 ns |  | flow |
 | setup and hold slack, fast (kit's 1.32 V, -40 C Liberty) | at least 0 ns |  |  | 24.6 and 0.13 ns | flow |
 
-The planted faults gave a kick step of 0.16 V (kick_line_swap) and 0.19 V
-(output_kick_swap), a reverse voltage of 1.41 V (kick_lines_crossed), a
-fitted R_o of 24.2 kOhm (small_pump_cap), 341 logic failures
+The planted faults gave a kick step of 0.14 V (kick_line_swap) and 0.18 V
+(output_kick_swap), a reverse voltage of 1.25 V (kick_lines_crossed), a
+fitted R_o of 23.9 kOhm (small_pump_cap), 341 logic failures
 (handover_slip), and an LVS mismatch (core_kick_line). The model's error
-over settled parts alone, unjudged, is 0.14 to 0.36 % in fast mode and 0.56
-to 0.62 % in hold mode. The hold-mode figures are taken while Vout still
+over settled parts alone, unjudged, is 0.13 to 0.44 % in fast mode and 0.64
+to 0.70 % in hold mode. The hold-mode figures are taken while Vout still
 settles toward its hold level, so the ripple includes that drift.
 
 Unjudged figures of the same run: vg2 falls to 2.09, 1.85 and 2.31 V (tt,
-slow, fast); the stage-1 gates rise 0.39 to 0.47 V above their output nodes
-after the plate falls. The largest forward bias while pumping, 0.60 to
-0.62 V, is no longer at a switch but a1 over the well of the discharge
+slow, fast), and the stage-1 gates rise 0.39 to 0.46 V above their output
+nodes after the plate falls. The largest forward bias while pumping, 0.59 to
+0.61 V, is no longer at a switch but a1 over the well of the discharge
 stack's lowest holder, whose nodes sit within a threshold of each other
-(`doc/notes/source_well_bias.md`). At start-up the largest is 0.88,
-0.93 and 0.81 V (a stack holder) and at the end of the discharge 0.60, 0.65
-and 0.44 V (vdd over a floating stage-1 or peak-switch well); the estimated
-substrate charge is 0.08, 0.07 and 0.80 pC over the start-up and 0.02,
--0.05 and 0.26 pC over the discharge, the negative figure being below what
-the estimate resolves (`doc/notes/forward_bias_startup_discharge.md`).
-Through the boot window at slow vg2 runs from 0.62 to 1.20 V and the median
-kick step is 0.94 V; after boot vg2 is lifted by the rectifier, and
-`core_load` at slow starts in 3.23 us.
+(`doc/notes/source_well_bias.md`). In no_load the largest is 0.83, 0.92
+and 0.77 V over the first start (a discharge path or stack holder), 0.81,
+0.91 and 0.77 V after en returns (a peak switch or stack holder), and 0.60,
+0.72 and 0.44 V at the end of the discharge (vdd over a floating stage-1 or
+peak-switch well). The estimated substrate charge is
+0.04, 0.07 and 0.27 pC over the first start, 0.05, -0.05 and 0.34 pC over
+the discharge and 0.14, 0.04 and 0.25 pC after en returns, the negative
+figure being below what the estimate resolves
+(`doc/notes/forward_bias_startup_discharge.md`). vout is at 0.035, 0.022
+and 0.048 V when en returns. Through the boot window at slow vg2 runs from
+0.58 to 1.20 V and the median kick step is 0.93 V. After boot vg2 is lifted
+by the rectifier, and `core_load` at slow starts in 3.14 us.
 
 The crossings that the corners leave out (fast and hot at low supply, fast
 and cold at high supply, slow transistors against the largest capacitors
 and fast against the smallest) ran outside CI; `doc/notes/crossings.md`
 holds their figures.
 
-That sign-off run took 2765 s wall on eight cores, raise on seven and
-raise_core on one, and 285.9 CPU-min (raise 261.6, raise_core 24.3), which
-`scripts/ci_times.py` replays as 152.0 min on two cores. ngspice's own
-analysis times were 1054 to 1083 s a hold_load run, 560 to 597 s a
-fast_load run, 566 to 597 s a no_load run, 453 to 532 s a core_load run,
-188 to 271 s a ctrl_power run, 236 s the kick run and 380 s the ro_fit
-run; the model bench took 1037 to 1096 CPU-s a corner. The whole-circuit
-runs take 1.3 to 1.6 times as long as in the run of 1313648, before the
-wells were switched. A second clean-clone run, of f963e70 (documents
-changed), gave the same figures in 2500 s wall and 256.7 CPU-min, an
-estimate of 136.3 min. The 30 min, 150 CPU-min and 100 min two-core aims are not met and
-stand in `signoff/pending` (`doc/notes/signoff_time.md`).
+That sign-off run took 3767 s wall on eight cores, raise on seven and
+raise_core on one, and 407.0 CPU-min (raise 371.1, raise_core 35.9), which
+`scripts/ci_times.py` replays as 211.3 min on two cores. ngspice's own
+analysis times were 1697 to 1760 s a hold_load run, 833 to 1051 s a
+fast_load run, 745 to 769 s a no_load run, 635 to 820 s a core_load run,
+233 to 254 s a ctrl_power run, 346 s the kick run and 530 s the ro_fit
+run, and the model bench took 1296 to 1331 CPU-s a corner. Paired dev runs
+on the same machine put 1 to 8 % of each bench on the start-up diodes and a
+quarter of no_load on its longer record, and show the rest of the rise over
+the run of 3caad68 (152.0 min) to come from the machine. The 30 min,
+150 CPU-min and 100 min two-core aims are not met and stand in
+`signoff/pending` (`doc/notes/signoff_time.md`).
 
 ## Ports
 

@@ -47,17 +47,20 @@ ratings over the whole record from the end of the supply ramp:
 
 ## Fast at high supply and cold (ff, 1.32 V, -40 C, cap wcs)
 
-`signoff sim signoff/raise.toml no_load --corner fast --at temp=-40`:
+`signoff sim signoff/raise.toml no_load --corner fast --at temp=-40`, a
+dev run on the circuits of c144198 (start-up diodes, and the bench with a
+1 us supply ramp and en back 3 us after the power-down):
 
 | figure | value | limit |
 |---|---|---|
-| Vout over vdd | 4.82 (6.36 V) | at least 4.5 |
-| discharge to 0.2 V | 0.18 us | at most 2 us |
-| largest hv pair, gate to bulk included | 2.85 V (a kick level shifter) | at most 3.0 V |
+| Vout over vdd | 4.74 (6.26 V) | at least 4.5 |
+| discharge to 0.2 V | 0.40 us | at most 2 us |
+| largest hv pair, gate to bulk included | 2.87 V (a kick level shifter) | at most 3.0 V |
+| the same after en returns | 2.48 V (gate to bulk 2.51 V) | at most 3.0 V |
 | largest lv pair | 1.74 V (a clkgen NAND3 as en falls) | at most 1.6 V, missed (doc/notes/lv_rating.md) |
-| largest MIM voltage | 5.10 V | at most 15 V |
-| junction to substrate | 6.38 V | at most 12 V |
-| forward bias, start-up and discharge | 1.57 and 1.05 V | not judged |
+| largest MIM voltage | 5.24 V | at most 15 V |
+| junction to substrate | 6.63 V | at most 12 V |
+| forward bias, first start, discharge and return | 0.92, 0.73 and 0.92 V | not judged |
 
 ## Passives against transistors (`crossings/raise_core.toml`)
 

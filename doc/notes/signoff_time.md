@@ -201,16 +201,36 @@ device and so ran with xmu alone (at clk_fast and a controller output
 net). Both settings were taken out again, so the whole-circuit benches run
 with trtol 1.
 
+## Start-up diodes and the longer no_load
+
+The clean-clone run of c144198, which adds the start-up diodes to the core
+and lengthens no_load from 7.5 to 10.1 us (1 us supply ramp, en back 3 us
+after the power-down), took 3767 s wall on eight cores and 407.0 CPU-min
+(raise 371.1, raise_core 35.9), a two-core estimate of 211.3 min. Every
+run with the core printed more time than in the run of 3caad68: hold_load
+1697 to 1760 s, fast_load 833 to 1051 s, no_load 745 to 769 s, core_load
+635 to 820 s, the kick run 346 s, ro_fit 530 s and the model bench 1296 to
+1331 CPU-s a corner. ctrl_power, which holds no core, printed 233 to 254 s
+against 188 to 271 s.
+
+Dev runs at tt on this machine, each pair started together, split the rise:
+
+| bench | before | after | what changed |
+|---|---|---|---|
+| kick | 282 s | 285 s | diodes (d25f3ac against c144198) |
+| hold_load | 1432 s | 1550 s | diodes (d25f3ac against c144198) |
+| no_load | 649 s | 812 s | diodes and the 10.1 us record (8c39e6c against c144198) |
+
+The diodes cost 1 to 8 % and the longer no_load a quarter of that bench.
+The circuit before the diodes ran slower on this machine, with two runs on
+it, than in the sign-off run of 3caad68 with eight: kick 282 s against
+236 s and hold_load 1432 s against 1054 to 1083 s. The rest of the rise
+therefore comes from the machine, as between the earlier runs above.
+
 ## Still open
 
-The clean-clone run of 3caad68, with trtol 1 and fast_load's shorter
-window, took 2765 s wall on eight cores and 285.9 CPU-min (raise 261.6,
-raise_core 24.3), which `scripts/ci_times.py` replays as 152.0 min on two
-cores. A second clean-clone run, of f963e70 (documents changed), gave the
-same figures in 2500 s wall and 256.7 CPU-min, an estimate of 136.3 min.
-The 30 min, 150 CPU-min and 100 min aims are not met, and the row
-stands in signoff/pending as signoff_time. hold_load (1054 to 1083 s of
-analysis), the model bench (1037 to 1096 CPU-s a corner) and the eight
-fast_load runs (560 to 597 s each) carry most of it. A looser truncation
-error needs the well nodes to converge at large steps first, since every
-stop so far was at a well junction or, with xmu alone, at a clock input.
+The 30 min, 150 CPU-min and 100 min aims are not met, and the row stands
+in signoff/pending as signoff_time. hold_load, the model bench and the
+eight fast_load runs carry most of the time. A looser truncation error
+needs the well nodes to converge at large steps first, since every stop so
+far was at a well junction or, with xmu alone, at a clock input.
