@@ -15,7 +15,7 @@ no_load: pump with no load, power down, and enable again
 vsup vdd 0 pwl(0 0 {t_ramp} {vdd})
 
 * clocks and controls through 50 ohm, 200 ps edges, from the settled supply.
-* en returns 3 us after the power-down, with vout below 0.02 V
+* en returns 3 us after the power-down, once vout is discharged
 vcf cf 0 pulse(0 {vdd} {t_ramp+10n} 0.2n 0.2n {t_clock/2-0.2n} {t_clock})
 rcf cf clk_fast 50
 vch ch 0 pulse(0 {vdd} {t_ramp+10n} 0.2n 0.2n 249.8n 500n)

@@ -43,10 +43,9 @@ xfb4 g_sb4 b3 b4 nw_sb4 sg13_hv_pmos w=6u l=0.45u ng=2 ad=1.1p as=2.0p pd=6.8u p
 xfbo g_sbo b4 vout nw_sbo sg13_hv_pmos w=6u l=0.45u ng=2 ad=1.1p as=2.0p pd=6.8u ps=13.4u
 
 * start-up diodes, gate and drain on the output node: each refills its
-* output whenever it falls a threshold below the input, as on the first
-* plate edges from a discharged rail, where a falling node otherwise went
-* below ground while the node under it rose (3.65 V across a switch). idle
-* once pumping, and a2 and b2 follow a3 and b3 down through them with en low
+* output whenever it falls a threshold below its input, as on the first
+* plate edges from a discharged rail, and is idle once pumping. with en low
+* a2 and b2 follow a3 and b3 down through them
 * 10u/0.45u ng=2 as the switch, to refill a 5 pF node within the dead time
 xda1 a1 a1 vdd nw_sa1 sg13_hv_pmos w=10u l=0.45u ng=2 ad=1.9p as=3.4p pd=10.8u ps=21.4u
 xda2 a2 a2 a1 nw_sa2 sg13_hv_pmos w=10u l=0.45u ng=2 ad=1.9p as=3.4p pd=10.8u ps=21.4u
