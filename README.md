@@ -141,11 +141,14 @@ analysis times were 1697 to 1760 s a hold_load run, 833 to 1051 s a
 fast_load run, 745 to 769 s a no_load run, 635 to 820 s a core_load run,
 233 to 254 s a ctrl_power run, 346 s the kick run and 530 s the ro_fit
 run, and the model bench took 1296 to 1331 CPU-s a corner. Paired dev runs
-on the same machine put 1 to 8 % of each bench on the start-up diodes and a
-quarter of no_load on its longer record, and show the rest of the rise over
-the run of 3caad68 (152.0 min) to come from the machine. The 30 min,
-150 CPU-min and 100 min two-core aims are not met and stand in
-`signoff/pending` (`doc/notes/signoff_time.md`).
+on the same machine put 1 % of the kick run and 8 % of hold_load on the
+start-up diodes and a quarter of no_load on the diodes and its longer
+record, and show the rest of the rise over the run of 3caad68 (152.0 min)
+to come from the machine. A second clean-clone run, of 6c5906b (comments
+and documents changed), gave the same figures in 3520 s wall and
+374.3 CPU-min, an estimate of 199.3 min. The 30 min, 150 CPU-min and
+100 min two-core aims are not met and stand in `signoff/pending`
+(`doc/notes/signoff_time.md`).
 
 ## Ports
 
