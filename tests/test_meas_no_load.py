@@ -467,16 +467,24 @@ def test_capacitor_takes_the_larger_plate_voltage(tmp_path, drain, source):
     assert any(note.startswith(f"cap_v: {max(drain, source):.6g} V as |plates| of xc") for note in report.notes)
 
 
-@pytest.mark.parametrize("source_dip, well_dip", [(0.6, 0.7), (0.7, 0.6)])
-def test_forward_bias_in_start_up_and_discharge(tmp_path, source_dip, well_dip):
-    junction_folder(tmp_path, 7.0, 5.0, 6.0)
+def dipped_junctions(folder, source_dips, well_dips):
+    # the junction case with dips (start, stop, depth) on the source of xs and the well of xp
+    junction_folder(folder, 7.0, 5.0, 6.0)
     vectors = no_load_run()
     time = vectors["time"] / US
     vectors["v(nd)"] = triangle(time, 1.0, 1.2, 7.0)
-    vectors["v(ns)"] = triangle(time, 2.5, 2.7, 5.0) + triangle(time, 0.38, 0.46, -source_dip)
-    vectors["v(pw)"] = triangle(time, 1.6, 1.8, 6.0) + triangle(time, 3.0, 3.2, -well_dip)
-    write_raw(tmp_path / "no_load.raw", vectors)
-    report = measure(tmp_path)
+    vectors["v(ns)"] = triangle(time, 2.5, 2.7, 5.0)
+    vectors["v(pw)"] = triangle(time, 1.6, 1.8, 6.0)
+    for node, dips in (("v(ns)", source_dips), ("v(pw)", well_dips)):
+        for start, stop, depth in dips:
+            vectors[node] = vectors[node] + triangle(time, start, stop, -depth)
+    write_raw(folder / "no_load.raw", vectors)
+    return folder
+
+
+@pytest.mark.parametrize("source_dip, well_dip", [(0.6, 0.7), (0.7, 0.6)])
+def test_forward_bias_in_start_up_and_discharge(tmp_path, source_dip, well_dip):
+    report = measure(dipped_junctions(tmp_path, [(0.38, 0.46, source_dip)], [(3.0, 3.2, well_dip)]))
     figures = report.values()
     assert figures["forward_startup_v"] == pytest.approx(source_dip, rel=1e-9)
     assert figures["forward_discharge_v"] == pytest.approx(well_dip, rel=1e-9)
@@ -489,15 +497,8 @@ def test_forward_bias_in_start_up_and_discharge(tmp_path, source_dip, well_dip):
 
 @pytest.mark.parametrize("discharge_dip, return_dip", [(0.6, 0.7), (0.7, 0.6)])
 def test_forward_bias_after_the_return(tmp_path, discharge_dip, return_dip):
-    junction_folder(tmp_path, 7.0, 5.0, 6.0)
-    vectors = no_load_run()
-    time = vectors["time"] / US
-    vectors["v(nd)"] = triangle(time, 1.0, 1.2, 7.0)
-    vectors["v(ns)"] = triangle(time, 2.5, 2.7, 5.0)
-    vectors["v(pw)"] = triangle(time, 1.6, 1.8, 6.0) + triangle(time, 3.3, 3.45, -discharge_dip)
-    vectors["v(pw)"] += triangle(time, 3.55, 3.7, -return_dip)
-    write_raw(tmp_path / "no_load.raw", vectors)
-    figures = measure(tmp_path).values()
+    wells = [(3.3, 3.45, discharge_dip), (3.55, 3.7, return_dip)]
+    figures = measure(dipped_junctions(tmp_path, [], wells)).values()
     assert figures["forward_discharge_v"] == pytest.approx(discharge_dip, rel=1e-9)
     assert figures["forward_return_v"] == pytest.approx(return_dip, rel=1e-9)
     assert figures["forward_startup_v"] == 0.0
