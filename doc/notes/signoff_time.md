@@ -221,9 +221,9 @@ Dev runs at tt on this machine, each pair started together, split the rise:
 | hold_load | 1432 s | 1550 s | diodes (d25f3ac against c144198) |
 | no_load | 649 s | 812 s | diodes and the 10.1 us record (8c39e6c against c144198) |
 
-The diodes cost 1 % of the kick run and 8 % of hold_load, and the diodes with the longer record a quarter of no_load.
-The circuit before the diodes ran slower on this machine, with two runs on
-it, than in the sign-off run of 3caad68 with eight: kick 282 s against
+The diodes cost 1 % of the kick run and 8 % of hold_load, and the diodes
+with the longer record a quarter of no_load. The circuit before the diodes
+ran slower on this machine, with two runs on it, than in the sign-off run of 3caad68 with eight: kick 282 s against
 236 s and hold_load 1432 s against 1054 to 1083 s. The rest of the rise
 therefore comes from the machine, as between the earlier runs above. A
 second clean-clone run, of 6c5906b (comments and documents changed), gave
